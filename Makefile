@@ -1,0 +1,29 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/angdor.toml
+SWEEP_DIR := build/signoff/angdor.sim.sweep/spec/sweep/tt
+
+.PHONY: all test test-meas test-seq test-combiner sweep signoff clean
+
+all: build/sequencer.vvp build/sequencer_cells.spice
+
+include mk/sequencer.mk
+
+test: all test-meas test-seq test-combiner
+
+test-meas:
+	tclsh tests/all.tcl
+
+test-combiner:
+	@mkdir -p build
+	tclsh design/combiner.tcl > build/combiner.spice
+	cmp build/combiner.spice circuit/combiner.spice
+
+sweep: all
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0
+	@cat $(SWEEP_DIR)/sweep_table.txt
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,51 @@
+whole amplifier woken from power-down by its sequencer, then driven into saturation
+.include circuit/angdor.spice
+.include bench/seq_cosim.spice
+.param pav_dbm=16 trf=1.1u
+.param amp={sqrt(8*50*1e-3*10**(pav_dbm/10))}
+
+* supplies through package resistance
+vpa vpa_s 0 {vpa}
+rpa vpa_s vpa 0.1
+vdd vdd_s 0 {vdd}
+rdd vdd_s vdd 0.1
+
+* 32 MHz reference, reset release and enable, 100 ps edges behind 100 ohm
+vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
+rclk clk_s clk 100
+vrst rst_s 0 pwl(0 0 20n 0 20.1n {vdd})
+rrst rst_s rst_n 100
+ven en_s 0 pwl(0 0 100n 0 100.1n {vdd})
+ren en_s en 100
+
+* 50 ohm differential source, on once the sequencer has reported ready
+vsp sp 0 dc 0 sin(0 {amp/2} 900meg {trf})
+vsn sn 0 dc 0 sin(0 {-amp/2} 900meg {trf})
+rsp sp rfip 25
+rsn sn rfin 25
+rl rfout 0 50
+
+xseq clk rst_n en bias_en drv_en ready vdd 0 seq_cosim
+cready ready 0 20f
+xdut rfip rfin rfout vpa vdd 0 bias_en drv_en angdor
+
+.csparam half={vdd/2}
+.save rfout en ready
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 20p 1.15u 0 20p
+meas tran ten when v(en)=$&half rise=1
+meas tran tready when v(ready)=$&half rise=1
+let ready_ns = (tready - ten) * 1e9
+echo "ready_ns = $&ready_ns"
+if tready < 1.1u
+  let vout = v(rfout)
+  linearize vout
+  wrdata system.txt vout
+end
+.endc
+.end

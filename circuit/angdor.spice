@@ -1,0 +1,20 @@
+* angdor: two-way doherty power amplifier macro
+.subckt angdor rfip rfin rfout vpa vdd vss bias_en drv_en
+
+xsplit rfip rfin ip in qp qn vbd vss splitter
+
+* main driver: 6 load units (100 ohm); auxiliary: 2 units (300 ohm), 1.7 times the gain at 900 MHz
+xdrvm ip in gmp gmn vbd vgm drv_en vdd vss driver loads=8
+xdrva qp qn gap gan vbd vga drv_en vdd vss driver loads=2
+
+xmain gmp gmn mp mn vcas vss stage
+xaux gap gan ap an vcas vss stage
+
+xcomb mp mn ap an vpa rfout vss combiner
+
+xbias bias_en vdd vss vgm vga vcas vbd bias
+
+* supply decoupling: 20 pF on vpa returns the centre-tap even harmonics on chip
+xdpa vpa vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85 m=1
+xddd vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85 m=1
+.ends angdor

@@ -1,0 +1,65 @@
+* constant-gm bias generator with start-up and power-down
+.subckt bias en vdd vss vgm vga vcas vbd
+
+* enable inverter: sized for the switch gates below
+xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17
+xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* constant-gm core, 24.5 uA a branch at tt
+* w/l of 40 keeps the nfets near weak inversion, where the current follows T/R rather than
+* the mobility. This holds the ss_cold reference at 0.7 of tt instead of 0.6.
+xn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81 ps=81
+xn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=4 ad=11.6 as=11.6 pd=81 ps=81
+xrs rs vss vss sky130_fd_pr__res_high_po w=1 l=5.5
+xp3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+xp4 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+
+* start-up
+* The kick pulls pg to vss instead of shorting pg to ng, because |vtp| + vtn exceeds 1.62 V
+* at ss_cold and a short between the two diodes is a stable off state there.
+xsup su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsdn su ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21
+xsin pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xsof su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* main gate bias replica
+* 4 of the stage's 80 fingers at 6 units, so the stage draws 20 times the replica current.
+* The pmos carries 14 units because 8 of them leave again through the vga drop.
+xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=14 ad=5.8 as=5.8 pd=41 ps=41
+xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=42 ps=63
+xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=12 as=15 pd=48 ps=60
+
+* auxiliary gate bias drop: 8 units across ra give 0.25 V, set by the ratio of ra to rs
+xra vgm vga vss sky130_fd_pr__res_high_po w=2 l=6.7
+xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=8 ad=11.6 as=11.6 pd=81 ps=81
+
+* cascode gate: thick diode plus a ptat drop, 4 units to charge the cascode gates quickly
+xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=41 ps=41
+xrc vcas cd vss sky130_fd_pr__res_high_po w=4 l=58
+xcd cd cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* driver bias: 4 units into one 5 um driver unit
+xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=41 ps=41
+xbd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* power-down
+* The vcas switch is 25 times the gate switches, so vcas falls within 1 ns despite the cascode
+* gates, long before the stage gates behind their feeds.
+xoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xoffc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52 ps=62
+xoffm vgm enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xoffa vga enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xoffb vbd enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* estimated wire loads
+cwpg pg vss 20f
+cwng ng vss 20f
+cwsu su vss 5f
+cwvgm vgm vss 30f
+cwvga vga vss 30f
+cwvcas vcas vss 40f
+cwvbd vbd vss 30f
+cwenb enb vss 15f
+.ends bias

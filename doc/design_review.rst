@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation on the lumped network and the kit's device parameters. A second
+reading of the plan added the cases S1 to S4. Every finding is listed below
+with the test or run that covers it in this project. A finding marked open
+has its row or part on ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - An aux-to-main current target of 1.5 to 2 starves the main stage on
+       the Q = 12 network; equal 2.4 V swings need a ratio of 1.0 to 1.1
+       with the aux lagging about 86 degrees.
+     - moderate
+     - Target 1.0 to 1.1 at saturation, aux lagging 86 to 90 degrees.
+     - ``sweep`` prints ``idm_sat_ma``, ``ida_sat_ma``,
+       ``aux_main_ratio_sat``, ``aux_lag_sat_deg`` and both drain swings at
+       every corner.
+   * - R2
+     - An uneven feed of 1.4 from the splitter leaves the class-C aux at a
+       fundamental ratio of 0.37 to 0.55, so Psat falls to 12 dBm.
+     - serious
+     - The drive ratio comes from the drivers, whose gains are set by ratioed
+       loads of one resistor unit.
+     - ``sweep`` at tt and ss_hot prints both gate amplitudes,
+       ``gate_ratio_sat`` and the current ratio at psat; ``drive_ac`` prints
+       the small-signal ``gate_ratio``.
+   * - R3
+     - Class-A drivers cannot give the aux swing inside the 25 mA quiescent
+       limit, because a resistor-loaded stage on 1.62 V swings at most
+       0.71 V.
+     - serious
+     - Stage width, aux bias depth, driver currents and Ropt are set
+       together, with a shallower aux bias where needed.
+     - ``quiescent`` at tt; ``sweep`` prints ``vga_amp_sat_v`` and
+       ``idrv_min_sat_ma``, the least driver drain current at the psat drive.
+       Open: the aux driver reaches cut-off before psat.
+   * - R4
+     - With Psat near 12 dBm the 6 dB back-off point lies below the main
+       stage's own clipping point, and drain efficiency there is under 20%
+       even with ideal devices.
+     - serious
+     - Psat budgeted at 13 dBm or more at every corner and device efficiency
+       at 44% or more with the aux conducting.
+     - ``sweep`` prints ``psat_dbm`` and ``de_backoff_pct`` from one run at
+       every corner, with ``device_eff_backoff_pct`` and
+       ``passive_eff_backoff_pct``. Open: de_backoff is unmet.
+   * - R5
+     - A single RC-CR section has an amplitude ratio of omega RC, which
+       moves by 0.73 to 1.34 over the corners.
+     - serious
+     - Two cascaded polyphase sections with staggered poles; the uneven feed
+       comes from the drivers.
+     - ``drive_ac`` (splitter and drivers loaded by the stages) prints
+       ``gate_ratio``, ``gate_phase_deg``, ``split_ratio`` and
+       ``split_phase_deg`` at all four corners.
+   * - R6
+     - A driver enable that moves the driver output level kicks both gates
+       through the coupling capacitors, and at en low turns the stages on
+       while vcas decays.
+     - serious
+     - drv_en steers the pair current into a dummy on the same loads; gate
+       bias sources under 2 kohm and feeds of 2 kohm; strong pull-downs at
+       en low, vcas first.
+     - ``wake`` at every corner prints ``error_gmp_pct`` to
+       ``error_gan_pct``, ``bias_error_pct`` and ``ipa_peak_en_low_ma``.
+   * - R7
+     - The driver gates had no dc bias.
+     - moderate
+     - The splitter is ac coupled and its input shunts return to vbd.
+     - ``quiescent`` prints ``driver_gate_dc_v`` and
+       ``driver_gate_offset_mv`` against vbd.
+   * - R8
+     - With Q = 12 coils the drain efficiency rises with output power, so
+       the back-off peak is only a shoulder.
+     - moderate
+     - The sweep adds an aux-off reference and reports the efficiency gained
+       at back-off and the main stage's load at back-off and at Psat.
+     - ``sweep`` prints ``de_backoff_ref_pct``, ``de_gain_backoff_pts``,
+       ``rload_main_backoff_ohm`` and ``rload_main_sat_ohm``, and tabulates
+       both curves.
+   * - R9
+     - A sequencer run through d_cosim draws no supply current.
+     - minor
+     - The logic counts in power-down as kit standard cells at transistor
+       level.
+     - ``powerdown`` at 105 C with the synthesised sequencer in transistors
+       on its own supply, printing ``ipd_logic_ua``.
+   * - R10
+     - At quiescent the aux has almost no gain, so mu sees only the main
+       path, and a differential port is blind to common-mode loops.
+     - moderate
+     - The stability bench also biases the aux at the main bias and drives
+       the input in common mode.
+     - ``stability`` at every corner prints ``mu_case0`` (differential),
+       ``mu_case1`` (common mode), ``mu_case2`` and ``mu_case3`` (the same
+       with the aux on the main bias) and ``mu_min``.
+   * - S1
+     - The sequencer's running clock alone can exceed the power-down limit,
+       and stopping clk instead would leave bias_en set.
+     - serious
+     - The sequencer gates its own clock once en is low, and en low clears
+       every flop asynchronously, so the outputs fall with clk stopped.
+     - ``powerdown`` with the synthesised cells, clk toggling, after a real
+       en pulse; the project's row ``powerdown_logic`` holds the logic's
+       share to its 1 uA budget.
+   * - S2
+     - Capacitance-only extraction hides the wiring resistance of the core,
+       worth about 1.3 points of back-off drain efficiency.
+     - serious
+     - Extract resistance and capacitance on the core's drain, source,
+       cascode and ground nets, and simulate the power, efficiency and gain
+       rows on that netlist.
+     - Not built yet: the core is not drawn. The item stands on
+       ``signoff/pending``.
+   * - S3
+     - The RF rows can pass on the schematic stage while the drawn core
+       fails them.
+     - serious
+     - A configuration of kind analog for the drawn stage, with DRC and
+       LVS; every transistor bench instantiates the cell ``stage`` by name,
+       so the extracted netlist replaces the schematic in all of them once
+       the layout key is set.
+     - Not built yet. The item stands on ``signoff/pending``.
+   * - S4
+     - A start-up ratio taken against the end of the same run reads 1 when
+       the reference never starts.
+     - serious
+     - The settled current comes from a separate run at the same corner,
+       forced into conduction, and the bench prints no ratio when that
+       current is outside 12.25 to 49 uA.
+     - ``startup`` at every corner; the project's row ``startup_reference``
+       bounds ``iref_ua``; the planted fault ``startup_gate_on_en`` must
+       fail the startup row.

@@ -1,0 +1,266 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here wave.tcl]
+source [file join $here rf.tcl]
+
+set cycles 5
+set load 50.0
+set backoff 6.0
+set ampm_span 10.0
+
+proc note {message} {
+    puts stderr "sweep: $message"
+}
+
+proc read_levels {path} {
+    if {![file isfile $path]} {
+        meas::fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set levels {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set where "$path:$line_number"
+        if {[catch {llength $line} count] || $count != 4} {
+            meas::fail "$where: expected KIND INDEX PAV_DBM VPA"
+        }
+        lassign $line kind index pav vpa
+        if {$kind ni {dut ref}} {
+            meas::fail "$where: kind '$kind' is neither dut nor ref"
+        }
+        if {![string is integer -strict $index]} {
+            meas::fail "$where: index '$index' is not an integer"
+        }
+        set pav [meas::number $pav $where]
+        set vpa [meas::number $vpa $where]
+        if {$vpa <= 0} {
+            meas::fail "$where: PA supply $vpa V is not positive"
+        }
+        if {[dict exists $levels $kind $index]} {
+            meas::fail "$where: $kind $index appears twice"
+        }
+        dict set levels $kind $index [dict create pav $pav vpa $vpa]
+    }
+    if {![dict exists $levels dut]} {
+        meas::fail "$path: no dut levels"
+    }
+    return $levels
+}
+
+proc stage_power {vamp vphase iamp iphase} {
+    expr {$vamp * $iamp * cos(($vphase - $iphase) * acos(-1) / 180) / 2}
+}
+
+proc level_figures {path pav vpa} {
+    global cycles load
+    set data [meas::read_data $path]
+    set figures [dict create pav $pav vpa $vpa]
+
+    foreach name {vin vout idm_d ida_d vgm_d vga_d vdm_d vda_d} {
+        lassign [meas::fundamental $data $name $cycles] amplitude phase
+        dict set figures $name [dict create amp $amplitude phase $phase]
+    }
+    set supply 0.0
+    foreach name {ipa_main ipa_aux} {
+        set supply [expr {$supply + [meas::mean $data $name $cycles]}]
+    }
+
+    # output and drain efficiency
+    set pout_w [meas::power [dict get $figures vout amp] $load]
+    set dc_w [expr {$vpa * $supply}]
+    if {$dc_w <= 0} {
+        meas::fail "$path: PA supply power $dc_w W is not positive"
+    }
+    dict set figures pout_w $pout_w
+    dict set figures pout_dbm [meas::dbm $pout_w]
+    dict set figures gain_db [expr {[dict get $figures pout_dbm] - $pav}]
+    dict set figures dc_w $dc_w
+    dict set figures de_pct [expr {100 * $pout_w / $dc_w}]
+    dict set figures phase_deg [meas::wrap [expr {[dict get $figures vout phase] - [dict get $figures vin phase]}]]
+
+    # stage output power and the main load
+    set stage_w 0.0
+    foreach stage {m a} {
+        set v [dict get $figures vd${stage}_d]
+        set i [dict get $figures id${stage}_d]
+        set stage_w [expr {$stage_w + [stage_power [dict get $v amp] [dict get $v phase] [dict get $i amp] [dict get $i phase]]}]
+    }
+    dict set figures device_eff_pct [expr {100 * $stage_w / $dc_w}]
+    dict set figures passive_eff_pct [expr {$stage_w > 0 ? 100 * $pout_w / $stage_w : ""}]
+    set v [dict get $figures vdm_d]
+    set i [dict get $figures idm_d]
+    dict set figures rload_main_ohm [expr {[dict get $i amp] > 0
+        ? [dict get $v amp] / [dict get $i amp] * cos(([dict get $v phase] - [dict get $i phase]) * acos(-1) / 180)
+        : ""}]
+    dict set figures lag_deg [meas::wrap [expr {[dict get $figures idm_d phase] - [dict get $figures ida_d phase]}]]
+
+    set drivers [meas::columns_like $data idrv_*]
+    if {[llength $drivers] > 0} {
+        set least {}
+        foreach name $drivers {
+            lappend least [meas::minimum $data $name $cycles]
+        }
+        dict set figures idrv_min [tcl::mathfunc::min {*}$least]
+    } else {
+        dict set figures idrv_min ""
+    }
+    return $figures
+}
+
+proc sweep_set {directory levels kind} {
+    set rows {}
+    dict for {index level} [dict get $levels $kind] {
+        set figures [level_figures [file join $directory ${kind}_$index.txt] [dict get $level pav] [dict get $level vpa]]
+        dict set figures kind $kind
+        dict set figures index $index
+        lappend rows $figures
+    }
+    lsort -command {apply {{a b} {
+        expr {[dict get $a pav] < [dict get $b pav] ? -1 : [dict get $a pav] > [dict get $b pav]}
+    }}} $rows
+}
+
+proc pick {rows args} {
+    set values {}
+    foreach row $rows {
+        lappend values [dict get $row {*}$args]
+    }
+    return $values
+}
+
+proc optional {name script} {
+    upvar 1 figures figures
+    if {[catch {uplevel 1 $script} value]} {
+        note "$name not printed: $value"
+    } elseif {$value eq ""} {
+        note "$name not printed: undefined at the levels around it"
+    } else {
+        dict set figures $name $value
+    }
+}
+
+proc table_lines {rows} {
+    set lines [list [format "%-4s %5s %8s %6s %8s %7s %7s %9s %8s %8s %8s %8s %7s %7s %7s %7s %8s" \
+        kind index pav_dbm vpa_v pout_dbm gain_db de_pct phase_deg idc_ma idm_ma ida_ma lag_deg \
+        vgm_v vga_v vdm_v vda_v rload_ohm]]
+    foreach row $rows {
+        set rload [dict get $row rload_main_ohm]
+        if {$rload eq ""} {
+            set rload -
+        } else {
+            set rload [format %.2f $rload]
+        }
+        lappend lines [format "%-4s %5d %8.3f %6.3f %8.3f %7.3f %7.2f %9.2f %8.3f %8.3f %8.3f %8.2f %7.4f %7.4f %7.4f %7.4f %8s" \
+            [dict get $row kind] [dict get $row index] [dict get $row pav] [dict get $row vpa] \
+            [dict get $row pout_dbm] [dict get $row gain_db] [dict get $row de_pct] [dict get $row phase_deg] \
+            [expr {1e3 * [dict get $row dc_w] / [dict get $row vpa]}] \
+            [expr {1e3 * [dict get $row idm_d amp]}] [expr {1e3 * [dict get $row ida_d amp]}] [dict get $row lag_deg] \
+            [dict get $row vgm_d amp] [dict get $row vga_d amp] [dict get $row vdm_d amp] [dict get $row vda_d amp] \
+            $rload]
+    }
+    return $lines
+}
+
+proc main {} {
+    global backoff ampm_span
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        meas::fail "SIGNOFF_DIR does not name a run folder"
+    }
+    set directory $::env(SIGNOFF_DIR)
+    set levels [read_levels [file join $directory levels.txt]]
+
+    set dut [sweep_set $directory $levels dut]
+    set pav [pick $dut pav]
+    set pout [pick $dut pout_dbm]
+    set figures [dict create]
+
+    # compression point
+    set sat [meas::compression $pav $pout]
+    set psat [dict get $sat pout_dbm]
+    set position [dict get $sat position]
+    dict set figures psat_dbm $psat
+    dict set figures pin_sat_dbm [dict get $sat pin_dbm]
+    dict set figures gain_ss_db [dict get $sat gain_ss_db]
+
+    # back-off, linear in output dBm between levels
+    set target [expr {$psat - $backoff}]
+    dict set figures de_backoff_pct [meas::at_output $pout [pick $dut de_pct] $target]
+    dict set figures gain_backoff_db [meas::at_output $pout [pick $dut gain_db] $target]
+    optional ampm_deg {meas::ampm $pout [pick $dut phase_deg] $psat $ampm_span}
+
+    # The psat figures are interpolated in input dBm between the two levels around the 3 dB point.
+    dict set figures de_sat_pct [meas::at_position [pick $dut de_pct] $position]
+    foreach {name column scale} {
+        idm_sat_ma idm_d 1e3  ida_sat_ma ida_d 1e3
+        vgm_amp_sat_v vgm_d 1  vga_amp_sat_v vga_d 1  vdm_amp_sat_v vdm_d 1  vda_amp_sat_v vda_d 1
+    } {
+        dict set figures $name [expr {$scale * [meas::at_position [pick $dut $column amp] $position]}]
+    }
+    optional aux_main_ratio_sat {expr {[dict get $figures ida_sat_ma] / [dict get $figures idm_sat_ma]}}
+    dict set figures aux_lag_sat_deg [meas::wrap [meas::at_position [meas::unwrap [pick $dut lag_deg]] $position]]
+    optional gate_ratio_sat {expr {[dict get $figures vga_amp_sat_v] / [dict get $figures vgm_amp_sat_v]}}
+
+    # main load and the split of efficiency at back-off
+    set rload [pick $dut rload_main_ohm]
+    optional rload_main_backoff_ohm {meas::at_output $pout $rload $target}
+    optional rload_main_sat_ohm {
+        set pair [lrange $rload [lindex $position 0] [expr {[lindex $position 0] + 1}]]
+        expr {"" in $pair ? "" : [meas::at_position $rload $position]}
+    }
+    optional device_eff_backoff_pct {meas::at_output $pout [pick $dut device_eff_pct] $target}
+    optional passive_eff_backoff_pct {
+        set passive [pick $dut passive_eff_pct]
+        lassign [meas::locate $pout $target] index
+        expr {"" in [lrange $passive $index [expr {$index + 1}]] ? "" : [meas::at_output $pout $passive $target]}
+    }
+
+    # driver current at the level nearest the psat drive
+    set nearest 0
+    set drive [dict get $sat pin_dbm]
+    for {set k 1} {$k < [llength $pav]} {incr k} {
+        if {abs([lindex $pav $k] - $drive) < abs([lindex $pav $nearest] - $drive)} {
+            set nearest $k
+        }
+    }
+    set least [dict get [lindex $dut $nearest] idrv_min]
+    if {$least eq ""} {
+        note "idrv_min_sat_ma not printed: no idrv_* columns"
+    } else {
+        dict set figures idrv_min_sat_ma [expr {1e3 * $least}]
+    }
+
+    # aux-off reference
+    set rows $dut
+    if {[dict exists $levels ref]} {
+        set ref [sweep_set $directory $levels ref]
+        set ref_pout [pick $ref pout_dbm]
+        meas::check_levels [pick $ref pav] $ref_pout
+        optional de_backoff_ref_pct {meas::at_output $ref_pout [pick $ref de_pct] $target}
+        if {[dict exists $figures de_backoff_ref_pct]} {
+            dict set figures de_gain_backoff_pts [expr {[dict get $figures de_backoff_pct] - [dict get $figures de_backoff_ref_pct]}]
+        }
+        lappend rows {*}$ref
+    } else {
+        note "no ref levels, so the aux-off reference figures are not printed"
+    }
+
+    set lines [table_lines $rows]
+    set channel [open [file join $directory sweep_table.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    foreach line $lines {
+        puts "# $line"
+    }
+    dict for {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+if {[catch main message]} {
+    note $message
+    exit 1
+}

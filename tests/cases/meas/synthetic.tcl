@@ -1,0 +1,126 @@
+namespace eval synthetic {
+    variable pi [expr {acos(-1)}]
+    variable f0 900e6
+}
+
+proc synthetic::write_table {path names columns} {
+    set channel [open $path w]
+    puts -nonewline $channel " "
+    foreach name $names {
+        puts -nonewline $channel [format "%-16s" $name]
+    }
+    puts $channel ""
+    set count [llength [lindex $columns 0]]
+    for {set k 0} {$k < $count} {incr k} {
+        foreach values $columns {
+            puts -nonewline $channel [format "% .8e " [lindex $values $k]]
+        }
+        puts $channel ""
+    }
+    close $channel
+}
+
+proc synthetic::times {step stop} {
+    set result {}
+    set count [expr {int(ceil($stop / $step - 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend result [expr {$k * $step}]
+    }
+    return $result
+}
+
+# offset + amplitude cos(w t + phase), with a third harmonic that whole cycles must reject
+proc synthetic::tone {time offset amplitude phase {harmonic 0.0}} {
+    variable pi
+    variable f0
+    set w [expr {2 * $pi * $f0}]
+    set radians [expr {$phase * $pi / 180}]
+    set result {}
+    foreach t $time {
+        lappend result [expr {$offset + $amplitude * cos($w * $t + $radians)
+                              + $harmonic * cos(3 * $w * $t + 0.7)}]
+    }
+    return $result
+}
+
+# one level of the sweep bench: fundamentals and supply current chosen to give the
+# requested output power, phase and drain efficiency
+proc synthetic::sweep_level {path level {cycles 8} {step 10e-12}} {
+    variable f0
+    set time [times $step [expr {$cycles / $f0}]]
+    set resistance 50.0
+    set vin_phase 170.0
+    set pav_w [expr {1e-3 * pow(10, [dict get $level pav] / 10.0)}]
+    set pout_w [expr {1e-3 * pow(10, [dict get $level pout] / 10.0)}]
+    set source [expr {sqrt(8 * $resistance * $pav_w)}]
+    set output [expr {sqrt(2 * $resistance * $pout_w)}]
+    set supply [expr {$pout_w / ([dict get $level vpa] * [dict get $level de] / 100.0)}]
+    set idm_phase -150.0
+    set ida_phase [expr {$idm_phase - [dict get $level lag]}]
+
+    set names {time vin vout ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d}
+    set columns [list $time \
+        [tone $time 0.0 $source $vin_phase] \
+        [tone $time 0.0 $output [expr {$vin_phase + [dict get $level phase]}] [expr {0.05 * $output}]] \
+        [tone $time [expr {0.7 * $supply}] [expr {0.5 * $supply}] 20.0 [expr {0.2 * $supply}]] \
+        [tone $time [expr {0.3 * $supply}] [expr {0.3 * $supply}] 80.0 [expr {0.2 * $supply}]] \
+        [tone $time 0.0 [dict get $level vgm] 30.0] \
+        [tone $time 0.0 [dict get $level vga] -60.0] \
+        [tone $time 0.0 [dict get $level vdm] [expr {$idm_phase + [dict get $level theta]}] 0.1] \
+        [tone $time 0.0 [dict get $level vda] $ida_phase 0.1] \
+        [tone $time 0.01 [expr {1e-3 * [dict get $level idm]}] $idm_phase 0.002] \
+        [tone $time 0.01 [expr {1e-3 * [dict get $level ida]}] $ida_phase 0.002]]
+    if {[dict exists $level idrv]} {
+        foreach {name least} [dict get $level idrv] {
+            lappend names $name
+            lappend columns [tone $time 6e-3 [expr {6e-3 - $least}] 0.0]
+        }
+    }
+    write_table $path $names $columns
+}
+
+# levels is a list of dicts: kind index pav vpa pout phase de idm ida lag vgm vga vdm vda theta ?idrv?
+proc synthetic::sweep_run {directory levels} {
+    file mkdir $directory
+    set channel [open [file join $directory levels.txt] w]
+    foreach level $levels {
+        puts $channel [format "%s %d %.6f %.3f" [dict get $level kind] [dict get $level index] \
+            [dict get $level pav] [dict get $level vpa]]
+        sweep_level [file join $directory [dict get $level kind]_[dict get $level index].txt] $level
+    }
+    close $channel
+}
+
+# a table row per level: pav pout phase de idm ida lag vgm vga vdm vda theta
+proc synthetic::levels {kind first_index table {extra {}}} {
+    set result {}
+    set index $first_index
+    foreach row $table {
+        set level [dict create kind $kind index $index vpa 1.6]
+        foreach name {pav pout phase de idm ida lag vgm vga vdm vda theta} value $row {
+            dict set level $name $value
+        }
+        if {[dict exists $extra $index]} {
+            set level [dict merge $level [dict get $extra $index]]
+        }
+        lappend result $level
+        incr index
+    }
+    return $result
+}
+
+# stress bench: each device is {name {d g s b}} where each terminal is {offset amplitude phase}
+proc synthetic::stress_run {directory devices {cycles 3}} {
+    variable f0
+    file mkdir $directory
+    set time [times [expr {1 / ($f0 * 100)}] [expr {$cycles / $f0}]]
+    set names {time}
+    set columns [list $time]
+    foreach {device terminals} $devices {
+        foreach terminal {d g s b} wave $terminals {
+            lappend names $device.$terminal
+            lappend columns [tone $time {*}$wave]
+        }
+    }
+    write_table [file join $directory stress.txt] $names $columns
+}

@@ -1,0 +1,303 @@
+source [file join [file dirname [info script]] cases meas support.tcl]
+
+# sweep levels: pav pout phase de idm ida lag vgm vga vdm vda theta
+set dut_table {
+    {-16  4.0 -100  4  5.0  0.5 60 0.05 0.12 0.5 0.01  0}
+    {-11  9.2 -101  8 10.0  1.0 70 0.09 0.21 1.0 0.05  0}
+    { -6 13.6 -103 18 18.0  5.0 80 0.16 0.38 1.8 0.40 20}
+    { -4 15.0 -106 24 20.0 12.0 84 0.20 0.48 2.1 0.80 30}
+    { -2 16.0 -110 30 22.0 20.0 86 0.25 0.60 2.3 1.10 40}
+    {  0 16.5 -118 36 23.0 24.0 90 0.30 0.72 2.4 1.30 40}
+    {  2 16.8 -130 38 23.5 26.0 92 0.35 0.84 2.45 1.40 40}
+}
+set ref_table {
+    {-16  3.0 -100  2  5.0 0 0 0.05 0.12 0.5 0.0 0}
+    {-11  8.0 -101  5 10.0 0 0 0.09 0.21 1.0 0.0 0}
+    { -6 11.0 -102  9 18.0 0 0 0.16 0.38 1.8 0.0 0}
+    { -4 12.0 -103 11 20.0 0 0 0.20 0.48 2.1 0.0 0}
+    { -2 12.5 -104 12 22.0 0 0 0.25 0.60 2.3 0.0 0}
+    {  0 12.8 -105 12.5 23.0 0 0 0.30 0.72 2.4 0.0 0}
+}
+
+# Indices run against the drive so that sorting by index would be caught. The
+# level nearest the psat drive (0 dBm) has the idrv minimum of 2.5 mA.
+set idrv {
+    1 {idrv {idrv_main_p 0.0004 idrv_aux_n 0.0003}}
+    2 {idrv {idrv_main_p 0.004 idrv_aux_n 0.0025}}
+    3 {idrv {idrv_main_p 0.001 idrv_aux_n 0.0045}}
+}
+set dut_levels [synthetic::levels dut 1 [lreverse $dut_table] $idrv]
+set ref_levels [synthetic::levels ref 11 $ref_table]
+
+# expected figures, worked from the tables
+set pi [expr {acos(-1)}]
+set sat_fraction [expr {2.0 / 3}]
+set backoff_fraction [expr {(16.0 + 1.0 / 3 - 6 - 9.2) / 4.4}]
+proc row {table index column} {
+    set names {pav pout phase de idm ida lag vgm vga vdm vda theta}
+    lindex $table $index [lsearch $names $column]
+}
+proc between {low high fraction} {
+    expr {$low + $fraction * ($high - $low)}
+}
+proc level_efficiencies {table index} {
+    global pi
+    foreach name {pout de idm ida vdm vda theta} {
+        set $name [row $table $index $name]
+    }
+    set pout_w [expr {1e-3 * pow(10, $pout / 10.0)}]
+    set dc_w [expr {$pout_w / ($de / 100.0)}]
+    set stage_w [expr {($vdm * $idm * 1e-3 * cos($theta * $pi / 180) + $vda * $ida * 1e-3) / 2}]
+    list [expr {100 * $stage_w / $dc_w}] [expr {100 * $pout_w / $stage_w}]
+}
+proc rload {table index} {
+    global pi
+    expr {[row $table $index vdm] / ([row $table $index idm] * 1e-3) * cos([row $table $index theta] * $pi / 180)}
+}
+lassign [level_efficiencies $dut_table 1] device_1 passive_1
+lassign [level_efficiencies $dut_table 2] device_2 passive_2
+set de_backoff [between 8 18 $backoff_fraction]
+set de_ref [between 5 9 [expr {(16.0 + 1.0 / 3 - 6 - 8) / 3}]]
+
+set expected [dict create \
+    psat_dbm 16.333333 pin_sat_dbm -0.666667 gain_ss_db 20.0 \
+    de_backoff_pct $de_backoff \
+    gain_backoff_db [between 20.2 19.6 $backoff_fraction] \
+    ampm_deg 9.0 \
+    de_sat_pct 34.0 \
+    idm_sat_ma 22.666667 ida_sat_ma 22.666667 aux_main_ratio_sat 1.0 aux_lag_sat_deg 88.666667 \
+    vgm_amp_sat_v 0.283333 vga_amp_sat_v 0.68 gate_ratio_sat 2.4 \
+    vdm_amp_sat_v 2.366667 vda_amp_sat_v 1.233333 \
+    rload_main_backoff_ohm [between [rload $dut_table 1] [rload $dut_table 2] $backoff_fraction] \
+    rload_main_sat_ohm [between [rload $dut_table 4] [rload $dut_table 5] $sat_fraction] \
+    device_eff_backoff_pct [between $device_1 $device_2 $backoff_fraction] \
+    passive_eff_backoff_pct [between $passive_1 $passive_2 $backoff_fraction] \
+    idrv_min_sat_ma 2.5 \
+    de_backoff_ref_pct $de_ref \
+    de_gain_backoff_pts [expr {$de_backoff - $de_ref}]]
+
+set sweep_full [file join $scratch sweep_full]
+synthetic::sweep_run $sweep_full [concat $dut_levels $ref_levels]
+lassign [run_post sweep.tcl $sweep_full] sweep_status sweep_output sweep_errors
+
+# sweep, normal run
+
+test sweep-1 {runs cleanly} -body {
+    list $sweep_status [regexp {aux-off|not printed} $sweep_errors]
+} -result {0 0}
+
+set count 0
+dict for {name value} $expected {
+    incr count
+    test sweep-figure-$count "$name has its known value" -body {
+        set printed [figures $sweep_output]
+        expr {[dict exists $printed $name] ? [dict get $printed $name] : "missing"}
+    } -match close -result $value
+}
+
+test sweep-2 {no figure beyond those expected} -body {
+    lsort [dict keys [figures $sweep_output]]
+} -result [lsort [dict keys $expected]]
+
+test sweep-3 {table in the run folder and on stdout as comments} -body {
+    set channel [open [file join $sweep_full sweep_table.txt] r]
+    set table [split [string trim [read $channel]] \n]
+    close $channel
+    set comments [lmap line [split $sweep_output \n] {
+        if {[string index $line 0] ne "#"} continue
+        string range $line 2 end
+    }]
+    list [llength $table] [expr {$comments eq $table}] [lrange [lindex $table 0] 0 5] \
+        [lrange [lindex $table 1] 0 2] [lrange [lindex $table end] 0 2]
+} -result {14 1 {kind index pav_dbm vpa_v pout_dbm gain_db} {dut 7 -16.000} {ref 16 0.000}}
+
+test sweep-4 {table values per level} -body {
+    set channel [open [file join $sweep_full sweep_table.txt] r]
+    set table [split [string trim [read $channel]] \n]
+    close $channel
+    concat {*}[lmap line [lrange $table 1 3] {lrange $line 4 7}]
+} -match close -result {4.0 20.0 4.0 -100.0 9.2 20.2 8.0 -101.0 13.6 19.6 18.0 -103.0}
+
+# sweep without the reference
+
+test sweep-5 {missing ref set drops only the ref figures} -body {
+    set directory [file join $scratch sweep_no_ref]
+    synthetic::sweep_run $directory $dut_levels
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status [dict exists $printed psat_dbm] [dict exists $printed de_backoff_ref_pct] \
+        [dict exists $printed de_gain_backoff_pts] [regexp {no ref levels} $errors]
+} -result {0 1 0 0 1}
+
+test sweep-6 {ref sweep short of the back-off power is reported, not printed} -body {
+    set directory [file join $scratch sweep_low_ref]
+    set low [lmap row $ref_table {lreplace $row 1 1 [expr {[lindex $row 1] - 5}]}]
+    synthetic::sweep_run $directory [concat $dut_levels [synthetic::levels ref 11 $low]]
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status [dict exists $printed de_backoff_pct] [dict exists $printed de_backoff_ref_pct] \
+        [regexp {de_backoff_ref_pct not printed} $errors]
+} -result {0 1 0 1}
+
+# sweep faults, each must fail with a message and no figures
+
+proc sweep_fault {name change} {
+    global scratch dut_levels ref_levels
+    set directory [file join $scratch fault_$name]
+    synthetic::sweep_run $directory [concat $dut_levels $ref_levels]
+    uplevel 1 [list set directory $directory]
+    uplevel 1 $change
+    lassign [run_post sweep.tcl $directory] status output errors
+    list [expr {$status != 0}] [regexp -line {^\S+ = } $output] [string match sweep:* $errors] \
+        [string trim $errors]
+}
+
+proc rewrite {path map} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+}
+
+proc truncate_rows {path keep} {
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [lrange $lines 0 $keep] \n]
+    close $channel
+}
+
+foreach {name change pattern} {
+    no_folder       {file delete -force $directory}                                 {*SIGNOFF_DIR*}
+    no_levels       {file delete [file join $directory levels.txt]}                 {*levels.txt: no such file}
+    empty_levels    {close [open [file join $directory levels.txt] w]}             {*no dut levels}
+    no_level_file   {file delete [file join $directory dut_4.txt]}                 {*dut_4.txt: no such file}
+    empty_level     {close [open [file join $directory dut_2.txt] w]}              {*dut_2.txt: empty file}
+    no_column       {rewrite [file join $directory dut_3.txt] {" vout " " vx   "}} {*no column vout}
+    not_numeric     {rewrite [file join $directory dut_5.txt] {e-01 e-0x}}         {*is not a number}
+    time_backwards  {rewrite [file join $directory ref_12.txt] {" 1.00000000e-11 " " 3.00000000e-11 "}} {*time is not increasing*}
+    few_cycles      {truncate_rows [file join $directory dut_6.txt] 400}           {*5 whole cycles asked for}
+    short_line      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600" "dut 4 -4.000000"}} {*expected KIND INDEX PAV_DBM VPA}
+    bad_kind        {rewrite [file join $directory levels.txt] {"ref 12" "aux 12"}} {*neither dut nor ref}
+    same_drive      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000" "dut 4 -2.000000"}} {*not increasing*}
+    bad_supply      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600" "dut 4 -4.000000 0"}} {*not positive}
+} {
+    test sweep-fault-$name "sweep fails on $name" -body {
+        sweep_fault $name $change
+    } -match glob -result [list 1 0 1 $pattern]
+}
+
+test sweep-fault-no_compression {sweep that never compresses fails} -body {
+    set directory [file join $scratch fault_no_compression]
+    synthetic::sweep_run $directory [synthetic::levels dut 1 [lrange $dut_table 0 3]]
+    lassign [run_post sweep.tcl $directory] status output errors
+    list [expr {$status != 0}] [regexp -line {^\S+ = } $output] [string trim $errors]
+} -match glob -result {1 0 {*never falls 3 dB*}}
+
+test sweep-fault-backoff_range {back-off below the sweep fails} -body {
+    set directory [file join $scratch fault_backoff_range]
+    synthetic::sweep_run $directory [synthetic::levels dut 1 [lrange $dut_table 2 end]]
+    lassign [run_post sweep.tcl $directory] status output errors
+    list [expr {$status != 0}] [regexp -line {^\S+ = } $output] [string trim $errors]
+} -match glob -result {1 0 {*outside the swept range}}
+
+test sweep-fault-no_env {no SIGNOFF_DIR fails} -body {
+    lassign [run_post sweep.tcl ""] status output errors
+    list [expr {$status != 0}] $output [string trim $errors]
+} -result {1 {} {sweep: SIGNOFF_DIR does not name a run folder}}
+
+# stress
+
+set core_high {core_m1 {{0.8 1.0 0.0} {0.5 0.5 180.0} {0.3 0.0 0.0} {0.3 0.0 0.0}}}
+set core_low  {core_m2 {{0.6 0.6 0.0} {0.5 0.3 180.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}}
+set casc_high {casc_m1 {{2.5 2.4 0.0} {1.5 0.0 0.0} {0.5 0.4 180.0} {0.0 0.0 0.0}}}
+set casc_low  {casc_m2 {{2.0 1.0 0.0} {1.5 0.0 0.0} {0.3 0.0 0.0} {0.0 0.0 0.0}}}
+
+proc stress_case {name devices} {
+    global scratch
+    set directory [file join $scratch stress_$name]
+    synthetic::stress_run $directory $devices
+    return $directory
+}
+
+test stress-1 {worst of each group} -body {
+    lassign [run_post stress.tcl [stress_case order1 [concat $core_high $core_low $casc_low $casc_high]]] status output errors
+    list $status [dict get [figures $output] vpeak_core_v] [dict get [figures $output] vpeak_cascode_v]
+} -match close -result {0 1.8 4.9}
+
+test stress-2 {same answer with the devices in the other order} -body {
+    lassign [run_post stress.tcl [stress_case order2 [concat $casc_high $casc_low $core_low $core_high]]] status output errors
+    list $status [dict get [figures $output] vpeak_core_v] [dict get [figures $output] vpeak_cascode_v]
+} -match close -result {0 1.8 4.9}
+
+test stress-3 {worst device is named on stderr} -body {
+    lassign [run_post stress.tcl [stress_case names1 [concat $core_low $core_high $casc_high $casc_low]]] status output errors
+    list [regexp {worst core_ device is core_m1 } $errors] [regexp {worst casc_ device is casc_m1 } $errors]
+} -result {1 1}
+
+test stress-4 {worst follows the values when names swap} -body {
+    set swapped [string map {core_m1 core_m2 core_m2 core_m1 casc_m1 casc_m2 casc_m2 casc_m1} \
+        [concat $core_high $core_low $casc_high $casc_low]]
+    lassign [run_post stress.tcl [stress_case names2 $swapped]] status output errors
+    list [regexp {worst core_ device is core_m2 } $errors] [regexp {worst casc_ device is casc_m2 } $errors]
+} -result {1 1}
+
+foreach {name devices change pattern} {
+    no_file      {}                                   {file delete [file join $directory stress.txt]} {*stress.txt: no such file}
+    no_cascode   {$core_high $core_low}               {}                                             {*no casc_ devices}
+    no_core      {$casc_high}                         {}                                             {*no core_ devices}
+    bad_prefix   {thin_m1 {{0 1 0} {0 0 0} {0 0 0} {0 0 0}} $core_high $casc_high} {}              {*thin_m1 is neither core_ nor casc_}
+    no_terminal  {$core_high $casc_high}              {rewrite [file join $directory stress.txt] {core_m1.b core_m1.x}} {*core_m1.x is not DEVICE.d*}
+    not_numeric  {$core_high $casc_high}              {rewrite [file join $directory stress.txt] {e-01 e-0x}} {*is not a number}
+} {
+    test stress-fault-$name "stress fails on $name" -body {
+        set directory [stress_case fault_$name [subst $devices]]
+        if {$devices eq ""} {
+            file mkdir $directory
+            close [open [file join $directory stress.txt] w]
+        }
+        eval $change
+        lassign [run_post stress.tcl $directory] status output errors
+        list [expr {$status != 0}] [regexp -line {^\S+ = } $output] [string trim $errors]
+    } -match glob -result [list 1 0 $pattern]
+}
+
+# command-line fundamental
+
+set tone_path [tone_file cli.txt {vout {0.1 0.75 -35.0 0.1} ipa {0.042 0.01 10.0}}]
+
+test fundamental-cli-1 {amplitude and phase} -body {
+    set output [exec [info nameofexecutable] [file join $root meas fundamental.tcl] $tone_path vout]
+    set printed [figures $output]
+    list [dict get $printed vout_amp] [dict get $printed vout_phase_deg]
+} -match near -result {0.75 -35.0}
+
+test fundamental-cli-2 {mean over given cycles} -body {
+    set printed [figures [exec [info nameofexecutable] [file join $root meas fundamental.tcl] --mean $tone_path ipa 3]]
+    list [dict keys $printed] [dict get $printed ipa_mean]
+} -result {ipa_mean 0.0420000006}
+
+test fundamental-cli-3 {other fundamental picks the third harmonic} -body {
+    set printed [figures [exec [info nameofexecutable] [file join $root meas fundamental.tcl] --f0 2.7e9 $tone_path vout 15]]
+    list [dict get $printed vout_amp] [dict get $printed vout_phase_deg]
+} -match near -result [list 0.1 [expr {0.7 * 180 / acos(-1)}]]
+
+foreach {name arguments pattern} {
+    no_file      {nofile.txt vout}     {*no such file}
+    no_column    {$tone_path vx}       {*no column vx}
+    few_cycles   {$tone_path vout 9}   {*9 whole cycles asked for}
+    garbled      {$cases/nan.txt vout} {*is not a number}
+    no_arguments {}                    {usage:*}
+    bad_option   {--rms $tone_path vout} {usage:*}
+} {
+    test fundamental-cli-fault-$name "fundamental fails on $name" -body {
+        set status [catch {exec [info nameofexecutable] [file join $root meas fundamental.tcl] {*}[subst $arguments]} output]
+        list $status [regexp -line {^\S+ = } $output] [string match $pattern $output]
+    } -result {1 0 1}
+}
+
+file delete -force $scratch
+cleanupTests
