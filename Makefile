@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/angdor.toml
 SWEEP_DIR := build/signoff/angdor.sim.sweep/spec/sweep/tt
 
-.PHONY: all test test-meas test-seq test-combiner sweep signoff clean
+.PHONY: all test test-meas test-seq test-combiner sweep signoff results clean
 
 all: build/sequencer.vvp build/sequencer_cells.spice
 
@@ -24,6 +24,9 @@ sweep: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+results:
+	tclsh scripts/results_table.tcl build/signoff/angdor/spec/values.csv
 
 clean:
 	rm -rf build spec

@@ -5,8 +5,8 @@
 .subckt harness rfip rfin rfout vpa vdd vss bias_en drv_en drv_en_aux vgm vga vgaux vcas vbd
 
 xsplit rfip rfin ip in qp qn vbd vss splitter
-xdrvm ip in gmp gmn vbd vgm drv_en vdd vss driver loads=8
-xdrva qp qn gap gan vbd vgaux drv_en_aux vdd vss driver loads=2
+xdrvm ip in gmp gmn vbd vgm drv_en vdd vss driver loads=5
+xdrva qp qn gap gan vbd vgaux drv_en_aux vdd vss driver loads=4
 xmain gmp gmn mps mns vcas vss stage
 xaux gap gan aps ans vcas vss stage
 vimp mp mps 0

@@ -42,6 +42,7 @@ let compression = 28 - 20 * log10(vo_large / tran1.vo_small)
 echo "stress_compression_db = $&compression"
 
 if compression >= 3
+  linearize v(rfout) v(xamp.gmp) v(xamp.gmn) v(xamp.gap) v(xamp.gan) v(xamp.mp) v(xamp.mn) v(xamp.ap) v(xamp.an) v(vcas) v(xamp.xmain.sp) v(xamp.xmain.sn) v(xamp.xaux.sp) v(xamp.xaux.sn) v(xamp.xdrvm.dn) v(xamp.xdrva.dn) v(xamp.ip) v(xamp.qp) v(xamp.xdrvm.tail) v(xamp.xdrva.tail)
   let core_main_p.d = v(xamp.xmain.sp)
   let core_main_p.g = v(xamp.gmp)
   let core_main_p.s = 0 * v(rfout)

@@ -37,8 +37,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 echo "# kind index pav_dbm vpa" > levels.txt
-compose levels values (-12) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20 2 4 6 8 10
-compose kinds values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
+compose levels values (-12) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20 (-4) 0 2 4 6 8 10
+compose kinds values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1
 let index = 0
 while index < length(levels)
   let level = levels[index]

@@ -3,9 +3,10 @@
 
 xsplit rfip rfin ip in qp qn vbd vss splitter
 
-* main driver: 6 load units (100 ohm); auxiliary: 2 units (300 ohm), 1.7 times the gain at 900 MHz
-xdrvm ip in gmp gmn vbd vgm drv_en vdd vss driver loads=8
-xdrva qp qn gap gan vbd vga drv_en vdd vss driver loads=2
+* drivers: 5 load units (120 ohm) on the main, 4 (150 ohm) on the auxiliary, so the
+* auxiliary has 1.25 times the gain from the same resistor unit and device
+xdrvm ip in gmp gmn vbd vgm drv_en vdd vss driver loads=5
+xdrva qp qn gap gan vbd vga drv_en vdd vss driver loads=4
 
 xmain gmp gmn mp mn vcas vss stage
 xaux gap gan ap an vcas vss stage

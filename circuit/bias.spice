@@ -23,15 +23,19 @@ xsin pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2
 xsof su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * main gate bias replica
-* 4 of the stage's 80 fingers at 6 units, so the stage draws 20 times the replica current.
-* The pmos carries 14 units because 8 of them leave again through the vga drop.
-xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=14 ad=5.8 as=5.8 pd=41 ps=41
-xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=42 ps=63
-xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=12 as=15 pd=48 ps=60
+* 9 of the stage's 180 fingers at 6 units, so the stage draws 20 times the replica current.
+* The pmos carries 38 units because 32 of them leave again through the vga drop.
+xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=38 ad=5.8 as=5.8 pd=41 ps=41
+xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=13.05 as=14.5 pd=94 ps=106
+xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=27 as=30 pd=108 ps=126
 
-* auxiliary gate bias drop: 8 units across ra give 0.25 V, set by the ratio of ra to rs
-xra vgm vga vss sky130_fd_pr__res_high_po w=2 l=6.7
-xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=8 ad=11.6 as=11.6 pd=81 ps=81
+* auxiliary gate bias drop: 32 units across ra give 92 mV at tt, set by the ratio of ra to rs
+* The drop is kept this shallow because the drop grows by a fifth at ss_hot while the
+* auxiliary gate swing shrinks there. It costs about 0.4 points of back-off efficiency at tt
+* against a 0.2 V drop, and buys 2 dB of psat at ss_hot. The 117 ohm ra keeps the vga
+* source stiff, so the gate bias does not sag at full drive.
+xra vgm vga vss sky130_fd_pr__res_high_po w=8 l=1.6
+xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=32 ad=11.6 as=11.6 pd=81 ps=81
 
 * cascode gate: thick diode plus a ptat drop, 4 units to charge the cascode gates quickly
 xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=41 ps=41
@@ -39,8 +43,8 @@ xrc vcas cd vss sky130_fd_pr__res_high_po w=4 l=58
 xcd cd cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* driver bias: 4 units into one 5 um driver unit
-xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=41 ps=41
+* driver bias: 9 units into one 5 um driver unit, 4.5 mA a driver side at tt
+xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=9 ad=5.8 as=5.8 pd=41 ps=41
 xbd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * power-down

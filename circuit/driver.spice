@@ -2,7 +2,7 @@
 * current into a dummy on the same loads, so the output dc level never moves
 .subckt driver inp inn outp outn vbias vgate en vdd vss loads=6
 
-* input pair: 40 units of the 5 um bias device, 4 mA a side at 100 uA a unit
+* input pair: 40 units of the 5 um bias device, about 4.5 mA a side at tt
 xmp dn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 
@@ -10,7 +10,7 @@ xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=
 xdp dn vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 xdn dp vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 
-* steering switches: 4 ohm on, 32 mV at 8 mA
+* steering switches: 4 ohm on, 36 mV at 9 mA
 xsw tail en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=11.6 ps=22.2
 xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=11.6 ps=22.2
 
@@ -18,15 +18,19 @@ xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.9
 xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
-* loads: units of 600 ohm in parallel, so gain ratios between drivers track
+* loads: units of 600 ohm in parallel, so gain ratios between drivers track.
+* A gate can never swing up by more than its driver's dc drop, and that swing sets the
+* stage's peak current, so both drivers run near a 0.7 V drop.
 xrlp vdd dp vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads}
 xrln vdd dn vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads}
 
-* coupling to the stage gates: 4 pF, 44 ohm at 900 MHz against a 0.7 pF gate
+* coupling to the stage gates: 4 pF against the 900 um stage gate
+* A larger capacitor gives less auxiliary current at psat, because the gate bias then
+* recovers more slowly from the drop of the driver's mean output under drive.
 xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 m=1
 xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 m=1
 
-* gate bias feeds: 2 kohm, 10 ns with the coupling and gate capacitance
+* gate bias feeds: 2 kohm, about 11 ns with the coupling and gate capacitance
 xrfp vgate outp vss sky130_fd_pr__res_high_po w=1 l=4.99
 xrfn vgate outn vss sky130_fd_pr__res_high_po w=1 l=4.99
 

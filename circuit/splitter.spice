@@ -19,18 +19,18 @@ xc1b ap s1 sky130_fd_pr__cap_mim_m3_1 w=33.54 l=33.54 m=1
 xc1c ap s2 sky130_fd_pr__cap_mim_m3_1 w=33.54 l=33.54 m=1
 xc1d an s3 sky130_fd_pr__cap_mim_m3_1 w=33.54 l=33.54 m=1
 
-* second section: pole near 1.15 GHz, 200 ohm so the first is lightly loaded; the lag
-* capacitors are 0.35 pF and the lead ones 1.04 pF, which takes up the extra lag of the
-* auxiliary driver's larger load and leaves the stage currents 90 degrees apart
+* second section: pole near 1.15 GHz, 200 ohm so the first is lightly loaded. The lag
+* capacitors are 0.35 pF and the lead ones 0.67 pF. The difference sets the auxiliary
+* stage current 82 to 85 degrees behind the main one at psat over the corners.
 * outputs: ip/in lead to the main driver, qp/qn lag to the auxiliary driver
 xr2a s0 qp vss sky130_fd_pr__res_high_po w=4 l=1.19
 xr2b s1 ip vss sky130_fd_pr__res_high_po w=4 l=1.19
 xr2c s2 qn vss sky130_fd_pr__res_high_po w=4 l=1.19
 xr2d s3 in vss sky130_fd_pr__res_high_po w=4 l=1.19
 xc2a s3 qp sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0 m=1
-xc2b s0 ip sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 m=1
+xc2b s0 ip sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0 m=1
 xc2c s1 qn sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0 m=1
-xc2d s2 in sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 m=1
+xc2d s2 in sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0 m=1
 
 * estimated wire loads
 cwap ap vss 20f

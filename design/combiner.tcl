@@ -19,7 +19,7 @@ set q_coil  12.0
 
 # output capacitance of one stage, differential, at the quiescent point
 # (bench/stage_cout.spice at tt prints cdev_diff_pf)
-set cdev    0.22e-12
+set cdev    0.50e-12
 
 # coupling between the two halves of a centre-tapped winding
 set k_half  0.7

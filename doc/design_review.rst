@@ -32,11 +32,14 @@ Findings
      - An uneven feed of 1.4 from the splitter leaves the class-C aux at a
        fundamental ratio of 0.37 to 0.55, so Psat falls to 12 dBm.
      - serious
-     - The drive ratio comes from the drivers, whose gains are set by ratioed
-       loads of one resistor unit.
-     - ``sweep`` at tt and ss_hot prints both gate amplitudes,
+     - The uneven feed comes from the drivers, whose gains are set by
+       ratioed loads of one resistor unit, and from an auxiliary bias only
+       92 mV below the main one.
+     - ``sweep`` at every corner prints both gate amplitudes,
        ``gate_ratio_sat`` and the current ratio at psat; ``drive_ac`` prints
-       the small-signal ``gate_ratio``.
+       the small-signal ``gate_ratio`` (stretch row ``drive_ratio``). Open:
+       the gate ratio is 1.03 to 1.10, not 2.3 to 2.6, and the current ratio
+       at psat 0.84 at ss_hot (``doc/drive_budget.rst``).
    * - R3
      - Class-A drivers cannot give the aux swing inside the 25 mA quiescent
        limit, because a resistor-loaded stage on 1.62 V swings at most

@@ -3,10 +3,7 @@ source [file join $here wave.tcl]
 source [file join $here device.tcl]
 
 proc main {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
-        meas::fail "SIGNOFF_DIR does not name a run folder"
-    }
-    set data [meas::read_data [file join $::env(SIGNOFF_DIR) stress.txt]]
+    set data [meas::read_data [file join [meas::run_folder] stress.txt]]
 
     set groups [dict create core {} casc {}]
     foreach device [meas::devices $data] {

@@ -167,10 +167,7 @@ proc table_lines {rows} {
 
 proc main {} {
     global backoff ampm_span
-    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
-        meas::fail "SIGNOFF_DIR does not name a run folder"
-    }
-    set directory $::env(SIGNOFF_DIR)
+    set directory [meas::run_folder]
     set levels [read_levels [file join $directory levels.txt]]
 
     set dut [sweep_set $directory $levels dut]

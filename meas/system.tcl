@@ -3,10 +3,7 @@ source [file join $here wave.tcl]
 source [file join $here rf.tcl]
 
 proc main {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
-        meas::fail "SIGNOFF_DIR does not name a run folder"
-    }
-    set data [meas::read_data [file join $::env(SIGNOFF_DIR) system.txt]]
+    set data [meas::read_data [file join [meas::run_folder] system.txt]]
     lassign [meas::fundamental $data vout 10] amplitude
     puts "pout_dbm = [format %.6g [meas::dbm [meas::power $amplitude 50.0]]]"
 }

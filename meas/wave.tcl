@@ -11,6 +11,14 @@ proc meas::fail {message} {
     return -level 2 -code error -errorcode {MEAS} $message
 }
 
+proc meas::run_folder {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || ![file isdirectory $env(SIGNOFF_DIR)]} {
+        fail "SIGNOFF_DIR does not name a run folder"
+    }
+    return $env(SIGNOFF_DIR)
+}
+
 proc meas::number {text where} {
     variable number_pattern
     if {![regexp $number_pattern $text]} {
