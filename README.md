@@ -23,27 +23,32 @@ en, clk, rst_n --> sequencer --> bias_en --> bias (constant gm, start-up, power-
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was
-printed by `signoff run signoff/angdor.toml` on this tree, in the run
-recorded in `doc/runtime.rst`. Limits are the specification's. Rows marked
-unmet are on `signoff/pending` with their reasons.
+Every figure below is from the schematic (no block is drawn yet). They were
+printed by `signoff run signoff/angdor.toml` in the `.ci/run` of commit
+7e53c70 recorded in `doc/runtime.rst`, and the table was written from that
+run's `spec/values.csv` by `make results`. psat is taken at vpa 1.6 V at
+every corner, stress at vpa 2.5 V and power-down at 105 C (so ss_hot and
+ss_cold are the same run there); the other rows are at each corner's own
+supplies. Limits are the specification's. de_backoff and gain_backoff are
+unmet at the slow corners and stand on `signoff/pending` with their
+reasons, as is gain_backoff_mismatch (9.5 dB in the worst of ten mismatch samples at tt); ampm is a stretch row and gates nothing.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| function_tt, output power after wake-up (dBm) | at least 12 | RESULT | | | | |
-| function, the same at every corner (dBm) | at least 12 | RESULT | | | | |
-| psat at vpa 1.6 V (dBm) | at least 12 | RESULT | | | | |
-| de_backoff (%) | at least 20 | RESULT | | | | |
-| gain_backoff (dB) | at least 10 | RESULT | | | | |
-| ampm, stretch (deg) | at most 10 | RESULT | | | | |
-| stress_core at vpa 2.5 V (V) | at most 1.98 | RESULT | | | | |
-| stress_cascode at vpa 2.5 V (V) | at most 5.5 | RESULT | | | | |
-| quiescent at vpa 1.8 V (mA) | at most 25 | RESULT | | | | |
-| powerdown at 105 C (uA) | at most 10 | RESULT | | | | |
-| wake_time (ns) | at most 1000 | RESULT | | | | |
-| wake_bias (%) | at most 2 | RESULT | | | | |
-| startup | at least 0.9 | RESULT | | | | |
-| stability, mu_min | at least 1 | RESULT | | | | |
+| row | limit | unit | tt | ss_hot | ss_cold | ff_cold | netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | at least 12 | dBm | 16.23 |  |  |  | schematic |
+| function | at least 12 | dBm | 16.23 | 13.35 | 14.22 | 19.62 | schematic |
+| psat | at least 12 | dBm | 15.45 | 13.35 | 14.29 | 16.41 | schematic |
+| de_backoff | at least 20 | % | 21.38 | 15.79 | 17.97 | 25.52 | schematic |
+| gain_backoff | at least 10 | dB | 10.38 | 7.372 | 9.854 | 15.95 | schematic |
+| ampm | at most 10 (stretch) | deg | 6.899 | 11.65 | 13.22 | 4.623 | schematic |
+| stress_core | at most 1.98 | V | 1.723 | 1.654 | 1.639 | 1.935 | schematic |
+| stress_cascode | at most 5.5 | V | 4.602 | 4.33 | 4.348 | 5.012 | schematic |
+| quiescent | at most 25 | mA | 23.13 |  |  |  | schematic |
+| powerdown | at most 10 | uA | 0.4636 | 0.3723 | 0.3723 | 0.657 | schematic |
+| wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | schematic |
+| wake_bias | at most 2 | % | 0.003655 | 0.01462 | 0.01032 | 0.000975 | schematic |
+| startup | at least 0.9 |  | 0.9976 | 1 | 1 | 1 | schematic |
+| stability | at least 1 |  | 1.027 | 1.027 | 1.027 | 1.027 | schematic |
 
 The real-number model, the sequencer's own rows (self-checking bench, reset
 test, OpenROAD flow) and the drawn core are not built yet; their rows stand
@@ -78,7 +83,7 @@ and on its synthesised netlist, and the combiner's generator check):
 | `bench/` | ngspice decks, one a bench, and `harness.spice`, the macro's blocks opened up with ammeters for the benches that need stage currents |
 | `meas/` | Tcl measurement procedures and the post scripts of the sweep, stress and system benches |
 | `design/` | the combiner's closed-form design script |
-| `scripts/`, `mk/` | the sequencer's synthesis script and make rules |
+| `scripts/`, `mk/` | the sequencer's synthesis script, the results-table writer and make rules |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, the sequencer's self-check, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design notes, the design review table, design failures, the drive budget and run times |
+| `doc/` | the design review table (`design_review.rst`), design failures (`failures.rst`), the drive budget (`drive_budget.rst`), the layout rules (`layout.rst`) and run times (`runtime.rst`) |
