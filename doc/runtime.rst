@@ -19,6 +19,10 @@ Run times are CPU and wall-clock seconds on this project's design machine
      - 3 min 32 s
      - 22 min 55 s
      - 30 min of wall time
+   * - Whole CI again (``.ci/run`` in a fresh clone, commit 2e24e9c, same circuits)
+     - 4 min 9 s
+     - 25 min 41 s
+     - 30 min of wall time
 
 The sweep figure is half of ``signoff sim signoff/angdor.toml sweep --corner
 tt --samples 0``, which runs the deck twice (at vpa 1.8 V for the corner's
