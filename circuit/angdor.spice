@@ -3,8 +3,9 @@
 
 xsplit rfip rfin ip in qp qn vbd vss splitter
 
-* drivers: 5 load units (120 ohm) on the main, 4 (150 ohm) on the auxiliary, so the
-* auxiliary has 1.25 times the gain from the same resistor unit and device
+* drivers: 5 load units (120 ohm) on the main, 4 (150 ohm) on the auxiliary, from the
+* same resistor unit and device; with the stage gates as load the auxiliary gate swings
+* only 1.03 to 1.10 times the main one at 900 MHz
 xdrvm ip in gmp gmn vbd vgm drv_en vdd vss driver loads=5
 xdrva qp qn gap gan vbd vga drv_en vdd vss driver loads=4
 

@@ -20,7 +20,7 @@ xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2
 
 * loads: units of 600 ohm in parallel, so gain ratios between drivers track.
 * A gate can never swing up by more than its driver's dc drop, and that swing sets the
-* stage's peak current, so both drivers run near a 0.7 V drop.
+* stage's peak current, so the drops are kept at 0.54 V (5 units) and 0.68 V (4 units).
 xrlp vdd dp vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads}
 xrln vdd dn vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads}
 

@@ -21,7 +21,7 @@ xc1d an s3 sky130_fd_pr__cap_mim_m3_1 w=33.54 l=33.54 m=1
 
 * second section: pole near 1.15 GHz, 200 ohm so the first is lightly loaded. The lag
 * capacitors are 0.35 pF and the lead ones 0.67 pF. The difference sets the auxiliary
-* stage current 82 to 85 degrees behind the main one at psat over the corners.
+* stage current 85 to 88 degrees behind the main one at psat over the corners.
 * outputs: ip/in lead to the main driver, qp/qn lag to the auxiliary driver
 xr2a s0 qp vss sky130_fd_pr__res_high_po w=4 l=1.19
 xr2b s1 ip vss sky130_fd_pr__res_high_po w=4 l=1.19

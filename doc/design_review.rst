@@ -121,7 +121,7 @@ Findings
        share to its 1 uA budget.
    * - S2
      - Capacitance-only extraction hides the wiring resistance of the core,
-       worth about 1.3 points of back-off drain efficiency.
+       worth about 1.3 points of back-off drain efficiency by hand estimate.
      - serious
      - Extract resistance and capacitance on the core's drain, source,
        cascode and ground nets, and simulate the power, efficiency and gain

@@ -20,7 +20,8 @@ Start-up branch stuck off at ss_cold
 
 The first start-up branch joined the pmos and nmos gates of the constant-gm
 core. At ss_cold the two thresholds add to more than 1.62 V, so the joined
-state is itself stable and the reference stayed at 0.24 uA. The start-up
+state is itself stable and the reference stayed at 0.24 uA (``startup``,
+ss_cold). The start-up
 device now pulls the pmos gate to vss instead.
 
 Bias reference in strong inversion
@@ -28,7 +29,7 @@ Bias reference in strong inversion
 
 With its nfets in strong inversion the constant-gm reference fell to 0.6 of
 its tt value at ss_cold, which took the main stage's quiescent current down
-to 1.5 mA. The core nfets are now w/l = 40 near weak inversion, which holds
+to 1.5 mA (``bias_check``, ss_cold and tt). The core nfets are now w/l = 40 near weak inversion, which holds
 ss_cold at 0.7 of tt.
 
 Gain expansion of the class-AB main stage

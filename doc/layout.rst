@@ -18,8 +18,9 @@ Rules for the drawn core:
   ``circuit/angdor.spice``), so the extracted netlist then replaces the
   schematic for both the main and the auxiliary stage in every row.
 - The drain, source, cascode and ground nets of the core are extracted with
-  resistance as well as capacitance (``parasitics = "rc"``). A few ohms on
-  each side cost about 1.3 points of back-off drain efficiency, which a
+  resistance as well as capacitance (``parasitics = "rc"``). By the review's
+  hand estimate (case S2 of ``doc/design_review.rst``, not simulated here),
+  3 ohm a side costs about 1.3 points of back-off drain efficiency, which a
   capacitance-only netlist hides.
 - The stage's output capacitance is measured again on the extracted netlist
   (``bench/stage_cout.spice``) and the combiner regenerated from it with
