@@ -1,44 +1,41 @@
-input-power sweep of the doherty amplifier, one transient a level
-.param pav_dbm=0 ref=0
+input-power sweep of the doherty amplifier, one settled transient a level
+.include circuit/angdor.spice
+.include bench/supplies.spice
+.include bench/source.spice
+.param ref=0 tsettle=150n tcheck=100n
 .csparam vpa_supply={vpa}
-.param amp={sqrt(8*50*1e-3*10**(pav_dbm/10))}
+.csparam tstop={tsettle + tcheck}
+.csparam tkeep={tsettle - 6n}
+.csparam check_ns={tcheck * 1e9}
 
-* 50 ohm differential source, two 25 ohm legs in antiphase
-vsp sp 0 dc 0 sin(0 {amp/2} 900meg)
-vsn sn 0 dc 0 sin(0 {-amp/2} 900meg)
-rsp sp rfip 25
-rsn sn rfin 25
+* the aux-off reference grounds both auxiliary gates from the bench
+rgap xdut.gap 0 {1e12 - ref * (1e12 - 1)}
+rgan xdut.gan 0 {1e12 - ref * (1e12 - 1)}
 
-* supplies through package resistance
-vpa vpa_s 0 {vpa}
-rpa vpa_s vpa 0.1
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.1
+* static enable behind 100 ohm
 ven en_s 0 {vdd}
 ren en_s en 100
 rl rfout 0 50
+xdut rfip rfin rfout vpa vdd 0 en en angdor
 
-* the blocks, opened up; the reference run steers the auxiliary driver off
-* and grounds its gate bias
-.include bench/harness.spice
-xamp rfip rfin rfout vpa vdd 0 en en en_aux vgm vga vgaux vcas vbd harness
-raux vga vgaux {1 + ref * 1e9}
-rauxoff vgaux 0 {1e9 - ref * (1e9 - 1)}
-renaux en en_aux {1 + ref * 1e9}
-renaxoff en_aux 0 {1e9 - ref * (1e9 - 1)}
-
-.save sp sn rfout xamp.gmp xamp.gmn xamp.gap xamp.gan xamp.mp xamp.mn xamp.ap xamp.an
-+ v.xamp.vimp#branch v.xamp.vimn#branch v.xamp.viap#branch v.xamp.vian#branch
-+ @m.xamp.xdrvm.xmp.msky130_fd_pr__nfet_01v8[id] @m.xamp.xdrva.xmp.msky130_fd_pr__nfet_01v8[id]
+.save sp sn rfout i(vpa) xdut.gmp xdut.gmn xdut.gap xdut.gan xdut.mp xdut.mn xdut.ap xdut.an
++ xdut.vgm xdut.vga xdut.vcas
++ l.xdut.xcomb.l1sa#branch l.xdut.xcomb.l1sb#branch l.xdut.xcomb.l1p#branch
++ l.xdut.xcomb.l2pa#branch l.xdut.xcomb.l2pb#branch
++ @c.xdut.xcomb.xce1.c1[i] @c.xdut.xcomb.xce2.c1[i]
++ @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-echo "# kind index pav_dbm vpa" > levels.txt
-compose levels values (-12) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20 (-4) 0 2 4 6 8 10
-compose kinds values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1
+echo "# kind index pav_dbm vpa check_ns" > levels.txt
+
+* gain is flat below -14 dBm; 2 dB steps where back-off and compression fall
+compose levels values (-20) (-14) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20 2 4 6 8 10
+compose kinds values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
 let index = 0
 while index < length(levels)
   let level = levels[index]
@@ -51,22 +48,30 @@ while index < length(levels)
   alterparam ref = $&isref
   alterparam pav_dbm = $&level
   reset
-  tran 10p 50n 28n 10p
+  tran 20p $&tstop $&tkeep 20p
   let vin = v(sp) - v(sn)
   let vout = v(rfout)
-  let ipa_main = i(v.xamp.vimp) + i(v.xamp.vimn)
-  let ipa_aux = i(v.xamp.viap) + i(v.xamp.vian)
-  let vgm_d = v(xamp.gmp) - v(xamp.gmn)
-  let vga_d = v(xamp.gap) - v(xamp.gan)
-  let vdm_d = v(xamp.mp) - v(xamp.mn)
-  let vda_d = v(xamp.ap) - v(xamp.an)
-  let idm_d = (i(v.xamp.vimn) - i(v.xamp.vimp)) / 2
-  let ida_d = (i(v.xamp.vian) - i(v.xamp.viap)) / 2
-  let idrv_main = @m.xamp.xdrvm.xmp.msky130_fd_pr__nfet_01v8[id]
-  let idrv_aux = @m.xamp.xdrva.xmp.msky130_fd_pr__nfet_01v8[id]
-  linearize vin vout ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d idrv_main idrv_aux
-  wrdata {$kind}_{$&index}.txt vin vout ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d idrv_main idrv_aux
-  echo "$kind $&index $&level $&vpa_supply" >> levels.txt
+  let ipa = -i(vpa)
+  let ipa_main = l.xdut.xcomb.l1sb#branch - l.xdut.xcomb.l1sa#branch
+  let ipa_aux = l.xdut.xcomb.l2pb#branch - l.xdut.xcomb.l2pa#branch
+  let vgm_d = v(xdut.gmp) - v(xdut.gmn)
+  let vga_d = v(xdut.gap) - v(xdut.gan)
+  let vdm_d = v(xdut.mp) - v(xdut.mn)
+  let vda_d = v(xdut.ap) - v(xdut.an)
+  let idm_d = (l.xdut.xcomb.l1sa#branch + l.xdut.xcomb.l1sb#branch) / 2 + @c.xdut.xcomb.xce1.c1[i]
+  let ida_d = l.xdut.xcomb.l1p#branch + (l.xdut.xcomb.l2pa#branch + l.xdut.xcomb.l2pb#branch) / 2 + @c.xdut.xcomb.xce2.c1[i]
+  let bias_vgm = v(xdut.vgm)
+  let bias_vga = v(xdut.vga)
+  let bias_vcas = v(xdut.vcas)
+  let bias_gm = (v(xdut.gmp) + v(xdut.gmn)) / 2
+  let bias_ga = (v(xdut.gap) + v(xdut.gan)) / 2
+  let idrv_main_p = @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[id]
+  let idrv_main_n = @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[id]
+  let idrv_aux_p = @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[id]
+  let idrv_aux_n = @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[id]
+  linearize vin vout ipa ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
+  wrdata {$kind}_{$&index}.txt vin vout ipa ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
+  echo "$kind $&index $&level $&vpa_supply $&check_ns" >> levels.txt
   setplot const
   let index = index + 1
 end

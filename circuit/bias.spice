@@ -1,5 +1,5 @@
 * constant-gm bias generator with start-up and power-down
-.subckt bias en vdd vss vgm vga vcas vbd
+.subckt bias en vdd vss vgm vga vcas vbd aux_drop_l=2.6
 
 * enable inverter: sized for the switch gates below
 xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17
@@ -9,7 +9,7 @@ xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps
 * w/l of 40 keeps the nfets near weak inversion, where the current follows T/R rather than
 * the mobility. This holds the ss_cold reference at 0.7 of tt instead of 0.6.
 xn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81 ps=81
-xn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=4 ad=11.6 as=11.6 pd=81 ps=81
+xn2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=4 mult=4 ad=11.6 as=11.6 pd=81 ps=81
 xrs rs vss vss sky130_fd_pr__res_high_po w=1 l=5.5
 xp3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
 xp4 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
@@ -23,28 +23,27 @@ xsin pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2
 xsof su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * main gate bias replica
-* 9 of the stage's 180 fingers at 6 units, so the stage draws 20 times the replica current.
-* The pmos carries 38 units because 32 of them leave again through the vga drop.
-xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=38 ad=5.8 as=5.8 pd=41 ps=41
+* 9 of the stage's 180 fingers at 6 units, so the stage draws 20 times the replica current
+xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=6 mult=6 ad=5.8 as=5.8 pd=41 ps=41
 xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=13.05 as=14.5 pd=94 ps=106
 xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=27 as=30 pd=108 ps=126
 
-* auxiliary gate bias drop: 32 units across ra give 92 mV at tt, set by the ratio of ra to rs
-* The drop is kept this shallow because the drop grows by a fifth at ss_hot while the
-* auxiliary gate swing shrinks there. It costs about 0.4 points of back-off efficiency at tt
-* against a 0.2 V drop, and buys 2 dB of psat at ss_hot. The 117 ohm ra keeps the vga
-* source stiff, so the gate bias does not sag at full drive.
-xra vgm vga vss sky130_fd_pr__res_high_po w=8 l=1.6
-xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=32 ad=11.6 as=11.6 pd=81 ps=81
+* auxiliary gate bias: its own replica, so its mismatch is drawn apart from the main's
+* 16 units across ra set the class-c depth below the replica
+xpra rta pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=22 mult=22 ad=5.8 as=5.8 pd=41 ps=41
+xrpa rpa rta vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=13.05 as=14.5 pd=94 ps=106
+xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=27 as=30 pd=108 ps=126
+xra rta vga vss sky130_fd_pr__res_high_po w=4 l={aux_drop_l}
+xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=16 mult=16 ad=11.6 as=11.6 pd=81 ps=81
 
-* cascode gate: thick diode plus a ptat drop, 4 units to charge the cascode gates quickly
-xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=41 ps=41
-xrc vcas cd vss sky130_fd_pr__res_high_po w=4 l=58
-xcd cd cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* cascode gate: thick over thin diode, 10 units, about 600 ohm so vcas holds under drive
+xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=10 mult=10 ad=5.8 as=5.8 pd=41 ps=41
+xcd vcas vcas cd vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=3 as=5 pd=23 ps=30
+xcdt cd cd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12 ps=24
+xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 m=1
 
 * driver bias: 9 units into one 5 um driver unit, 4.5 mA a driver side at tt
-xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=9 ad=5.8 as=5.8 pd=41 ps=41
+xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=9 mult=9 ad=5.8 as=5.8 pd=41 ps=41
 xbd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * power-down
@@ -64,6 +63,8 @@ cwsu su vss 5f
 cwvgm vgm vss 30f
 cwvga vga vss 30f
 cwvcas vcas vss 40f
+cwrta rta vss 30f
+cwcd cd vss 10f
 cwvbd vbd vss 30f
 cwenb enb vss 15f
 .ends bias

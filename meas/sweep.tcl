@@ -25,10 +25,10 @@ proc read_levels {path} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set where "$path:$line_number"
-        if {[catch {llength $line} count] || $count != 4} {
-            meas::fail "$where: expected KIND INDEX PAV_DBM VPA"
+        if {[catch {llength $line} count] || $count != 5} {
+            meas::fail "$where: expected KIND INDEX PAV_DBM VPA CHECK_NS"
         }
-        lassign $line kind index pav vpa
+        lassign $line kind index pav vpa check
         if {$kind ni {dut ref}} {
             meas::fail "$where: kind '$kind' is neither dut nor ref"
         }
@@ -40,10 +40,14 @@ proc read_levels {path} {
         if {$vpa <= 0} {
             meas::fail "$where: PA supply $vpa V is not positive"
         }
+        set check [meas::number $check $where]
+        if {$check <= 0} {
+            meas::fail "$where: settling check of $check ns is not positive"
+        }
         if {[dict exists $levels $kind $index]} {
             meas::fail "$where: $kind $index appears twice"
         }
-        dict set levels $kind $index [dict create pav $pav vpa $vpa]
+        dict set levels $kind $index [dict create pav $pav vpa $vpa check $check]
     }
     if {![dict exists $levels dut]} {
         meas::fail "$path: no dut levels"
@@ -55,7 +59,19 @@ proc stage_power {vamp vphase iamp iphase} {
     expr {$vamp * $iamp * cos(($vphase - $iphase) * acos(-1) / 180) / 2}
 }
 
-proc level_figures {path pav vpa} {
+# output power and drain efficiency of one window
+proc window_power {data cycles vpa} {
+    global load
+    lassign [meas::fundamental $data vout $cycles] amplitude
+    set pout_w [meas::power $amplitude $load]
+    set dc_w [expr {$vpa * [meas::mean $data ipa $cycles]}]
+    if {$dc_w <= 0} {
+        meas::fail "[dict get $data file]: PA supply power $dc_w W is not positive"
+    }
+    list $pout_w $dc_w
+}
+
+proc level_figures {path pav vpa check_ns} {
     global cycles load
     set data [meas::read_data $path]
     set figures [dict create pav $pav vpa $vpa]
@@ -64,23 +80,20 @@ proc level_figures {path pav vpa} {
         lassign [meas::fundamental $data $name $cycles] amplitude phase
         dict set figures $name [dict create amp $amplitude phase $phase]
     }
-    set supply 0.0
-    foreach name {ipa_main ipa_aux} {
-        set supply [expr {$supply + [meas::mean $data $name $cycles]}]
-    }
 
     # output and drain efficiency
-    set pout_w [meas::power [dict get $figures vout amp] $load]
-    set dc_w [expr {$vpa * $supply}]
-    if {$dc_w <= 0} {
-        meas::fail "$path: PA supply power $dc_w W is not positive"
-    }
+    lassign [window_power $data $cycles $vpa] pout_w dc_w
     dict set figures pout_w $pout_w
     dict set figures pout_dbm [meas::dbm $pout_w]
     dict set figures gain_db [expr {[dict get $figures pout_dbm] - $pav}]
     dict set figures dc_w $dc_w
     dict set figures de_pct [expr {100 * $pout_w / $dc_w}]
     dict set figures phase_deg [meas::wrap [expr {[dict get $figures vout phase] - [dict get $figures vin phase]}]]
+
+    # the same window check_ns earlier
+    lassign [window_power [meas::earlier $data [expr {$check_ns * 1e-9}]] $cycles $vpa] early_w early_dc_w
+    dict set figures settle_db [expr {[dict get $figures pout_dbm] - [meas::dbm $early_w]}]
+    dict set figures settle_de_pts [expr {[dict get $figures de_pct] - 100 * $early_w / $early_dc_w}]
 
     # stage output power and the main load
     set stage_w 0.0
@@ -98,23 +111,26 @@ proc level_figures {path pav vpa} {
         : ""}]
     dict set figures lag_deg [meas::wrap [expr {[dict get $figures idm_d phase] - [dict get $figures ida_d phase]}]]
 
-    set drivers [meas::columns_like $data idrv_*]
-    if {[llength $drivers] > 0} {
-        set least {}
-        foreach name $drivers {
-            lappend least [meas::minimum $data $name $cycles]
-        }
-        dict set figures idrv_min [tcl::mathfunc::min {*}$least]
-    } else {
-        dict set figures idrv_min ""
+    # bias levels and driver currents
+    set bias [dict create]
+    foreach name [meas::columns_like $data bias_*] {
+        dict set bias $name [meas::mean $data $name $cycles]
     }
+    dict set figures bias $bias
+    set drivers [dict create]
+    foreach name [meas::columns_like $data idrv_*] {
+        dict set drivers $name [dict create \
+            least [meas::minimum $data $name $cycles] mean [meas::mean $data $name $cycles]]
+    }
+    dict set figures drivers $drivers
     return $figures
 }
 
 proc sweep_set {directory levels kind} {
     set rows {}
     dict for {index level} [dict get $levels $kind] {
-        set figures [level_figures [file join $directory ${kind}_$index.txt] [dict get $level pav] [dict get $level vpa]]
+        set figures [level_figures [file join $directory ${kind}_$index.txt] \
+            [dict get $level pav] [dict get $level vpa] [dict get $level check]]
         dict set figures kind $kind
         dict set figures index $index
         lappend rows $figures
@@ -144,9 +160,9 @@ proc optional {name script} {
 }
 
 proc table_lines {rows} {
-    set lines [list [format "%-4s %5s %8s %6s %8s %7s %7s %9s %8s %8s %8s %8s %7s %7s %7s %7s %8s" \
+    set lines [list [format "%-4s %5s %8s %6s %8s %7s %7s %9s %8s %8s %8s %8s %7s %7s %7s %7s %8s %9s" \
         kind index pav_dbm vpa_v pout_dbm gain_db de_pct phase_deg idc_ma idm_ma ida_ma lag_deg \
-        vgm_v vga_v vdm_v vda_v rload_ohm]]
+        vgm_v vga_v vdm_v vda_v rload_ohm settle_db]]
     foreach row $rows {
         set rload [dict get $row rload_main_ohm]
         if {$rload eq ""} {
@@ -154,13 +170,13 @@ proc table_lines {rows} {
         } else {
             set rload [format %.2f $rload]
         }
-        lappend lines [format "%-4s %5d %8.3f %6.3f %8.3f %7.3f %7.2f %9.2f %8.3f %8.3f %8.3f %8.2f %7.4f %7.4f %7.4f %7.4f %8s" \
+        lappend lines [format "%-4s %5d %8.3f %6.3f %8.3f %7.3f %7.2f %9.2f %8.3f %8.3f %8.3f %8.2f %7.4f %7.4f %7.4f %7.4f %8s %9.4f" \
             [dict get $row kind] [dict get $row index] [dict get $row pav] [dict get $row vpa] \
             [dict get $row pout_dbm] [dict get $row gain_db] [dict get $row de_pct] [dict get $row phase_deg] \
             [expr {1e3 * [dict get $row dc_w] / [dict get $row vpa]}] \
             [expr {1e3 * [dict get $row idm_d amp]}] [expr {1e3 * [dict get $row ida_d amp]}] [dict get $row lag_deg] \
             [dict get $row vgm_d amp] [dict get $row vga_d amp] [dict get $row vdm_d amp] [dict get $row vda_d amp] \
-            $rload]
+            $rload [dict get $row settle_db]]
     }
     return $lines
 }
@@ -215,7 +231,37 @@ proc main {} {
         expr {"" in [lrange $passive $index [expr {$index + 1}]] ? "" : [meas::at_output $pout $passive $target]}
     }
 
-    # driver current at the level nearest the psat drive
+    # settling, gain flatness and load modulation
+    set settle 0.0
+    set settle_de 0.0
+    foreach row $dut {
+        set settle [expr {max($settle, abs([dict get $row settle_db]))}]
+        set settle_de [expr {max($settle_de, abs([dict get $row settle_de_pts]))}]
+    }
+    dict set figures settle_db $settle
+    dict set figures settle_de_pts $settle_de
+    set gains [pick $dut gain_db]
+    dict set figures gain_step_db [expr {[lindex $gains 1] - [lindex $gains 0]}]
+    optional load_ratio {
+        expr {[dict exists $figures rload_main_sat_ohm] && [dict exists $figures rload_main_backoff_ohm]
+            ? [dict get $figures rload_main_backoff_ohm] / [dict get $figures rload_main_sat_ohm] : ""}
+    }
+
+    # bias sag at the psat drive against the lowest level
+    set quiet [dict get [lindex $dut 0] bias]
+    set worst 0.0
+    dict for {name value} $quiet {
+        set moved [expr {1e3 * ([meas::at_position [pick $dut bias $name] $position] - $value)}]
+        dict set figures sag_[string range $name 5 end]_mv $moved
+        set worst [expr {max($worst, abs($moved))}]
+    }
+    if {[dict size $quiet] > 0} {
+        dict set figures bias_sag_mv $worst
+    } else {
+        note "bias_sag_mv not printed: no bias_* columns"
+    }
+
+    # least driver current at the level nearest the psat drive, against its quiescent mean
     set nearest 0
     set drive [dict get $sat pin_dbm]
     for {set k 1} {$k < [llength $pav]} {incr k} {
@@ -223,11 +269,23 @@ proc main {} {
             set nearest $k
         }
     }
-    set least [dict get [lindex $dut $nearest] idrv_min]
-    if {$least eq ""} {
+    set quiet [dict get [lindex $dut 0] drivers]
+    set loud [dict get [lindex $dut $nearest] drivers]
+    if {[dict size $quiet] == 0} {
         note "idrv_min_sat_ma not printed: no idrv_* columns"
     } else {
-        dict set figures idrv_min_sat_ma [expr {1e3 * $least}]
+        set least {}
+        set ratios {}
+        dict for {name quiescent} $quiet {
+            set mean [dict get $quiescent mean]
+            if {$mean <= 0} {
+                meas::fail "driver $name carries no quiescent current"
+            }
+            lappend least [dict get $loud $name least]
+            lappend ratios [expr {[dict get $loud $name least] / $mean}]
+        }
+        dict set figures idrv_min_sat_ma [expr {1e3 * [tcl::mathfunc::min {*}$least]}]
+        dict set figures idrv_min_ratio [tcl::mathfunc::min {*}$ratios]
     }
 
     # aux-off reference
@@ -238,7 +296,7 @@ proc main {} {
         meas::check_levels [pick $ref pav] $ref_pout
         optional de_backoff_ref_pct {meas::at_output $ref_pout [pick $ref de_pct] $target}
         if {[dict exists $figures de_backoff_ref_pct]} {
-            dict set figures de_gain_backoff_pts [expr {[dict get $figures de_backoff_pct] - [dict get $figures de_backoff_ref_pct]}]
+            dict set figures aux_cost_pts [expr {[dict get $figures de_backoff_ref_pct] - [dict get $figures de_backoff_pct]}]
         }
         lappend rows {*}$ref
     } else {

@@ -280,3 +280,24 @@ proc meas::minimum {data name {cycles 5} {frequency {}}} {
     lassign [window $data $name $cycles $frequency] time values
     return [tcl::mathfunc::min {*}$values]
 }
+
+# the same data cut off the given time before its last sample, for a settling check
+proc meas::earlier {data seconds} {
+    if {![string is double -strict $seconds] || $seconds <= 0} {
+        fail "time offset '$seconds' is not a positive number"
+    }
+    set time [column $data time]
+    set stop [expr {[lindex $time end] - $seconds}]
+    set count 0
+    foreach t $time {
+        if {$t > $stop * (1 + 1e-12)} break
+        incr count
+    }
+    if {$count < 2} {
+        fail "[dict get $data file]: nothing [format %g [expr {$seconds * 1e9}]] ns before the last sample"
+    }
+    dict for {name values} [dict get $data columns] {
+        dict set data columns $name [lrange $values 0 [expr {$count - 1}]]
+    }
+    return $data
+}
