@@ -1,29 +1,70 @@
-combiner loads and passive efficiency with ideal doherty currents
-.param ia_mag=0
+combiner loads and passive efficiency, both stages at their quiescent point
+.param aux_ratio=0
 
-* stage currents: main alone, then the aux equal and lagging by 90 degrees
+* supplies and the real bias
 vpa vpa 0 {vpa}
-rl out 0 50
-im mn mp dc 0 ac 1
-ia an ap dc 0 ac {ia_mag} -90
+vdd vdd 0 {vdd}
+xbias vdd vdd 0 vgm vga vcas vbd bias
+
+* stages: main class ab, aux class c, gates held at their bias
+xmain vgm vgm mps mns vcas 0 stage
+xaux vga vga aps ans vcas 0 stage
+
+* stage currents: the main alone, then the aux aux_ratio times the main, lagging 90 degrees
+im mns mps dc 0 ac 1
+ia ans aps dc 0 ac {aux_ratio} -90
+
+* ammeters into the combiner ports
+vimp mps mp 0
+vimn mns mn 0
+viap aps ap 0
+vian ans an 0
 xcomb mp mn ap an vpa out 0 combiner
+rl out 0 50
 
 .control
 set num_threads=1
-ac lin 1 900meg 900meg
-let rload_main_backoff = real(v(mp, mn))
-let passive = 100 * (mag(v(out))^2 / 100) / (real(v(mp, mn)) / 2)
-echo "rload_main_backoff_ohm = $&rload_main_backoff"
-echo "passive_eff_backoff_pct = $&passive"
+let rmain_backoff = 0
+op
+let vcas_op = v(vcas)
+let imain_op = -1000 * (i(vimp) + i(vimn))
+if vcas_op < 1 or vcas_op > 2 or imain_op < 0.1
+  echo "bias not at its quiescent point: vcas $&vcas_op V, main $&imain_op mA"
+  quit 1
+end
+echo "vcas_op_v = $&vcas_op"
+echo "main_idle_ma = $&imain_op"
 
-alterparam ia_mag=1
+* back-off: what the aux stage's own output takes counts against the network
+ac lin 1 900meg 900meg
+let pout = mag(v(out))^2 / 100
+let pmain = 0.5 * real(v(mp) * conj(i(vimp)) + v(mn) * conj(i(vimn)))
+let eff = 100 * pout / pmain
+let zmain = v(mps, mns)
+let const.rmain_backoff = real(zmain)
+let xmain_backoff = imag(zmain)
+echo "eff_backoff_pct = $&eff"
+echo "main_r_backoff_ohm = $&const.rmain_backoff"
+echo "main_x_backoff_ohm = $&xmain_backoff"
+
+alterparam aux_ratio=1.1
 reset
 ac lin 1 900meg 900meg
-let rload_main_peak = real(v(mp, mn))
-let rload_aux_peak = 0 - imag(v(ap, an))
-let passive = 100 * (mag(v(out))^2 / 100) / ((rload_main_peak + rload_aux_peak) / 2)
-echo "rload_main_peak_ohm = $&rload_main_peak"
-echo "rload_aux_peak_ohm = $&rload_aux_peak"
-echo "passive_eff_peak_pct = $&passive"
+let pout = mag(v(out))^2 / 100
+let pports = 0.5 * real(v(mp) * conj(i(vimp)) + v(mn) * conj(i(vimn)) + v(ap) * conj(i(viap)) + v(an) * conj(i(vian)))
+let eff = 100 * pout / pports
+let zmain = v(mps, mns)
+let zaux = v(aps, ans) * j(1) / 1.1
+let rmain_peak = real(zmain)
+let xmain_peak = imag(zmain)
+let raux_peak = real(zaux)
+let xaux_peak = imag(zaux)
+let ratio = const.rmain_backoff / rmain_peak
+echo "eff_peak_pct = $&eff"
+echo "main_r_peak_ohm = $&rmain_peak"
+echo "main_x_peak_ohm = $&xmain_peak"
+echo "load_ratio = $&ratio"
+echo "aux_r_peak_ohm = $&raux_peak"
+echo "aux_x_peak_ohm = $&xaux_peak"
 .endc
 .end

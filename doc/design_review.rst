@@ -147,3 +147,28 @@ Findings
      - ``startup`` at every corner; the project's row ``startup_reference``
        bounds ``iref_ua``; the planted fault ``startup_gate_on_en`` must
        fail the startup row.
+   * - M3
+     - The closed form is lossless. With Q = 12 coils its values present
+       215-j44 ohm to the main stage at back-off, and ``combiner_ac`` at tt
+       reads 39.3% with the main alone and 59.4% at the peak on that
+       netlist.
+     - serious
+     - ``design/combiner.tcl`` solves the network again with each coil's
+       series resistance, keeping Z4 at Ropt/2 and the main load real at
+       back-off and at the peak. The main then sees 217 ohm at back-off and
+       117 ohm at the peak (ratio 1.86), but the passive efficiency does not
+       rise, because the peak condition holds the aux node at 6.2 pF while
+       back-off efficiency peaks at 4.7 pF. There the network passes
+       44.2% at tt and 43.5% at ss_hot with a peak load of 162-j61 ohm and a
+       load ratio of 1.30 at ff_cold. Open: ``combiner_eff_backoff`` and
+       ``combiner_eff_peak`` stand on ``signoff/pending``.
+     - ``combiner_ac`` at every corner prints ``eff_backoff_pct``,
+       ``eff_peak_pct``, the main load at back-off and at the peak,
+       ``load_ratio`` and the aux load at the peak. Back-off passive
+       efficiency 39.1% (tt), 34.4% (ss_hot), 42.6% (ff_cold), at the peak
+       57.6%, 53.3%, 60.3%, from single runs of
+       ``signoff sim signoff/angdor.toml combiner_ac --corner CORNER`` on
+       the tree that adds this row; the figures at 4.7 pF come from the same
+       bench with the two absorbed capacitors resized by hand, not committed.
+       ``make test-combiner`` compares the netlist, and ``tests/combiner.test``
+       checks the closed form and the real load.

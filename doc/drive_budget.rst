@@ -33,7 +33,8 @@ Chosen sizes
      - 0.50 pF (tt), 0.52 pF (ss_hot)
      - ``stage_cout``
    * - Ropt, differential, a stage
-     - 150 ohm
+     - 150 ohm, kept for the loss-corrected combiner so that the peak load
+       stays near 120 ohm (finding M3 in ``doc/design_review.rst``)
      - ``design/combiner.tcl``
    * - Main gate bias vgm, auxiliary vga
      - 0.647 and 0.555 V (tt), 0.629 and 0.520 V (ss_hot)
