@@ -29,6 +29,7 @@ meas tran gate_dc avg v(xdut.ip) from=2.5u to=3u
 meas tran vbd_dc avg v(xdut.vbd) from=2.5u to=3u
 meas tran vgm_dc avg v(xdut.gmp) from=2.5u to=3u
 meas tran vga_dc avg v(xdut.gap) from=2.5u to=3u
+meas tran vcas_dc avg v(xdut.vcas) from=2.5u to=3u
 let iq = -(ipa + idd) * 1e3
 let iq_pa = -ipa * 1e3
 let iq_bias = -idd * 1e3
@@ -40,5 +41,6 @@ echo "driver_gate_dc_v = $&gate_dc"
 echo "driver_gate_offset_mv = $&gate_offset"
 echo "main_gate_dc_v = $&vgm_dc"
 echo "aux_gate_dc_v = $&vga_dc"
+echo "vcas_v = $&vcas_dc"
 .endc
 .end

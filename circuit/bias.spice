@@ -36,10 +36,11 @@ xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=27 as=30
 xra rta vga vss sky130_fd_pr__res_high_po w=4 l={aux_drop_l}
 xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=16 mult=16 ad=11.6 as=11.6 pd=81 ps=81
 
-* cascode gate: thick over thin diode, 10 units, about 600 ohm so vcas holds under drive
-xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=10 mult=10 ad=5.8 as=5.8 pd=41 ps=41
-xcd vcas vcas cd vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=3 as=5 pd=23 ps=30
-xcdt cd cd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12 ps=24
+* cascode gate: thick diode plus a 1.5 kohm drop at 16 units, about 1.7 kohm so vcas
+* holds under drive and settles in 25 ns with the cascode gates
+xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=16 mult=16 ad=5.8 as=5.8 pd=41 ps=41
+xrc vcas cd vss sky130_fd_pr__res_high_po w=2 l=9
+xcd cd cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=12 as=14 pd=92 ps=106
 xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 m=1
 
 * driver bias: 9 units into one 5 um driver unit, 4.5 mA a driver side at tt

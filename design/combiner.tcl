@@ -220,8 +220,14 @@ proc write_netlist {} {
     set lp2 [dict get $lossy lp2]
     set ls1 [expr {$n1**2 * $lp1}]
     set ls2 [expr {$n2**2 * $lp2}]
-    set ce1 [expr {[dict get $lossy cmain] - $cdev}]
-    set ce2 [expr {[dict get $lossy caux] - $cdev}]
+
+    # The aux node is set where back-off efficiency peaks, not where the peak load is
+    # real: at 6.2 pF the high mim corner loses 5 points at back-off.
+    set net [dict get $lossy net]
+    set caux [efficiency_peak_aux $net $aux_ratio]
+    set cmain [cmain_for $net $caux]
+    set ce1 [expr {$cmain - $cdev}]
+    set ce2 [expr {$caux - $cdev}]
     if {$ce1 <= 0 || $ce2 <= 0} {
         puts stderr "device capacitance exceeds the budget: ce1 $ce1 ce2 $ce2"
         exit 1
@@ -245,11 +251,8 @@ proc write_netlist {} {
         puts "* $title: z4 [fmt [dict get $values z4] {} 1] ohm, lp2 [fmt [dict get $values lp2] n 1e-9]h, ct2 [fmt [dict get $values ct2] p 1e-12]f, lp1 [fmt [dict get $values lp1] n 1e-9]h, ci2 [fmt [dict get $values ci2] p 1e-12]f, main node [fmt [dict get $values cmain] p 1e-12]f, aux node [fmt [dict get $values caux] p 1e-12]f"
     }
     puts "* lossless values with q $q_coil coils: [summary $lossless_net [dict get $ideal cmain] [dict get $ideal caux]]"
-    puts "* corrected values with q $q_coil coils: [summary [dict get $lossy net] [dict get $lossy cmain] [dict get $lossy caux]]"
-    set net [dict get $lossy net]
-    set caux [efficiency_peak_aux $net $aux_ratio]
-    set cmain [cmain_for $net $caux]
-    puts "* not used, aux node [fmt $caux p 1e-12]f and main node [fmt $cmain p 1e-12]f at the back-off efficiency peak: [summary $net $cmain $caux]"
+    puts "* corrected values with q $q_coil coils, not used: [summary [dict get $lossy net] [dict get $lossy cmain] [dict get $lossy caux]]"
+    puts "* written: aux node [fmt $caux p 1e-12]f and main node [fmt $cmain p 1e-12]f at the back-off efficiency peak: [summary $net $cmain $caux]"
     puts ".subckt combiner mp mn ap an vpa out vss"
     puts ""
     puts "* tm1 primary across the aux node, secondary centre-tapped to the main stage"

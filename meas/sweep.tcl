@@ -42,7 +42,7 @@ proc read_levels {path} {
         }
         set check [meas::number $check $where]
         if {$check <= 0} {
-            meas::fail "$where: settling check of $check ns is not positive"
+            meas::fail "$where: settling check of [format %g $check] ns is not positive"
         }
         if {[dict exists $levels $kind $index]} {
             meas::fail "$where: $kind $index appears twice"

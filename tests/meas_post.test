@@ -20,11 +20,17 @@ set ref_table {
 }
 
 # Indices run against the drive so that sorting by index would be caught. The
-# level nearest the psat drive (0 dBm) has the idrv minimum of 2.5 mA.
+# level nearest the psat drive (0 dBm) has the idrv minimum of 2.5 mA against a
+# 6 mA mean at the lowest level. vcas sags 7 mV and vgm rises 4 mV at psat,
+# interpolated two thirds of the way from -2 to 0 dBm.
 set idrv {
     1 {idrv {idrv_main_p 0.0004 idrv_aux_n 0.0003}}
-    2 {idrv {idrv_main_p 0.004 idrv_aux_n 0.0025}}
-    3 {idrv {idrv_main_p 0.001 idrv_aux_n 0.0045}}
+    2 {idrv {idrv_main_p 0.004 idrv_aux_n 0.0025} bias {bias_vcas 1.491 bias_vgm 0.654}}
+    3 {idrv {idrv_main_p 0.001 idrv_aux_n 0.0045} bias {bias_vcas 1.497 bias_vgm 0.654}}
+    4 {idrv {idrv_main_p 0.005 idrv_aux_n 0.005}}
+    5 {idrv {idrv_main_p 0.005 idrv_aux_n 0.005}}
+    6 {idrv {idrv_main_p 0.005 idrv_aux_n 0.005}}
+    7 {idrv {idrv_main_p 0.0059 idrv_aux_n 0.0058}}
 }
 set dut_levels [synthetic::levels dut 1 [lreverse $dut_table] $idrv]
 set ref_levels [synthetic::levels ref 11 $ref_table]
@@ -72,9 +78,12 @@ set expected [dict create \
     rload_main_sat_ohm [between [rload $dut_table 4] [rload $dut_table 5] $sat_fraction] \
     device_eff_backoff_pct [between $device_1 $device_2 $backoff_fraction] \
     passive_eff_backoff_pct [between $passive_1 $passive_2 $backoff_fraction] \
-    idrv_min_sat_ma 2.5 \
+    idrv_min_sat_ma 2.5 idrv_min_ratio [expr {2.5 / 6.0}] \
+    gain_step_db 0.2 \
+    load_ratio [expr {[between [rload $dut_table 1] [rload $dut_table 2] $backoff_fraction] / [between [rload $dut_table 4] [rload $dut_table 5] $sat_fraction]}] \
+    sag_vcas_mv -7.0 sag_vgm_mv 4.0 bias_sag_mv 7.0 \
     de_backoff_ref_pct $de_ref \
-    de_gain_backoff_pts [expr {$de_backoff - $de_ref}]]
+    aux_cost_pts [expr {$de_ref - $de_backoff}]]
 
 set sweep_full [file join $scratch sweep_full]
 synthetic::sweep_run $sweep_full [concat $dut_levels $ref_levels]
@@ -97,7 +106,12 @@ dict for {name value} $expected {
 
 test sweep-2 {no figure beyond those expected} -body {
     lsort [dict keys [figures $sweep_output]]
-} -result [lsort [dict keys $expected]]
+} -result [lsort [concat [dict keys $expected] settle_db settle_de_pts]]
+
+test sweep-2a {steady levels read as settled} -body {
+    set printed [figures $sweep_output]
+    list [expr {abs([dict get $printed settle_db]) < 1e-5}] [expr {abs([dict get $printed settle_de_pts]) < 1e-4}]
+} -result {1 1}
 
 test sweep-3 {table in the run folder and on stdout as comments} -body {
     set channel [open [file join $sweep_full sweep_table.txt] r]
@@ -126,7 +140,7 @@ test sweep-5 {missing ref set drops only the ref figures} -body {
     lassign [run_post sweep.tcl $directory] status output errors
     set printed [figures $output]
     list $status [dict exists $printed psat_dbm] [dict exists $printed de_backoff_ref_pct] \
-        [dict exists $printed de_gain_backoff_pts] [regexp {no ref levels} $errors]
+        [dict exists $printed aux_cost_pts] [regexp {no ref levels} $errors]
 } -result {0 1 0 0 1}
 
 test sweep-6 {ref sweep short of the back-off power is reported, not printed} -body {
@@ -180,15 +194,33 @@ foreach {name change pattern} {
     not_numeric     {rewrite [file join $directory dut_5.txt] {e-01 e-0x}}         {*is not a number}
     time_backwards  {rewrite [file join $directory ref_12.txt] {" 1.00000000e-11 " " 3.00000000e-11 "}} {*time is not increasing*}
     few_cycles      {truncate_rows [file join $directory dut_6.txt] 400}           {*5 whole cycles asked for}
-    short_line      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600" "dut 4 -4.000000"}} {*expected KIND INDEX PAV_DBM VPA}
+    short_line      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600" "dut 4 -4.000000"}} {*expected KIND INDEX PAV_DBM VPA CHECK_NS}
     bad_kind        {rewrite [file join $directory levels.txt] {"ref 12" "aux 12"}} {*neither dut nor ref}
     same_drive      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000" "dut 4 -2.000000"}} {*not increasing*}
     bad_supply      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600" "dut 4 -4.000000 0"}} {*not positive}
+    bad_check       {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600 6.000" "dut 4 -4.000000 1.600 0"}} {*settling check of 0 ns is not positive}
+    long_check      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600 6.000" "dut 4 -4.000000 1.600 20"}} {*nothing 20 ns before the last sample}
 } {
     test sweep-fault-$name "sweep fails on $name" -body {
         sweep_fault $name $change
     } -match glob -result [list 1 0 1 $pattern]
 }
+
+test sweep-7 {settling figures are the largest change over 6 ns, in either direction} -body {
+    set directory [file join $scratch sweep_settle]
+    set early [dict create]
+    foreach level $dut_levels {
+        switch -- [dict get $level index] {
+            3 { dict set level early_pout [expr {[dict get $level pout] - 0.1}] }
+            5 { dict set level early_pout [expr {[dict get $level pout] + 0.05}] }
+        }
+        lappend early $level
+    }
+    synthetic::sweep_run $directory [concat $early $ref_levels]
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status [dict get $printed settle_db] [dict get $printed settle_de_pts] [dict get $printed psat_dbm]
+} -match close -result [list 0 0.1 [expr {30 * (1 - pow(10, -0.01))}] 16.333333]
 
 test sweep-fault-no_compression {sweep that never compresses fails} -body {
     set directory [file join $scratch fault_no_compression]

@@ -44,8 +44,9 @@ proc synthetic::tone {time offset amplitude phase {harmonic 0.0}} {
 }
 
 # one level of the sweep bench: fundamentals and supply current chosen to give the
-# requested output power, phase and drain efficiency
-proc synthetic::sweep_level {path level {cycles 8} {step 10e-12}} {
+# requested output power, phase and drain efficiency; with early_pout the output
+# steps to its final amplitude between the two settling windows
+proc synthetic::sweep_level {path level {cycles 12} {step 10e-12}} {
     variable f0
     set time [times $step [expr {$cycles / $f0}]]
     set resistance 50.0
@@ -58,10 +59,19 @@ proc synthetic::sweep_level {path level {cycles 8} {step 10e-12}} {
     set idm_phase -150.0
     set ida_phase [expr {$idm_phase - [dict get $level lag]}]
 
-    set names {time vin vout ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d}
+    set vout [tone $time 0.0 $output [expr {$vin_phase + [dict get $level phase]}] [expr {0.05 * $output}]]
+    if {[dict exists $level early_pout]} {
+        set early [expr {sqrt(2 * $resistance * 1e-3 * pow(10, [dict get $level early_pout] / 10.0))}]
+        set before [tone $time 0.0 $early [expr {$vin_phase + [dict get $level phase]}] [expr {0.05 * $early}]]
+        set switch [expr {[lindex $time end] - ([dict get $level check] - 0.3) * 1e-9}]
+        set vout [lmap t $time a $before b $vout {expr {$t < $switch ? $a : $b}}]
+    }
+
+    set names {time vin vout ipa ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d}
     set columns [list $time \
         [tone $time 0.0 $source $vin_phase] \
-        [tone $time 0.0 $output [expr {$vin_phase + [dict get $level phase]}] [expr {0.05 * $output}]] \
+        $vout \
+        [tone $time $supply [expr {0.8 * $supply}] 20.0 [expr {0.4 * $supply}]] \
         [tone $time [expr {0.7 * $supply}] [expr {0.5 * $supply}] 20.0 [expr {0.2 * $supply}]] \
         [tone $time [expr {0.3 * $supply}] [expr {0.3 * $supply}] 80.0 [expr {0.2 * $supply}]] \
         [tone $time 0.0 [dict get $level vgm] 30.0] \
@@ -70,6 +80,14 @@ proc synthetic::sweep_level {path level {cycles 8} {step 10e-12}} {
         [tone $time 0.0 [dict get $level vda] $ida_phase 0.1] \
         [tone $time 0.01 [expr {1e-3 * [dict get $level idm]}] $idm_phase 0.002] \
         [tone $time 0.01 [expr {1e-3 * [dict get $level ida]}] $ida_phase 0.002]]
+    set bias [dict create bias_vcas 1.5 bias_vgm 0.65]
+    if {[dict exists $level bias]} {
+        set bias [dict merge $bias [dict get $level bias]]
+    }
+    dict for {name value} $bias {
+        lappend names $name
+        lappend columns [tone $time $value 0.002 45.0]
+    }
     if {[dict exists $level idrv]} {
         foreach {name least} [dict get $level idrv] {
             lappend names $name
@@ -79,13 +97,14 @@ proc synthetic::sweep_level {path level {cycles 8} {step 10e-12}} {
     write_table $path $names $columns
 }
 
-# levels is a list of dicts: kind index pav vpa pout phase de idm ida lag vgm vga vdm vda theta ?idrv?
+# levels is a list of dicts: kind index pav vpa check pout phase de idm ida lag vgm vga vdm vda theta
+# ?idrv? ?bias? ?early_pout?
 proc synthetic::sweep_run {directory levels} {
     file mkdir $directory
     set channel [open [file join $directory levels.txt] w]
     foreach level $levels {
-        puts $channel [format "%s %d %.6f %.3f" [dict get $level kind] [dict get $level index] \
-            [dict get $level pav] [dict get $level vpa]]
+        puts $channel [format "%s %d %.6f %.3f %.3f" [dict get $level kind] [dict get $level index] \
+            [dict get $level pav] [dict get $level vpa] [dict get $level check]]
         sweep_level [file join $directory [dict get $level kind]_[dict get $level index].txt] $level
     }
     close $channel
@@ -96,7 +115,7 @@ proc synthetic::levels {kind first_index table {extra {}}} {
     set result {}
     set index $first_index
     foreach row $table {
-        set level [dict create kind $kind index $index vpa 1.6]
+        set level [dict create kind $kind index $index vpa 1.6 check 6.0]
         foreach name {pav pout phase de idm ida lag vgm vga vdm vda theta} value $row {
             dict set level $name $value
         }
