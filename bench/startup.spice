@@ -1,36 +1,29 @@
-startup: bias reference current after a slow supply ramp and after enable
+startup: bias reference current of the macro after a slow supply ramp and after enable
+.include circuit/angdor.spice
 
 .param trise=100u tenable=1n tedge=100u kick=0 tstop=120u
 
-* supplies and enable
-vsup vdd 0 pwl(0 0 {trise} {vdd})
+* supplies and enables; vpa is up from the start, as from a battery
+vsup vdd_s 0 pwl(0 0 {trise} {vdd})
+rdd vdd_s vdd 0.1
+vpa vpa_s 0 {vpa}
+rpa vpa_s vpa 0.1
 ven endrive 0 pwl(0 0 {tenable} 0 {tenable+tedge} {vdd})
-ren endrive en 500
-cen en 0 5f
+rbe endrive bias_en 500
+rde endrive drv_en 500
 
-xdut en vdd 0 vgm vga vcas vbd bias
+* rf inputs idle at the 50 ohm source
+rsp rfip 0 25
+rsn rfin 0 25
+rl rfout 0 50
 
-* stage gate feeds, two sides each
-rgm1 vgm gm1 5k
-cgm1 gm1 0 5p
-rgm2 vgm gm2 5k
-cgm2 gm2 0 5p
-rga1 vga ga1 5k
-cga1 ga1 0 5p
-rga2 vga ga2 5k
-cga2 ga2 0 5p
-ccas vcas 0 2p
-rbd vbd bd 4k
-cbd bd 0 2p
-cbdg vbd 0 1.5p
-
-* reference current, read from a copy of the core mirror into a copy of its diode
-xcopy copyd xdut.pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
-vref copyd copyn 0
-xcopyn copyn copyn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81 ps=81
+xdut rfip rfin rfout vpa vdd 0 bias_en drv_en angdor
 
 * kick into the core diode, used by the forced run only
-ikick 0 xdut.ng pulse(0 {kick} 100n 1n 1n 1u 1)
+ikick 0 xdut.xbias.ng pulse(0 {kick} 100n 1n 1n 1u 1)
+
+* the reference is the current of the core's nmos diode
+.save @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id] xdut.vgm xdut.vcas
 
 .control
 set num_threads=1
@@ -43,7 +36,8 @@ alterparam kick=20u
 alterparam tstop=20u
 reset
 tran 2n 20u
-let iforced = i(vref)[length(i(vref))-1]
+let iref = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+let iforced = iref[length(iref)-1]
 set iforced = "$&iforced"
 
 * slow supply ramp with enable tied high
@@ -53,7 +47,8 @@ alterparam tedge=100u
 alterparam kick=0
 reset
 tran 20n 120u
-let iramp = i(vref)[length(i(vref))-1]
+let iref = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+let iramp = iref[length(iref)-1]
 set iramp = "$&iramp"
 
 * supply first, then a real enable edge
@@ -63,7 +58,8 @@ alterparam tedge=100p
 alterparam kick=0
 reset
 tran 2n 30u
-let ienable = i(vref)[length(i(vref))-1]
+let iref = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+let ienable = iref[length(iref)-1]
 set ienable = "$&ienable"
 
 let iforced = $iforced
