@@ -107,9 +107,14 @@ Findings
      - moderate
      - The stability bench also biases the aux at the main bias and drives
        the input in common mode.
-     - ``stability`` at every corner prints ``mu_case0`` (differential),
-       ``mu_case1`` (common mode), ``mu_case2`` and ``mu_case3`` (the same
-       with the aux on the main bias) and ``mu_min``.
+     - ``stability`` on the macro at every corner prints ``mu_case0``
+       (differential), ``mu_case1`` (common mode), ``mu_case2`` and
+       ``mu_case3`` (the same with xdut.vga tied to xdut.vgm through 1 ohm)
+       and ``mu_min``, and kicks the loops the ports cannot see with the
+       aux on the main bias (``kick_*_quiet``, row ``stability_kick``).
+       At tt mu_min is 1.027 in all four cases and the worst quiet kick
+       0.014 (``signoff sim signoff/angdor.toml stability --corner tt``,
+       commit f64d6db).
    * - S1
      - The sequencer's running clock alone can exceed the power-down limit,
        and stopping clk instead would leave bias_en set.
@@ -147,3 +152,44 @@ Findings
      - ``startup`` at every corner; the project's row ``startup_reference``
        bounds ``iref_ua``; the planted fault ``startup_gate_on_en`` must
        fail the startup row.
+
+Findings after the first cut
+----------------------------
+
+The first transistor-level cut was simulated, its waveforms were read and
+the plan was revised from the figures. The rows below are the findings of
+that review that the stability bench answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M5
+     - mu_min is 1.027 at every corner, set by the combiner's S22 at
+       10 GHz, and a common-mode conductance of -20 mS at the main drains
+       oscillates while mu stays 1.027.
+     - serious
+     - Kick probes on the loops the ports cannot see, each printing the
+       envelope 20 ns after the kick over its first peak (``doc/stability.rst``).
+     - ``stability`` prints a figure for every probe and condition and
+       ``kick_worst`` (row ``stability_kick``, at most 0.1). A copy of the
+       macro with -20 mS of common-mode conductance at the main drains gave
+       mu_min 1.0274 and kick_worst 1.92 (``doc/failures.rst``, run
+       once at tt, not a planted fault).
+   * - V5
+     - At no RF the aux is nearly off, so stability probes there pass
+       every loop through the aux by default.
+     - major
+     - Probes also at a static point with the aux gate at the main's bias,
+       and as kicks inside the drive at back-off and at psat.
+     - ``stability`` kicks every probe at rest with xdut.vga tied to
+       xdut.vgm, and inside the drive at 8 dBm (back-off) and 14 dBm
+       (psat) available, where the drive is cancelled by an unkicked twin
+       of the macro. The worst driven kick is 0.00077 at tt, 0.00071 at
+       ss_hot and 0.0013 at ff_cold, and the worst quiet one 0.014 at all
+       three (``doc/stability.rst``, commit f64d6db). ss_cold was not run.

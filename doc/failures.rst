@@ -161,3 +161,62 @@ at back-off than the same amplifier with the aux held off (``sweep``, tt,
 ``de_gain_backoff_pts``), so there is no Doherty efficiency gain at back-off
 yet. A deeper auxiliary bias needs a larger auxiliary gate swing than a
 resistor-loaded class-A driver gives at vdd 1.62 V.
+
+Stability bench blind to the inner loops
+----------------------------------------
+
+The first stability bench took mu only at the ports of a copy of the
+macro's wiring, and mu_min read 1.027 at every corner. mu is set there by
+the combiner's S22 at 10 GHz, and a common-mode loop inside the macro never
+reaches either port. The bench now runs on the macro and kicks the drain and
+gate common modes, vcas, the bias core and the odd mode (``doc/stability.rst``).
+
+To show that a probe catches such a loop, a copy of the macro was run once
+at tt with -20 mS of common-mode conductance at the main drains. Each main
+drain got four VCCS to vss, -10 mS each, controlled by v(mp, vpa) and
+v(mn, vpa), so the differential mode and the quiescent point are unchanged.
+This is not a planted fault and is not in CI. Commands, from commit f64d6db:
+
+.. code-block:: sh
+
+   mkdir -p build/neg20
+   sed 's/^xmain gmp gmn mp mn vcas vss stage$/&\ngnegpp mp vss mp vpa -10m\ngnegpn mp vss mn vpa -10m\ngnegnp mn vss mp vpa -10m\ngnegnn mn vss mn vpa -10m/' \
+       circuit/angdor.spice > build/neg20/angdor.spice
+   sed 's|^.include circuit/angdor.spice|.include build/neg20/angdor.spice|' \
+       bench/stability.spice > build/neg20/stability.spice
+   sed 's|deck = "bench/stability.spice"|deck = "build/neg20/stability.spice"|' \
+       signoff/angdor.toml > build/neg20/neg20.toml
+   signoff sim build/neg20/neg20.toml stability --corner tt
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Macro
+     - Copy with -20 mS
+   * - mu_min
+     - 1.0274
+     - 1.0274
+   * - kick_drain_main_quiet
+     - 0.000014
+     - 0.99
+   * - idle_quiet
+     - 0.0000055
+     - 1.92
+   * - kick_drain_main_backoff
+     - 0.0000096
+     - 0.25
+   * - kick_odd_backoff
+     - 0.00060
+     - 1.54
+   * - kick_drain_main_psat
+     - 0.0000068
+     - 0.020
+   * - kick_worst (row stability_kick, at most 0.1)
+     - 0.014
+     - 1.92
+
+With the conductance the twin's main drain common mode swings 9.0 V at rest
+with no kick at all, and mu does not move. The row stability_kick fails by a
+factor of 19 while the row stability passes. At the psat drive the large
+swing quenches the oscillation and that condition alone passes.
