@@ -3,11 +3,9 @@ bias check of the macro: outputs, stage currents, source resistance, settling an
 
 .param acgm=0 acga=0 accas=0 acbd=0 enon=0
 
-* supplies through package resistance; enables high at 1 us, low again at 6 us
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.1
-vpa vpa_s 0 {vpa}
-rpa vpa_s vpa 0.1
+.include bench/supplies.spice
+
+* enables high at 1 us, low again at 6 us
 ven endrive 0 pulse({enon * vdd} {vdd} 1u 100p 100p 5u 20u)
 rbe endrive bias_en 500
 rde endrive drv_en 500

@@ -2,11 +2,7 @@ power-down current of the macro and its sequencer, clock running
 .include circuit/angdor.spice
 .include build/sequencer_cells.spice
 
-* supplies through package resistance
-vpa vpa_s 0 {vpa}
-rpa vpa_s vpa 0.1
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.1
+.include bench/supplies.spice
 vdl vdl_s 0 {vdd}
 rdl vdl_s vddl 0.1
 

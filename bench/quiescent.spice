@@ -6,11 +6,7 @@ rsp rfip 0 25
 rsn rfin 0 25
 rl rfout 0 50
 
-* supplies through package resistance
-vpa vpa_s 0 {vpa}
-rpa vpa_s vpa 0.1
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.1
+.include bench/supplies.spice
 
 * enables with 100 ps edges behind 100 ohm
 vbe be_s 0 pwl(0 0 100n 0 100.1n {vdd})

@@ -16,11 +16,7 @@ stability: mu at the ports, kicks on the loops inside
 .param edge=20p half=0.1n half_core=1n
 .param ikick=2m ikick_gate=1m ikick_cas=1m ikick_core=0.2m
 
-* supplies through package resistance
-vpa vpa_s 0 {vpa}
-rpa vpa_s vpa 0.1
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.1
+.include bench/supplies.spice
 ven en_s 0 {vdd}
 rbe en_s bias_en 100
 rde en_s drv_en 100

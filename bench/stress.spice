@@ -36,7 +36,7 @@ tran 20p $&tstop $&tkeep 20p
 meas tran vo_large pp v(rfout) from=$&tlate to=$&tstop
 meas tran vo_early pp v(rfout) from=$&tearly to=$&tmid
 let compression = 36 - 20 * log10(vo_large / tran1.vo_small)
-let settle = 20 * log10(vo_large / vo_early)
+let settle = abs(20 * log10(vo_large / vo_early))
 echo "stress_compression_db = $&compression"
 echo "stress_settle_db = $&settle"
 

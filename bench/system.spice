@@ -4,11 +4,7 @@ whole amplifier woken from power-down by its sequencer, then driven into saturat
 .param pav_dbm=16 trf=1.1u
 .param amp={sqrt(8*50*1e-3*10**(pav_dbm/10))}
 
-* supplies through package resistance
-vpa vpa_s 0 {vpa}
-rpa vpa_s vpa 0.1
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.1
+.include bench/supplies.spice
 
 * 32 MHz reference, reset release and enable, 100 ps edges behind 100 ohm
 vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)

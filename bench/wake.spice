@@ -2,11 +2,7 @@ wake-up from power-down: time to ready, gate bias error at ready, vpa current at
 .include circuit/angdor.spice
 .include bench/seq_cosim.spice
 
-* supplies through package resistance
-vpa vpa_s 0 {vpa}
-rpa vpa_s vpa 0.1
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.1
+.include bench/supplies.spice
 
 * 32 MHz reference, reset release, enable up at 100 ns and down at 3 us
 vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)

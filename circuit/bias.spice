@@ -23,25 +23,32 @@ xsin pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2
 xsof su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * main gate bias replica
-* 9 of the stage's 180 fingers at 6 units, so the stage draws 20 times the replica current
-xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=6 mult=6 ad=5.8 as=5.8 pd=41 ps=41
-xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=13.05 as=14.5 pd=94 ps=106
-xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=27 as=30 pd=108 ps=126
+* 18 of the stage's 180 fingers at 12 units, so the stage draws 10 times the replica
+* current. The replica runs at twice the first cut's current to halve its 1/gm, which
+* holds vgm within 10 mV while the gates rectify at full drive.
+xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=12 mult=12 ad=5.8 as=5.8 pd=41 ps=41
+xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=27.55 pd=188 ps=200
+xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=54 as=57 pd=216 ps=234
 
 * auxiliary gate bias: its own replica, so its mismatch is drawn apart from the main's
 * 16 units across ra set the class-c depth below the replica
-xpra rta pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=22 mult=22 ad=5.8 as=5.8 pd=41 ps=41
-xrpa rpa rta vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=13.05 as=14.5 pd=94 ps=106
-xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=27 as=30 pd=108 ps=126
+xpra rta pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=28 mult=28 ad=5.8 as=5.8 pd=41 ps=41
+xrpa rpa rta vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=27.55 pd=188 ps=200
+xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=54 as=57 pd=216 ps=234
 xra rta vga vss sky130_fd_pr__res_high_po w=4 l={aux_drop_l}
 xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=16 mult=16 ad=11.6 as=11.6 pd=81 ps=81
 
-* cascode gate: thick diode plus a 1.5 kohm drop at 16 units, about 1.7 kohm so vcas
-* holds under drive and settles in 25 ns with the cascode gates
-xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=16 mult=16 ad=5.8 as=5.8 pd=41 ps=41
-xrc vcas cd vss sky130_fd_pr__res_high_po w=2 l=9
+* cascode gate: thick diode plus a 1 kohm drop at 24 units, about 1.1 kohm, settling in
+* 25 ns with the cascode gates and 10 pF of decoupling against the drains' second harmonic
+xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=24 mult=24 ad=5.8 as=5.8 pd=41 ps=41
+xrc vcas cd vss sky130_fd_pr__res_high_po w=2 l=6
 xcd cd cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=12 as=14 pd=92 ps=106
-xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 m=1
+xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+
+* gate bias decoupling: shunts the second harmonic that the gate feeds bring back,
+* which the replica diodes would otherwise rectify into a sag of vgm and vga
+xcgm vgm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
+xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
 
 * driver bias: 9 units into one 5 um driver unit, 4.5 mA a driver side at tt
 xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=9 mult=9 ad=5.8 as=5.8 pd=41 ps=41

@@ -21,16 +21,15 @@ xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2
 * loads: units of 600 ohm in parallel, so gain ratios between drivers track.
 * A gate can never swing up by more than its driver's dc drop, and that swing sets the
 * stage's peak current, so the drops are kept at 0.54 V (5 units) and 0.68 V (4 units).
-xrlp vdd dp vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads}
-xrln vdd dn vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads}
+xrlp vdd dp vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}
+xrln vdd dn vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}
 
-* coupling to the stage gates: 4 pF against the 900 um stage gate
-* A larger capacitor gives less auxiliary current at psat, because the gate bias then
-* recovers more slowly from the drop of the driver's mean output under drive.
-xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 m=1
-xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 m=1
+* coupling to the stage gates: 7 pF puts 85% of the driver swing on the 1.26 pF stage
+* gate, and settles with the 2 kohm feed in 18 ns
+xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=59 l=59 m=1
+xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=59 l=59 m=1
 
-* gate bias feeds: 2 kohm, about 11 ns with the coupling and gate capacitance
+* gate bias feeds: 2 kohm
 xrfp vgate outp vss sky130_fd_pr__res_high_po w=1 l=4.99
 xrfn vgate outn vss sky130_fd_pr__res_high_po w=1 l=4.99
 
