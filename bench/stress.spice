@@ -25,22 +25,37 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* small-signal gain, then a drive past 3 dB compression, each settled
+* small-signal gain, then 2 dB steps up to the first drive at or past 3 dB compression,
+* each settled; stepping stops there so the peaks are those at saturation, not beyond it
 alterparam pav_dbm=-20
 reset
 tran 20p $&tstop $&tkeep 20p
 meas tran vo_small pp v(rfout) from=$&tlate to=$&tstop
-alterparam pav_dbm=16
-reset
-tran 20p $&tstop $&tkeep 20p
-meas tran vo_large pp v(rfout) from=$&tlate to=$&tstop
-meas tran vo_early pp v(rfout) from=$&tearly to=$&tmid
-let compression = 36 - 20 * log10(vo_large / tran1.vo_small)
-let settle = abs(20 * log10(vo_large / vo_early))
+setplot const
+let compression = 0
+let settle = 0
+let drive = 2
+while compression < 3
+  let drive = drive + 2
+  if drive > 20
+    break
+  end
+  alterparam pav_dbm = $&drive
+  reset
+  tran 20p $&tstop $&tkeep 20p
+  set lastplot = $curplot
+  meas tran vo_large pp v(rfout) from=$&tlate to=$&tstop
+  meas tran vo_early pp v(rfout) from=$&tearly to=$&tmid
+  let const.compression = const.drive + 20 - 20 * log10(vo_large / tran1.vo_small)
+  let const.settle = abs(20 * log10(vo_large / vo_early))
+  setplot const
+end
+echo "stress_drive_dbm = $&drive"
 echo "stress_compression_db = $&compression"
 echo "stress_settle_db = $&settle"
+setplot $lastplot
 
-if compression >= 3
+if const.compression >= 3
   linearize v(rfout) v(xdut.gmp) v(xdut.gmn) v(xdut.gap) v(xdut.gan) v(xdut.mp) v(xdut.mn) v(xdut.ap) v(xdut.an) v(xdut.vcas) v(xdut.xmain.sp) v(xdut.xmain.sn) v(xdut.xaux.sp) v(xdut.xaux.sn) v(xdut.xdrvm.dn) v(xdut.xdrva.dn) v(xdut.ip) v(xdut.qp) v(xdut.xdrvm.tail) v(xdut.xdrva.tail)
   let core_main_p.d = v(xdut.xmain.sp)
   let core_main_p.g = v(xdut.gmp)
