@@ -152,38 +152,14 @@ Findings
      - ``startup`` at every corner; the project's row ``startup_reference``
        bounds ``iref_ua``; the planted fault ``startup_gate_on_en`` must
        fail the startup row.
-   * - M3
-     - The closed form is lossless. With Q = 12 coils its values present
-       215-j44 ohm to the main stage at back-off, and ``combiner_ac`` at tt
-       reads 39.3% with the main alone and 59.4% at the peak on that
-       netlist.
-     - serious
-     - ``design/combiner.tcl`` solves the network again with each coil's
-       series resistance, keeping Z4 at Ropt/2 and the main load real at
-       back-off and at the peak. The main then sees 217 ohm at back-off and
-       117 ohm at the peak (ratio 1.86), but the passive efficiency does not
-       rise, because the peak condition holds the aux node at 6.2 pF while
-       back-off efficiency peaks at 4.7 pF. There the network passes
-       44.2% at tt and 43.5% at ss_hot with a peak load of 162-j61 ohm and a
-       load ratio of 1.30 at ff_cold. Open: ``combiner_eff_backoff`` and
-       ``combiner_eff_peak`` stand on ``signoff/pending``.
-     - ``combiner_ac`` at every corner prints ``eff_backoff_pct``,
-       ``eff_peak_pct``, the main load at back-off and at the peak,
-       ``load_ratio`` and the aux load at the peak. Back-off passive
-       efficiency 39.1% (tt), 34.4% (ss_hot), 42.6% (ff_cold), at the peak
-       57.6%, 53.3%, 60.3%, from single runs of
-       ``signoff sim signoff/angdor.toml combiner_ac --corner CORNER`` on
-       the tree that adds this row; the figures at 4.7 pF come from the same
-       bench with the two absorbed capacitors resized by hand, not committed.
-       ``make test-combiner`` compares the netlist, and ``tests/combiner.test``
-       checks the closed form and the real load.
 
 Findings after the first cut
 ----------------------------
 
-The first transistor-level cut was simulated, its waveforms were read and
-the plan was revised from the figures. The rows below are the findings of
-that review that the stability bench answers.
+The first transistor-level cut was simulated and its waveforms read, and the
+plan was revised from the figures (M rows). One further reading of the
+revised plan by hand calculation added the V rows. Figures named "candidate"
+are single sweep runs at ss_hot listed in ``doc/drive_budget.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +170,54 @@ that review that the stability bench answers.
      - Severity
      - Fix
      - Test or run
+   * - M1
+     - Not a Doherty at back-off: the aux carries about half the main's
+       current in class B, the main sees 164+j48 ohm, and holding the aux
+       off is 2.6 to 3.9 points more efficient at every corner.
+     - serious
+     - Trade table at ss_hot choosing splitter, aux depth, coupling and
+       combiner together (``doc/drive_budget.rst``).
+     - ``sweep`` prints ``aux_cost_pts``, ``load_ratio``, ``psat_dbm`` and
+       ``aux_main_ratio_sat`` at every corner (rows ``aux_cost`` and
+       ``load_ratio``). Open: at ss_hot the aux costs 3.5 points and the
+       load ratio is 1.24 (candidate 9); at tt and ss_cold the aux gains.
+   * - M2
+     - Both drivers cut off at the psat drive.
+     - serious
+     - Drivers linear to the psat drive within the quiescent limit.
+     - ``sweep`` prints ``idrv_min_ratio`` (row ``driver_linear``). Open:
+       the psat drive lies about 8 dB into compression because the class-AB
+       main expands first, and no candidate kept the drivers on
+       (``doc/failures.rst``).
+   * - M3
+     - The closed form is lossless. With Q = 12 coils its values present
+       215-j44 ohm to the main stage at back-off, and ``combiner_ac`` at tt
+       reads 39.3% with the main alone and 59.4% at the peak on that
+       netlist.
+     - serious
+     - ``design/combiner.tcl`` solves the network again with each coil's
+       series resistance. Holding the main load real at the peak too puts
+       the aux node at 6.2 pF, where back-off efficiency is no better
+       (39.1% at tt, commit 5777df8), so the generator writes the aux node
+       where back-off efficiency peaks (4.74 pF), with the main node keeping
+       the back-off load real, and prints both solutions. The peak load is
+       then 160-j64 ohm at tt.
+     - ``combiner_ac`` at every corner prints ``eff_backoff_pct``,
+       ``eff_peak_pct``, the main load at back-off and at the peak and
+       ``load_ratio`` (rows ``combiner_eff_backoff``, ``combiner_eff_peak``,
+       ``combiner_load_ratio``): 44.3%, 43.6% and 43.6% at back-off at tt,
+       ss_hot and ff_cold (commit d03b364). ``make test-combiner`` compares
+       the netlist, and ``tests/combiner.test`` checks the closed form and
+       the real load.
+   * - M4
+     - 50 ns runs are not settled, and vcas sags 80 mV under drive.
+     - serious
+     - 150 ns of drive before each window, checked against the window
+       100 ns earlier; vcas from a 1.1 kohm source with 10 pF, vgm from a
+       replica at twice the current, both decoupled.
+     - ``sweep`` prints ``settle_db`` and ``bias_sag_mv`` (rows
+       ``sweep_settled`` and ``bias_sag``), ``stress`` prints
+       ``stress_settle_db`` (row ``stress_settled``).
    * - M5
      - mu_min is 1.027 at every corner, set by the combiner's S22 at
        10 GHz, and a common-mode conductance of -20 mS at the main drains
@@ -206,6 +230,54 @@ that review that the stability bench answers.
        macro with -20 mS of common-mode conductance at the main drains gave
        mu_min 1.0274 and kick_worst 1.92 (``doc/failures.rst``, run
        once at tt, not a planted fault).
+   * - M6
+     - Mismatch samples shared draws: devices copied with m and an aux
+       bias derived from the main's.
+     - moderate
+     - mult= beside every m=, and the aux bias has its own replica.
+     - ``de_backoff_mismatch`` and ``gain_backoff_mismatch``, ten samples
+       at tt.
+   * - M7
+     - Saturation was referred to the -12 dBm level, where the gain still
+       rose.
+     - moderate
+     - The sweep starts at -32 dBm.
+     - ``sweep`` prints ``gain_step_db`` between its two lowest levels (row
+       ``gain_flat``, at most 0.25 dB).
+   * - M8
+     - The RF rows ran on a copy of the macro's wiring.
+     - moderate
+     - Every bench includes circuit/angdor.spice and probes by
+       hierarchical names; ``bench/harness.spice`` is gone, and the aux-off
+       reference grounds the aux gates of the macro from the bench.
+     - Every deck in ``bench/`` that carries a row.
+   * - V1
+     - An aux just off at back-off and driven like the main carries too
+       little at psat, so psat at ss_hot falls near 10 dBm.
+     - serious
+     - Depth, drive ratio and psat chosen together in the trade table.
+     - ``sweep`` at ss_hot: candidate 7 (deeper aux) lost 0.5 dBm of psat.
+   * - V2
+     - The clocked sequencer's power-down current is not counted if its
+       flops run in d_cosim.
+     - serious
+     - The sequencer gates its own clock while en is low, and power-down
+       runs its synthesised cells in transistors.
+     - ``powerdown`` and the row ``powerdown_logic``.
+   * - V3
+     - Wiring resistance adds to the knee: 3 ohm a side takes psat at
+       ss_hot to about 12.6 dBm.
+     - serious
+     - The drawn stage keeps its straps wide and is extracted with
+       resistance.
+     - ``stage_knee`` on the RC-extracted stage (``signoff/stage.toml``),
+       and every transistor bench of the macro on that netlist.
+   * - V4
+     - Adjacent 5-cycle windows accept 0.44 dB of unsettled error.
+     - major
+     - Windows 100 ns apart, after 150 ns (five of the 25 ns vcas time
+       constant).
+     - ``sweep`` and ``stress`` settling figures.
    * - V5
      - At no RF the aux is nearly off, so stability probes there pass
        every loop through the aux by default.

@@ -4,16 +4,17 @@ Design failures
 Each entry gives what failed, its cause and its fix. Figures name the bench
 and corner that made them; all are schematic runs.
 
-Auxiliary gate phase
---------------------
+Auxiliary gate phase (first cut)
+--------------------------------
 
-With a balanced two-section splitter the auxiliary gate lagged the main gate
-by 106 degrees and the auxiliary drain current lagged the main one by 113
-degrees (``sweep``, tt), against a target of 86 to 90. The cause is the
-auxiliary driver's three-times larger load resistor, which puts its output
-pole with the stage gate capacitance well below the main driver's. The second
-splitter section now has 0.35 pF on the lag outputs and 1.04 pF on the lead
-outputs, which brought the current lag to 95 degrees at tt.
+With a balanced two-section splitter the auxiliary drain current lagged the
+main one by 113 degrees (``sweep``, tt, first cut), against a target of 86
+to 90. The cause is the auxiliary driver's larger load resistor, whose
+output pole with the stage gate lies below the main driver's. Unequal
+capacitors in the second section brought the lag to 85 to 88 degrees over
+the corners. The single RC-CR section that replaced both sections gives
+90 degrees between its outputs at every frequency (``drive_ac``, -90.3
+degrees at tt, -91.1 at ss_hot, -89.6 at ff_cold, on commit 0533628).
 
 Start-up branch stuck off at ss_cold
 ------------------------------------
@@ -101,66 +102,126 @@ psat. The offset was reduced step by step (``sweep``, tt and ss_hot):
      - 13.8 dBm
      - 15.4%
 
-Auxiliary lag at ss_hot
------------------------
+Back-off efficiency and gain at the slow corners (first cut)
+------------------------------------------------------------
 
-After the stage was widened the auxiliary current lagged by 78 degrees at
-ss_hot. The lead capacitors of the second splitter section were reduced to
-0.67 pF, which gives 85 to 88 degrees.
+The first cut reached 15.8% de_backoff and 7.4 dB gain_backoff at ss_hot
+(whole run of commit 7e53c70). With the aux held off it reached only 18.4%,
+so the loss lay in the combiner's passive efficiency at the high MIM corner
+and in the drive. Four attempts on the auxiliary depth, the main current and
+the combiner's closed-form parameters did not close it. The rework below
+(one splitter section, the combiner at its back-off efficiency peak, 7 pF of
+coupling) reached 21.2% and 11.1 dB at ss_hot (candidate 9 of
+``doc/drive_budget.rst``).
 
-Back-off drain efficiency at the slow corners (unmet)
------------------------------------------------------
+Splitter loss
+-------------
 
-de_backoff is 15.8% at ss_hot and 18.0% at ss_cold against 20% (whole run of
-``doc/runtime.rst``). With the aux held off the amplifier reaches only 18.4%
-at ss_hot at the same output power, so no auxiliary bias setting can close
-the row there. At back-off the passive efficiency is 43% at ss_hot against
-49% at tt, and the device efficiency 37% against 43%. Attempts, each a
-``sweep`` at tt and ss_hot:
+The two-section splitter lost about 8 dB between the pins and the driver
+gates (``drive_ac`` at tt on commit e22e73c: -9.7 and -10.5 dB from the
+source's EMF to the two outputs, -0.4 dB to the main gates after the
+drivers), so gain_backoff was 7.4 dB at ss_hot. The second section and the
+driver gates loaded the first. One RC-CR section of 100 ohm and 1.35 pF
+now feeds the drivers directly (+3.1 dB to the main gates at tt), and its
+amplitude ratio is turned to advantage by feeding the auxiliary from the
+CR outputs, which grow at the slow corner (``doc/drive_budget.rst``).
 
-1. Auxiliary bias depth from 0.06 to 0.20 V (table above): ss_hot
-   de_backoff peaks at 15.8%.
-2. Main replica ratio raised 1.5 times for more main quiescent current:
-   ss_hot de_backoff 15.9%, and the tt quiescent current reached 24.98 mA.
-3. Combiner re-generated with Ropt 160 and 170 ohm, k1 0.55 and 0.6, k2 0.9,
-   n2 1.1 and 1.25: no gain at ss_hot, and tt de_backoff fell to between
-   16.5% and 20.9%.
-4. Absorbed capacitors 0.2 pF below the closed-form values (a cdev other
-   than the measured one): ss_hot 17.0%, tt 22.0%, still short.
-
-The slow MIM corner (about 11% high) detunes the 6 pF absorbed at the
-auxiliary node, which is the main lever left. The row stays on
-``signoff/pending``.
-
-Power gain at back-off at ss_hot (unmet)
+Aux-off reference starving the main bias
 ----------------------------------------
 
-gain_backoff is 7.4 dB at ss_hot and 9.9 dB at ss_cold against 10 dB. The
-splitter loses about 8 dB between the pins and the driver gates, and the
-drivers' gain into the 0.63 pF (differential) stage gates is small. The
-small-signal gain at ss_hot is 2.8 dB. Attempts:
+The first aux-off reference on the macro itself grounded the auxiliary
+gates, which pulled vga, and with it vgm, because vga was vgm less a drop.
+The main stage turned off and the reference read -21 dBm at 2 dBm of drive
+(``sweep``, tt, on commit 0533628's bench against the first-cut bias). The
+auxiliary bias now has its own replica and drop, so grounding its gates
+moves only vga. This also gives the main and auxiliary biases independent
+mismatch draws.
 
-1. Coupling capacitors of 6 and 8 pF (twice at 8 pF): less auxiliary current
-   at psat, because the gate bias recovers more slowly from the drop of the
-   driver's mean output under drive.
-2. Gate-bias feeds of 1 kohm instead of 2 kohm: psat fell by 0.4 dB.
-3. Auxiliary load of 2 and 3 units for more auxiliary gain: psat at ss_hot
-   fell to 12.9 dBm and below, because the rising edge at the gate is set by
-   the load resistor.
-4. Stage widths of 600 and 1200 um: 600 um starves the aux, 1200 um loads the
-   drivers (psat 12.6 dBm at tt, vpa 1.6 V).
-5. More main quiescent current: the 25 mA limit at tt leaves 1.9 mA.
+Cascode bias above its headroom
+-------------------------------
 
+A stacked thick and thin diode for vcas settled at 1.72 V at tt and 1.75 V
+at ff_cold (``quiescent``, commit 0533628 with that stack), with the mirror
+in triode and the thin devices above their stress budget, because the thick
+diode alone takes 0.91 V and the body effect raises the thin one to 0.8 V.
+vcas is now a thick diode and a 1 kohm drop at 24 units (1.49 to 1.62 V).
+
+Gate bias sag at ff_cold
+------------------------
+
+vgm fell 25 mV at the psat drive at ff_cold (``sweep``, ff_cold, on the tree
+of commit 5c04555), because the stage gates return their second harmonic
+through the 2 kohm feeds and the replica diode rectifies it. The main
+replica now runs at twice the current (ratio 10 to the stage), and vgm, vga
+and vcas have 5 to 10 pF of decoupling. At tt the worst sag fell from 11.8 to
+6.3 mV and at ss_hot from 4.3 to 2.2 mV (``sweep`` candidates 6 and 8 of
+``doc/drive_budget.rst``).
+
+Stress read far past saturation
+-------------------------------
+
+The stress bench drove 16 dBm at every corner. At ff_cold (vpa 2.5 V) that
+is 11.7 dB of compression, and the thin devices read 2.06 V against 1.98 V
+(``stress``, ff_cold, commit d631da7). The bench now steps the drive in
+2 dB steps and takes the peaks at the first step at or past 3 dB of
+compression (8 dBm, 4.0 dB): 1.91 V and 5.48 V at ff_cold.
+
+Combiner load real at the peak
+------------------------------
+
+Solving the network with the coils' resistance so that the main sees a real
+load at both back-off and the peak holds the aux node at 6.2 pF, where the
+back-off passive efficiency is 39.1% at tt and 34.4% at ss_hot
+(``combiner_ac``, commit 5777df8), no better than the lossless closed form.
+The back-off efficiency peaks at 4.7 pF. The generator now writes that aux
+node, with the main node chosen to keep the back-off load real, and prints
+both solutions: 44.3% at tt and 43.6% at both MIM corners, with 160-j64 ohm
+at the peak at tt and a load ratio of 1.31 at ff_cold in the AC bench
+(commit d03b364). de_backoff at ss_hot rose by 3.4 points in the sweep
+(candidates 2 and 4 of ``doc/drive_budget.rst``).
+
+Drivers cut off at the psat drive (unmet)
+-----------------------------------------
+
+The least driver drain current at the psat drive is below 0.01% of its
+quiescent value at every corner, against the project's 10% (row
+``driver_linear``). Psat is 3 dB of compression from the small-signal gain,
+and the class-AB main expands by about 5 dB first, so the psat drive lies
+about 8 dB into compression and every input device of a class-A pair is
+driven past cut-off there. Attempts, each a ``sweep`` at ss_hot
+(``doc/drive_budget.rst``):
+
+1. First cut, two sections: 8 nA at tt, 46 nA at ss_hot.
+2. One section with the retuned combiner (candidate 4): 70 nA.
+3. Main quiescent current 1.67 times larger to cut the expansion
+   (candidate 5): 3.5 uA, and the tt quiescent current 25.3 mA.
+4. Coupling 7 pF (candidate 9): 63 nA.
+
+A linear drive to the psat drive needs the expansion gone, which means a
+class-A main far beyond the 25 mA limit. The row stays on
+``signoff/pending``.
+
+Load ratio (unmet)
+------------------
+
+The main stage's large-signal load falls only from 180 to 145 ohm between
+back-off and psat at ss_hot (ratio 1.24, candidate 9), against 1.5. The
+network alone gives 1.63 at tt in AC, but the auxiliary stage already
+carries current at back-off. Attempts at ss_hot: the retuned combiner
+(candidate 4, 1.21), more main current (candidate 5, 1.22), a deeper
+auxiliary (candidate 7, 1.20). The row stays on ``signoff/pending``.
+
+Auxiliary cost at ss_hot (unmet)
+--------------------------------
+
+At ss_hot the amplifier is 3.5 points less efficient at back-off than with
+both auxiliary gates grounded (candidate 9), against a row of 2.6; at tt and
+ss_cold the auxiliary gains (-0.8 and -0.5 points). The slow corner gives
+the auxiliary 1.19 of the main drive, which holds psat there. Attempts: a
+deeper auxiliary (candidate 7) reached 2.6 points but lost 0.5 dBm of psat,
+1.2 points of de_backoff and 1.3 dB of gain; the larger splitter capacitors
+of candidate 3 and the main current of candidate 5 left it above 3 points.
 The row stays on ``signoff/pending``.
-
-Auxiliary stage conducting at back-off (open)
----------------------------------------------
-
-With the shallow auxiliary bias the amplifier is 3.3 points less efficient
-at back-off than the same amplifier with the aux held off (``sweep``, tt,
-``de_gain_backoff_pts``), so there is no Doherty efficiency gain at back-off
-yet. A deeper auxiliary bias needs a larger auxiliary gate swing than a
-resistor-loaded class-A driver gives at vdd 1.62 V.
 
 Stability bench blind to the inner loops
 ----------------------------------------
