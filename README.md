@@ -21,6 +21,31 @@ en, clk, rst_n --> sequencer --> bias_en --> bias (constant gm, start-up, power-
                              --> ready
 ```
 
+## Pins
+
+The macro, `angdor` in `circuit/angdor.spice`:
+
+| pin | direction | range | function |
+|---|---|---|---|
+| rfip, rfin | input | 900 MHz | differential RF input, driven from 50 ohm, ac-coupled inside |
+| rfout | output | | single-ended RF output into 50 ohm to vss |
+| vpa | supply | 1.6 to 2.5 V | PA supply at the combiner's centre taps; drain efficiency counts only this supply |
+| vdd | supply | 1.62 to 1.98 V | bias and driver supply |
+| vss | ground | | |
+| bias_en | input, vdd logic | | enables the bias generator; low pulls every bias output to vss, vcas first |
+| drv_en | input, vdd logic | | steers the driver current from the dummy pairs to the input pairs |
+
+The wake-up sequencer, `sequencer` in `rtl/sequencer.sv`:
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | 32 MHz reference |
+| rst_n | input | asynchronous reset, active low |
+| en | input | asynchronous request; synchronised inside, and low clears every output at once |
+| bias_en | output | to the macro's bias_en, within 3 clk of en |
+| drv_en | output | to the macro's drv_en, 16 clk after bias_en |
+| ready | output | 8 clk after drv_en |
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet). They were
