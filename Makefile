@@ -2,11 +2,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/angdor.toml
 SWEEP_DIR := build/signoff/angdor.sim.sweep/spec/sweep/tt
 
-.PHONY: all test test-meas test-seq test-combiner sweep signoff results clean
+.PHONY: all test test-meas test-seq test-combiner sweep signoff results clean layout
 
-all: build/sequencer.vvp build/sequencer_cells.spice
+all: build/sequencer.vvp build/sequencer_cells.spice layout
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 test: all test-meas test-seq test-combiner
 

@@ -10,12 +10,4 @@ xcsn sn gn vss vss sky130_fd_pr__nfet_01v8 w=900 l=0.15 nf=90 ad=130.5 as=137.25
 xcap dp vcas sp vss sky130_fd_pr__nfet_g5v0d10v5 w=1800 l=0.5 nf=180 ad=315 as=322.2 pd=63 ps=108
 xcan dn vcas sn vss sky130_fd_pr__nfet_g5v0d10v5 w=1800 l=0.5 nf=180 ad=315 as=322.2 pd=63 ps=108
 
-* estimated wire loads
-cwgp gp vss 90f
-cwgn gn vss 90f
-cwsp sp vss 70f
-cwsn sn vss 70f
-cwdp dp vss 180f
-cwdn dn vss 180f
-cwc vcas vss 130f
 .ends stage
