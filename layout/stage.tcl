@@ -219,11 +219,19 @@ rect m4 [expr {$xh - $plate}] [expr {$cas_bottom - 0.05}] [expr {$xh + $plate}] 
 rect m5 [expr {$xh - $plate + 0.5}] [expr {$top - 6.0}] [expr {$xh + $plate - 0.5}] $top
 via via4 [expr {$xh - $plate + 0.8}] [expr {$top - 5.6}] [expr {$xh + $plate - 0.8}] [expr {$top - 0.4}]
 
-# vss bar on m3 and m4 along the bottom edge, met by the other half on the centre line
+# vss bar on m3 along the bottom edge, and m4 and m5 plates over the common source,
+# met by the other half on the centre line
 set bar_left [expr {$xh - $cas_ring_x - 0.2}]
+set plate_top [expr {$ycs + 5.0}]
 rect m3 $bar_left $bottom 0 [expr {$bottom + 4.0}]
-rect m4 $bar_left $bottom 0 [expr {$bottom + 4.0}]
+rect m4 $bar_left $bottom 0 $plate_top
+rect m5 $bar_left $bottom 0 $plate_top
 via via3 [expr {$bar_left + 0.3}] [expr {$bottom + 0.3}] -0.3 [expr {$bottom + 3.7}]
+for {set k 1} {$k < $stripe_count} {incr k 2} {
+    set x [stripe $k]
+    via via3 [expr {$x - $half_stripe + 0.05}] [expr {$bottom + 4.2}] [expr {$x + $half_stripe - 0.05}] [expr {$ycs - 0.35}]
+}
+via via4 [expr {$bar_left + 0.5}] [expr {$bottom + 0.5}] -0.5 [expr {$plate_top - 0.5}]
 
 # top cell: the half and its mirror image
 load stage -silent
@@ -241,7 +249,7 @@ foreach {name layer x y} [list \
         dp m5 $xh [expr {$top - 1.0}] \
         dn m5 [expr {-$xh}] [expr {$top - 1.0}] \
         vcas m2 0 [expr {$bottom + 0.5}] \
-        vss m4 0 [expr {$bottom + 2.0}]] {
+        vss m5 0 [expr {$bottom + 2.0}]] {
     rect $layer [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     label $name c $layer
     port make [incr port_index]
