@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/angdor.toml
 SWEEP_DIR := build/signoff/angdor.sim.sweep/spec/sweep/tt
 
-.PHONY: all test test-meas test-seq test-combiner sweep signoff results clean layout
+.PHONY: all test test-meas test-seq test-combiner sweep signoff results clean layout plot
 
 all: build/sequencer.vvp build/sequencer_cells.spice layout
 

@@ -8,3 +8,8 @@ build/layout/stage.gds: layout/stage.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/stage.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -f $@ || { cat build/layout/magic.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+plot: doc/stage_layout.png
+
+doc/stage_layout.png: build/layout/stage.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds $@
