@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/stage.tcl
-# Writes build/layout/stage.gds and stage.mag.
-
 # drawing helpers, coordinates in um
 proc um {value} {
     return [format %.3fum $value]

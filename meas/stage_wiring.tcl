@@ -1,9 +1,3 @@
-# Wiring resistance a side of the extracted stage at the knee point. The stage
-# carries 32 mA a side with the bias of bench/stage_knee.spice, and each wire is
-# the drop from one end to the mean voltage of the finger terminals at the other,
-# divided by the current. Fingers carry nearly equal currents, so the mean stands
-# in for the current-weighted one.
-
 set current 0.032
 set ports {gp gp gn gn dp dp dn dn vcas vcas vss 0}
 
@@ -119,6 +113,9 @@ proc main {} {
         return [expr {$sum / [llength $nodes]}]
     }
 
+    # Each wire is the drop from one end to the mean voltage of the finger terminals
+    # at the other, over the forced current. Fingers carry nearly equal currents, so
+    # the mean stands in for the current-weighted one.
     set worst {drain 0.0 source 0.0 ground 0.0}
     foreach {side drain_end source_top source_bottom ground_end} $wires {
         set port [expr {$side eq "p" ? "dp" : "dn"}]
