@@ -99,7 +99,7 @@ Sign-off
 --------
 
 The figures below come from ``signoff run signoff/stage.toml`` at commit
-04947ec, which passed (``SIGNOFF PASS stage``). The configuration has the
+d9827e1, which passed (``SIGNOFF PASS stage``) in 2 min 6 s of wall time. The configuration has the
 corners tt, ss_hot (ss, 1.62 V, 105 °C, res and cap high) and ff_cold (ff,
 1.98 V, −40 °C, res and cap low).
 

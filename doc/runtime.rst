@@ -15,9 +15,9 @@ Run times are CPU and wall-clock seconds on this project's design machine
      - 29 s
      - 56 s
      - 2 min of CPU
-   * - Stage sign-off (``signoff run signoff/stage.toml``, commit 04947ec)
-     - 1 min 53 s
-     - 4 min 9 s
+   * - Stage sign-off (``signoff run signoff/stage.toml``, commit d9827e1)
+     - 2 min 6 s
+     - 4 min 47 s
      - none of its own
    * - Whole CI (``.ci/run`` in a fresh clone, commit 7e53c70)
      - 3 min 32 s
