@@ -8,12 +8,7 @@ namespace eval meas {
 
 # the kick schedule written by the deck: "condition probe time" a line
 proc meas::read_kicks {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
+    set lines [read_lines $path]
 
     set kicks [dict create]
     set line_number 0

@@ -12,15 +12,9 @@ proc note {message} {
 }
 
 proc read_levels {path} {
-    if {![file isfile $path]} {
-        meas::fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set levels {}
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line [meas::read_lines $path] {
         incr line_number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue

@@ -31,13 +31,18 @@ proc meas::number {text where} {
     return $value
 }
 
-proc meas::read_data {path} {
+proc meas::read_lines {path} {
     if {![file isfile $path]} {
         fail "$path: no such file"
     }
     set channel [open $path r]
     set lines [split [read -nonewline $channel] \n]
     close $channel
+    return $lines
+}
+
+proc meas::read_data {path} {
+    set lines [read_lines $path]
 
     set rows {}
     set header {}
