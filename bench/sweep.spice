@@ -33,9 +33,9 @@ set wr_vecnames
 option numdgt=7
 echo "# kind index pav_dbm vpa check_ns" > levels.txt
 
-* gain is flat below -26 dBm; 2 dB steps where back-off and compression fall
-compose levels values (-32) (-26) (-20) (-14) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20 (-4) 0 2 4 6 8 10
-compose kinds values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1
+* gain is flat below -32 dBm; 2 dB steps where back-off and compression fall
+compose levels values (-38) (-32) (-26) (-20) (-14) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20 (-4) 0 2 4 6 8 10 12 14
+compose kinds values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1
 let index = 0
 while index < length(levels)
   let level = levels[index]
