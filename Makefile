@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/angdor.toml
 SWEEP_DIR := build/signoff/angdor.sim.sweep/spec/sweep/tt
 
-.PHONY: all test test-meas test-seq test-combiner sweep signoff results clean layout plot
+.PHONY: all test test-meas test-seq test-combiner sweep signoff results clean layout lumped plot
 
-all: build/sequencer.vvp build/sequencer_cells.spice layout
+all: build/sequencer.vvp build/sequencer_cells.spice layout lumped
 
 include mk/sequencer.mk
 include mk/layout.mk

@@ -13,3 +13,11 @@ plot: doc/stage_layout.png
 
 doc/stage_layout.png: build/layout/stage.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds $@
+
+# the stage as the macro's benches simulate it: each device whole, wiring lumped
+# from Magic's RC extraction (doc/layout.rst)
+lumped: build/layout/stage_lumped.spice
+
+build/layout/stage_lumped.spice: build/layout/stage.gds layout/lump.tcl signoff/stage.toml
+	$(SIGNOFF) extract signoff/stage.toml stage
+	tclsh layout/lump.tcl build/extracted/stage.spice $@

@@ -77,7 +77,7 @@ test combiner-3 {the ladder sees the lossless network's reactance with lossy coi
     format "%.0f %.0f" {*}$back
 } -result {215 -44}
 
-test combiner-4 {stage capacitance rows bracket the generator's cdev by 20%} -body {
+test combiner-4 {stage capacitance rows bracket the generator's cdev and cdev_aux by 20%} -body {
     set channel [open [file join $root signoff angdor.toml]]
     set text [read $channel]
     close $channel
@@ -86,7 +86,8 @@ test combiner-4 {stage capacitance rows bracket the generator's cdev by 20%} -bo
         if {![regexp {^spec\]\]\s*\nname = "(stage_cdev[a-z_]*)"} $block -> name]} continue
         regexp {\nmin = ([0-9.eE+-]+)} $block -> low
         regexp {\nmax = ([0-9.eE+-]+)} $block -> high
-        lappend found $name [expr {abs($low - 0.8 * $cdev * 1e12) < 1e-9 && abs($high - 1.2 * $cdev * 1e12) < 1e-9}]
+        set value [expr {$name eq "stage_cdev_aux" ? $cdev_aux : $cdev}]
+        lappend found $name [expr {abs($low - 0.8 * $value * 1e12) < 1e-9 && abs($high - 1.2 * $value * 1e12) < 1e-9}]
     }
     set found
 } -result {stage_cdev 1 stage_cdev_aux 1}
