@@ -90,8 +90,7 @@ measurement scripts equal those of b279c91, by
 
     signoff sim crossed/crossed.toml BENCH --corner CORNER --samples 0 -j 1 --out build/crossed/BENCH/CORNER
 
-one bench at one corner a run, at most two runs at a time, through
-``crossed/run.sh``. The runs of ``drive_ac``, ``combiner_ac``, ``stage_cout``,
+one bench at one corner a run, at most two runs at a time. The runs of ``drive_ac``, ``combiner_ac``, ``stage_cout``,
 ``bias_check``, ``startup``, ``quiescent`` and ``stability`` at the crossed
 corners, ss_cold and tt were made without ``--samples 0``, which changes
 nothing for benches without mismatch rows. The two crossed sweeps were also
