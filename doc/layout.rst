@@ -167,27 +167,49 @@ extracted.
 Extracted stage in the macro
 ----------------------------
 
-The macro's benches still simulate the schematic stage. The extracted
-netlist holds every finger as its own transistor (556 a stage against 4),
-and with it the benches slow down far beyond the CI budget of 30 minutes.
-Both runs below are ``signoff sim signoff/angdor.toml quiescent --corner
-tt``, on the layout of commit c865abb.
+Magic's RC extraction holds every finger as its own transistor (556 a stage
+against 4) and 42,422 wiring resistors, and with it the macro's benches slow
+down far beyond the CI budget: ``signoff sim signoff/angdor.toml quiescent
+--corner tt`` took 5.0 s on the schematic, 2 min 15 s with a
+capacitance-only extraction, and had not finished when signoff stopped
+ngspice after 30 minutes with ``parasitics = "rc"`` (layout of commit
+c865abb).
+
+The macro therefore simulates a lumped netlist of the same extraction,
+``build/layout/stage_lumped.spice``, which ``make lumped`` (part of ``make
+all``) writes with ``layout/lump.tcl`` from ``signoff extract
+signoff/stage.toml stage``. Each schematic device stays whole, with the
+summed junction areas and perimeters of its fingers. Each net of each half
+gets one series resistor, solved from the extracted resistor network with a
+unit current shared equally by the fingers' terminals, and the wiring
+capacitance is lumped between nets. ``signoff/angdor.toml`` names it as the
+stage's ``extracted`` netlist, so signoff matches it against the schematic
+and its capacitance against Magic's before any bench uses it, and every
+transistor bench of the macro, main and auxiliary stage alike, runs on it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage in the run
-     - Wall time
-   * - schematic (``--schematic``)
-     - 5.0 s
-   * - extracted, capacitance only (a copy of the configuration with
-       ``parasitics = "c"``, not committed)
-     - 2 min 15 s, extraction included
-   * - extracted with resistance (``[[cell]]`` with ``parasitics = "rc"``)
-     - not finished when signoff stopped ngspice after 30 minutes
+   * - Net, each half
+     - Lumped resistance (ohm)
+   * - drain (dp, dn)
+     - 0.122
+   * - source, cascode to common source (sp, sn)
+     - 0.338
+   * - ground
+     - 0.249
+   * - gate (gp, gn)
+     - 22.9
+   * - cascode gate
+     - 4.50
 
-``signoff sim signoff/angdor.toml system --corner tt --schematic`` took
-51.6 s at the same commit. The system bench was not run on the extracted stage, because its
-transient is ten times the quiescent bench's on the schematic. The layout key
-of the cell ``stage`` is therefore not in ``signoff/angdor.toml``, and the
-item stands on ``signoff/pending``.
+The resistances are from ``make lumped`` on commit eded811, and 2025 fF of
+wiring capacitance is kept. The drain-to-source strap overlap (409 fF a
+half) raises the output capacitance that ``stage_cout`` reads from 0.50 to
+0.52 pF (main) and from 0.48 to 0.64 pF (auxiliary, biased off), which
+``design/combiner.tcl`` now absorbs. At ss_hot de_backoff and gain_backoff
+moved from 21.2% and 11.1 dB on the schematic (whole sign-off run of commit
+cf6986d) to 21.2% and 10.3 dB on the lumped stage with the combiner
+regenerated for it (single sweep run at ss_hot on commit eded811). The
+shares of the gate wiring and of the drain capacitance in that loss were not
+separated.
