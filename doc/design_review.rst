@@ -131,8 +131,11 @@ Findings
      - Extract resistance and capacitance on the core's drain, source,
        cascode and ground nets, and simulate the power, efficiency and gain
        rows on that netlist.
-     - Not built yet: the core is not drawn. The item stands on
-       ``signoff/pending``.
+     - The stage's own configuration (``signoff/stage.toml``) runs its knee
+       row on the RC extraction, and the macro's benches simulate a lumped
+       netlist of that extraction with one resistor a net and half
+       (``doc/layout.rst``): 0.12 ohm drain, 0.34 ohm source and 0.25 ohm
+       ground wiring a half.
    * - S3
      - The RF rows can pass on the schematic stage while the drawn core
        fails them.
@@ -141,7 +144,10 @@ Findings
        LVS; every transistor bench instantiates the cell ``stage`` by name,
        so the extracted netlist replaces the schematic in all of them once
        the layout key is set.
-     - Not built yet. The item stands on ``signoff/pending``.
+     - ``signoff/stage.toml`` (kind analog) passes DRC in the kit's KLayout
+       deck and Magic's full rules and matches in LVS, and the cell
+       ``stage`` of ``signoff/angdor.toml`` names the lumped extracted
+       netlist, so every row of the macro runs on the drawn stage.
    * - S4
      - A start-up ratio taken against the end of the same run reads 1 when
        the reference never starts.
@@ -270,8 +276,9 @@ are single sweep runs at ss_hot listed in ``doc/drive_budget.rst``.
      - serious
      - The drawn stage keeps its straps wide and is extracted with
        resistance.
-     - ``stage_knee`` on the RC-extracted stage (``signoff/stage.toml``),
-       and every transistor bench of the macro on that netlist.
+     - ``stage_knee`` on the RC-extracted stage (``signoff/stage.toml``,
+       0.27 V at ss_hot), and every transistor bench of the macro on the
+       lumped netlist of that extraction.
    * - V4
      - Adjacent 5-cycle windows accept 0.44 dB of unsettled error.
      - major
