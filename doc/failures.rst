@@ -184,8 +184,8 @@ Drivers cut off at the psat drive (unmet)
 -----------------------------------------
 
 The least driver drain current at the psat drive is below 0.01% of its
-quiescent value at every corner, against the project's 10% (row
-``driver_linear``). Psat is 3 dB of compression from the small-signal gain,
+quiescent value at every corner (at most 1.3e-5 of it, whole CI run of
+commit 2ae5f8d), against the project's 10% (row ``driver_linear``). Psat is 3 dB of compression from the small-signal gain,
 and the class-AB main expands by about 5 dB first, so the psat drive lies
 about 8 dB into compression and every input device of a class-A pair is
 driven past cut-off there. Attempts, each a ``sweep`` at ss_hot
@@ -204,24 +204,50 @@ class-A main far beyond the 25 mA limit. The row stays on
 Load ratio (unmet)
 ------------------
 
-The main stage's large-signal load falls only from 180 to 145 ohm between
-back-off and psat at ss_hot (ratio 1.24, candidate 9), against 1.5. The
-network alone gives 1.63 at tt in AC, but the auxiliary stage already
-carries current at back-off. Attempts at ss_hot: the retuned combiner
-(candidate 4, 1.21), more main current (candidate 5, 1.22), a deeper
-auxiliary (candidate 7, 1.20). The row stays on ``signoff/pending``.
+The main stage's large-signal load falls only from 183 to 157 ohm between
+back-off and psat at ss_hot on the drawn stage (ratio 1.16), and at ff_cold
+it rises (0.91), against 1.5 (whole CI run of commit 2ae5f8d). The network
+alone gives 1.64 at tt in AC, but the auxiliary stage already carries
+current at back-off, and at ff_cold (vpa 2.5 V) it carries 1.63 of the
+main's current at psat. Attempts at ss_hot, each a ``sweep`` on the
+schematic (``doc/drive_budget.rst``): the retuned combiner (candidate 4,
+1.21), more main current (candidate 5, 1.22), a deeper auxiliary (candidate
+7, 1.20). The row stays on ``signoff/pending``.
 
 Auxiliary cost at ss_hot (unmet)
 --------------------------------
 
-At ss_hot the amplifier is 3.5 points less efficient at back-off than with
-both auxiliary gates grounded (candidate 9), against a row of 2.6; at tt and
-ss_cold the auxiliary gains (-0.8 and -0.5 points). The slow corner gives
-the auxiliary 1.19 of the main drive, which holds psat there. Attempts: a
-deeper auxiliary (candidate 7) reached 2.6 points but lost 0.5 dBm of psat,
-1.2 points of de_backoff and 1.3 dB of gain; the larger splitter capacitors
-of candidate 3 and the main current of candidate 5 left it above 3 points.
-The row stays on ``signoff/pending``.
+At ss_hot the amplifier is 3.56 points less efficient at back-off than with
+both auxiliary gates grounded, against a row of 2.6, and 2.13 points at
+ss_cold; at tt the auxiliary gains 0.99 points (whole CI run of commit
+2ae5f8d). At ff_cold the main alone saturates at 13.2 dBm, below the
+13.6 dBm back-off point of vpa 2.5 V, so the reference never reaches it and
+no figure is printed. The slow corner gives the auxiliary 1.19 of the main
+drive, which holds psat there. Attempts: a deeper auxiliary (candidate 7)
+reached 2.6 points but lost 0.7 dBm of psat, 0.4 points of de_backoff and
+0.6 dB of gain; the larger splitter capacitors of candidate 3 and the main
+current of candidate 5 left it above 3 points. The row stays on
+``signoff/pending``.
+
+Combiner load ratio at the low MIM corner (unmet)
+-------------------------------------------------
+
+``combiner_ac`` reads a load ratio of 1.30 at ff_cold against 1.5 (1.64 to
+1.93 at the other corners, whole CI run of commit 2ae5f8d). With the MIM
+capacitors 11% low and the coils unchanged, the back-off load turns
+inductive. Attempts, each with ``combiner_ac`` or the generator's own
+network model:
+
+1. The loss-corrected network with a real load at both points: ratio 1.86
+   at tt, but 39.1% back-off efficiency (34.4% at ss_hot), commit 5777df8.
+2. Ropt 120 to 200 ohm, k1 0.35 to 0.7, k2 0.75 to 0.9 and N 1 to 2 with
+   real loads, in the generator's model: at best 39.9% at tt and 35.8% at
+   the high MIM corner.
+3. The aux node where back-off efficiency peaks (written): 44.1 to 45.0%
+   at every corner, ratio 1.30 at ff_cold.
+
+Holding the ratio at the low MIM corner costs about 5 points of back-off
+passive efficiency at the high one. The row stays on ``signoff/pending``.
 
 Stability bench blind to the inner loops
 ----------------------------------------

@@ -1,8 +1,9 @@
 Run times
 =========
 
-Run times are CPU and wall-clock seconds on this project's design machine
-(8 cores), measured with the shell's ``time``.
+Run times are wall-clock and CPU time on this project's design machine
+(8 cores), measured with ``time``. CI must finish within 30 minutes of wall
+time.
 
 .. list-table::
    :header-rows: 1
@@ -10,34 +11,39 @@ Run times are CPU and wall-clock seconds on this project's design machine
    * - Run
      - Wall
      - CPU
-     - Limit
-   * - One sweep run (one ngspice process, 22 transients at tt)
-     - 29 s
-     - 56 s
-     - 2 min of CPU
-   * - Stage sign-off (``signoff run signoff/stage.toml``, commit d9827e1)
+   * - Whole CI (``.ci/run`` in a fresh clone with an empty HOME, commit
+       2ae5f8d, nothing else running)
+     - 18 min 42 s
+     - 121 min
+   * - of which ``signoff run signoff/angdor.toml``, rows
+     - 14 min 53 s
+     -
+   * - of which the same, planted faults
+     - 33 s
+     -
+   * - of which ``signoff run signoff/stage.toml``
+     - about 2 min 40 s
+     -
+   * - Stage sign-off alone (``signoff run signoff/stage.toml``, commit
+       d9827e1)
      - 2 min 6 s
      - 4 min 47 s
-     - none of its own
-   * - Whole CI (``.ci/run`` in a fresh clone, commit 7e53c70)
-     - 3 min 32 s
-     - 22 min 55 s
-     - 30 min of wall time
-   * - Whole CI again (``.ci/run`` in a fresh clone, commit 2e24e9c, same circuits)
-     - 4 min 9 s
-     - 25 min 41 s
-     - 30 min of wall time
 
-The sweep figure is half of ``signoff sim signoff/angdor.toml sweep --corner
-tt --samples 0``, which runs the deck twice (at vpa 1.8 V for the corner's
-own rows and at 1.6 V for psat) and took 58.0 s of wall time and 111.5 s of
-user CPU. The CI run includes the apt step, the builds, ``make test`` and
-``signoff run signoff/angdor.toml``, which alone took 190 s for its rows and
-7 s for its planted faults. CI has not been run since the stage's own
-configuration was added, which adds its sign-off run and ``make layout``
-(about 3 s).
+The sweep dominates. Each of its 28 levels is a transient of 250 ns at a
+20 ps step: 150 ns to settle and a second window 100 ns later for the
+settling check, which the rule of five of the slowest bias time constants
+(vcas, about 25 ns) sets. The deck runs at every corner, a second time at
+vpa 1.6 V for psat at every corner, and ten times more for the mismatch rows
+at tt, 18 runs in all, spread over the 8 cores. The
+stress bench steps its drive only up to the first level past 3 dB of
+compression, and the stability bench runs an unkicked twin of the macro
+only in its driven conditions.
 
-The figures in ``README.md``, ``doc/drive_budget.rst`` and
-``doc/failures.rst`` that name the whole run come from that same CI run of
-commit 7e53c70. The circuits, benches and measurement scripts have not
-changed since.
+The drawn stage is simulated from a lumped netlist of its RC extraction.
+Magic's own netlist of the same extraction, with every finger as a device and
+42,422 wiring resistors, did not finish the quiescent bench in 30 minutes
+(``doc/layout.rst``).
+
+The CI run above (``/usr/bin/time -v bash .ci/run``) also installed its Debian
+packages, built the sequencer, the layout and the lumped netlist, and passed
+``make test``. Its rows are the figures of ``README.md``.

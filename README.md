@@ -2,9 +2,9 @@
 
 Angdor is a 900 MHz two-way Doherty power amplifier macro on SKY130 (sky130A)
 for the transmitter of a sub-GHz radio. A differential input is split into
-quadrature by a two-section RC-CR polyphase filter, amplified by one class-A
-driver per branch and fed to two identical cascode stages, the main biased
-class AB and the auxiliary class C. A parallel-combining-transformer network
+quadrature by one RC-CR section, amplified by one class-A driver per branch
+and fed to two identical cascode stages, the main biased class AB and the
+auxiliary class C. The stage is drawn once, in Magic, for both. A parallel-combining-transformer network
 with Q = 12 coil models combines them into 50 ohm. A constant-gm bias with
 power-down and a wake-up sequencer give a defined power-down state and
 wake-up. Circuits are hand-written SPICE for ngspice 45, the sequencer is
@@ -12,9 +12,9 @@ synthesisable SystemVerilog, and the measurement scripts are Tcl.
 
 ```
                 RC-CR splitter      class-A drivers        cascode stages        PCT combiner (Q = 12 coils)
-rfip/rfin --+-- lead --> driver (main, 5 units) --C--> main, class AB ==> TM1 2:2, k1 0.5 ==+
- 50 ohm     |                                                                               +==> TM2 1:1, k2 0.85 ==> rfout
-            +-- lag  --> driver (aux, 4 units)  --C--> aux, class C  ======================+       50 ohm
+rfip/rfin --+-- RC (lag) --> driver (main, 5 units) --C--> main, class AB ==> TM1 2:2, k1 0.5 ==+
+ 50 ohm     |                                                                                     +==> TM2 1:1, k2 0.85 ==> rfout
+            +-- CR, crossed --> driver (aux, 4 units) --C--> aux, class C ======================+       50 ohm
                              ^ vbd                  ^ vgm / vga, vcas
 en, clk, rst_n --> sequencer --> bias_en --> bias (constant gm, start-up, power-down)
                              --> drv_en --> drivers
@@ -48,37 +48,43 @@ The wake-up sequencer, `sequencer` in `rtl/sequencer.sv`:
 
 ## Results
 
-Every figure below is from the schematic stage (the drawn stage is signed off
-on its own, see `doc/layout.rst`). They were
-printed by `signoff run signoff/angdor.toml` in the `.ci/run` of commit
-7e53c70 recorded in `doc/runtime.rst`, and the table was written from that
-run's `spec/values.csv` by `make results`. psat is taken at vpa 1.6 V at
-every corner, stress at vpa 2.5 V and power-down at 105 C (so ss_hot and
-ss_cold are the same run there); the other rows are at each corner's own
-supplies. Limits are the specification's. de_backoff and gain_backoff are
-unmet at the slow corners and stand on `signoff/pending` with their
-reasons, as is gain_backoff_mismatch (9.5 dB in the worst of ten mismatch samples at tt); ampm is a stretch row and gates nothing.
+The figures below were printed by `signoff run signoff/angdor.toml` in the
+`.ci/run` of commit 2ae5f8d recorded in `doc/runtime.rst`, and the table was
+written from that run's `spec/values.csv` by `make results`. The output stage
+in every row is the drawn one, simulated from the lumped netlist of its RC
+extraction (`doc/layout.rst`); signoff labels the rows "schematic" because
+the splitter, drivers, combiner and bias are not drawn. psat is taken at vpa
+1.6 V at every corner, stress at vpa 2.5 V and power-down at 105 C (so
+ss_hot and ss_cold are the same run there); the other rows are at each
+corner's own supplies. Limits are the specification's, and ampm is a stretch
+row that gates nothing. In the ten mismatch samples at tt the worst
+de_backoff is 27.2% and the worst gain_backoff 13.4 dB.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 12 | dBm | 16.23 |  |  |  | schematic |
-| function | at least 12 | dBm | 16.23 | 13.35 | 14.22 | 19.62 | schematic |
-| psat | at least 12 | dBm | 15.45 | 13.35 | 14.29 | 16.41 | schematic |
-| de_backoff | at least 20 | % | 21.38 | 15.79 | 17.97 | 25.52 | schematic |
-| gain_backoff | at least 10 | dB | 10.38 | 7.372 | 9.854 | 15.95 | schematic |
-| ampm | at most 10 (stretch) | deg | 6.899 | 11.65 | 13.22 | 4.623 | schematic |
-| stress_core | at most 1.98 | V | 1.723 | 1.654 | 1.639 | 1.935 | schematic |
-| stress_cascode | at most 5.5 | V | 4.602 | 4.33 | 4.348 | 5.012 | schematic |
-| quiescent | at most 25 | mA | 23.13 |  |  |  | schematic |
-| powerdown | at most 10 | uA | 0.4636 | 0.3723 | 0.3723 | 0.657 | schematic |
+| function_tt | at least 12 | dBm | 16.47 |  |  |  | schematic |
+| function | at least 12 | dBm | 16.47 | 13.7 | 15.23 | 19.88 | schematic |
+| psat | at least 12 | dBm | 15.62 | 14.21 | 15.76 | 15.74 | schematic |
+| de_backoff | at least 20 | % | 27.33 | 21.16 | 25.41 | 30.9 | schematic |
+| gain_backoff | at least 10 | dB | 13.66 | 10.34 | 13.39 | 18.74 | schematic |
+| ampm | at most 10 (stretch) | deg | 2.191 | 4.995 | 8.465 | 13.61 | schematic |
+| stress_core | at most 1.98 | V | 1.663 | 1.657 | 1.849 | 1.881 | schematic |
+| stress_cascode | at most 5.5 | V | 5.145 | 4.703 | 4.844 | 5.287 | schematic |
+| quiescent | at most 25 | mA | 23.26 |  |  |  | schematic |
+| powerdown | at most 10 | uA | 0.4812 | 0.37 | 0.37 | 0.6935 | schematic |
 | wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | schematic |
-| wake_bias | at most 2 | % | 0.003655 | 0.01462 | 0.01032 | 0.000975 | schematic |
-| startup | at least 0.9 |  | 0.9976 | 1 | 1 | 1 | schematic |
-| stability | at least 1 |  | 1.027 | 1.027 | 1.027 | 1.027 | schematic |
+| wake_bias | at most 2 | % | 0.01373 | 0.01927 | 0.03771 | 0.001969 | schematic |
+| startup | at least 0.9 |  | 1 | 1 | 1 | 1 | schematic |
+| stability | at least 1 |  | 1.026 | 1.026 | 1.026 | 1.026 | schematic |
 
-The real-number model, the sequencer's own rows (self-checking bench, reset
-test, OpenROAD flow) are not built yet, and the macro's rows do not yet
-simulate the extracted stage; these items stand on `signoff/pending`.
+The drawn stage passes its own sign-off (`signoff/stage.toml`: DRC, LVS and
+a knee of 0.27 V at ss_hot against 0.4 V). The project's rows for load
+modulation, driver linearity, the auxiliary's cost at ss_hot and the
+combiner's load ratio at the low MIM corner are unmet and stand on
+`signoff/pending` with their figures. The real-number model and the
+sequencer's own rows (self-checking bench, reset test, OpenROAD flow) are not
+built yet and stand there too. `doc/crossed_corners.rst` holds the blocks'
+runs at the crossed corners, made by hand outside CI.
 
 ## Use
 
@@ -98,9 +104,10 @@ and on its synthesised netlist, and the combiner's generator check):
 
     make test
 
-Draw the output stage (`build/layout/stage.gds`) and sign it off on its own:
+Draw the output stage (`build/layout/stage.gds`), write the lumped netlist
+that the macro's benches simulate, and sign the stage off on its own:
 
-    make layout
+    make layout lumped
     signoff run signoff/stage.toml
 
 `make plot` redraws `doc/stage_layout.png` from that GDS. `make signoff` runs
@@ -111,12 +118,13 @@ the macro's whole sign-off, and `.ci/run` does what CI does.
 | path | contents |
 |---|---|
 | `circuit/` | one block a file: `splitter`, `driver`, `stage`, `combiner` (generated by `design/combiner.tcl`), `bias`, and the macro `angdor` |
-| `layout/` | the stage's Magic drawing script and its plot script |
+| `layout/` | the stage's Magic drawing script, the writer of its lumped extracted netlist (`lump.tcl`) and its plot script |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `bench/` | ngspice decks, one a bench, with the supplies and the 50 ohm source as includes (`supplies.spice`, `source.spice`) |
 | `meas/` | Tcl measurement procedures and the post scripts of the sweep, stress and system benches |
 | `design/` | the combiner's closed-form design script |
 | `scripts/`, `mk/` | the sequencer's synthesis script, the results-table writer and make rules |
 | `signoff/` | the macro's and the stage's sign-off configurations, the locked limits and the pending list |
+| `crossed/` | a configuration of the crossed corners, run by hand outside CI |
 | `tests/` | tcltest suites, the sequencer's self-check, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table (`design_review.rst`), design failures (`failures.rst`), the drive budget (`drive_budget.rst`), the drawn stage (`layout.rst`, `stage_layout.png`) and run times (`runtime.rst`) |
+| `doc/` | the design review table (`design_review.rst`), design failures (`failures.rst`), the drive budget (`drive_budget.rst`), the drawn stage (`layout.rst`, `stage_layout.png`), the stability probes (`stability.rst`), the crossed corners (`crossed_corners.rst`) and run times (`runtime.rst`) |
