@@ -2,7 +2,7 @@ device stress at saturation
 .include circuit/angdor.spice
 .include bench/supplies.spice
 .include bench/source.spice
-.param tsettle=150n tcheck=100n
+.param pav_dbm=0 tone_delay=0 tsettle=150n tcheck=100n
 .csparam tstop={tsettle + tcheck}
 .csparam tkeep={tsettle - 6n}
 .csparam tlate={tsettle + tcheck - 5.556n}

@@ -2,7 +2,7 @@ input-power sweep of the doherty amplifier, one settled transient a level
 .include circuit/angdor.spice
 .include bench/supplies.spice
 .include bench/source.spice
-.param ref=0 tsettle=150n tcheck=100n
+.param pav_dbm=0 tone_delay=0 ref=0 tsettle=150n tcheck=100n
 .csparam vpa_supply={vpa}
 .csparam tstop={tsettle + tcheck}
 .csparam tkeep={tsettle - 6n}

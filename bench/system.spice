@@ -1,8 +1,7 @@
 whole amplifier woken from power-down by its sequencer, then driven into saturation
 .include circuit/angdor.spice
 .include bench/seq_cosim.spice
-.param pav_dbm=16 trf=1.1u
-.param amp={sqrt(8*50*1e-3*10**(pav_dbm/10))}
+.param pav_dbm=16 tone_delay=1.1u
 
 .include bench/supplies.spice
 
@@ -14,11 +13,8 @@ rrst rst_s rst_n 100
 ven en_s 0 pwl(0 0 100n 0 100.1n {vdd})
 ren en_s en 100
 
-* 50 ohm differential source, on once the sequencer has reported ready
-vsp sp 0 dc 0 sin(0 {amp/2} 900meg {trf})
-vsn sn 0 dc 0 sin(0 {-amp/2} 900meg {trf})
-rsp sp rfip 25
-rsn sn rfin 25
+* the source comes on once the sequencer has reported ready
+.include bench/source.spice
 rl rfout 0 50
 
 xseq clk rst_n en bias_en drv_en ready vdd 0 seq_cosim
