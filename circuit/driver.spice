@@ -2,7 +2,8 @@
 * current into a dummy on the same loads, so the output dc level never moves
 .subckt driver inp inn outp outn vbias vgate en vdd vss loads=6
 
-* input pair: 40 units of the 5 um bias device, about 4.5 mA a side at tt
+* input pair: 40 units of the 5 um bias device. The tail switch degenerates it, so a
+* side carries about 4.5 mA at tt, not the 9 mA the mirror ratio alone would give.
 xmp dn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 
@@ -10,7 +11,7 @@ xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=
 xdp dn vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 xdn dp vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
 
-* steering switches: 4 ohm on, 36 mV at 9 mA
+* steering switches: about 8 ohm on at tt, 0.12 V at 15 mA under full drive
 xsw tail en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=11.6 ps=22.2
 xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=11.6 ps=22.2
 
@@ -18,9 +19,9 @@ xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.9
 xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
-* loads: units of 600 ohm in parallel, so gain ratios between drivers track.
-* A gate can never swing up by more than its driver's dc drop, and that swing sets the
-* stage's peak current, so the drops are kept at 0.54 V (5 units) and 0.68 V (4 units).
+* loads: units of 600 ohm in parallel, so gain ratios between drivers track; dc drops of
+* 0.54 V (5 units) and 0.68 V (4 units). Under drive the pair's mean current rises, so a
+* gate can swing up by more than its drop (0.62 V on the main at tt, vpa 2.5 V).
 xrlp vdd dp vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}
 xrln vdd dn vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}
 

@@ -297,3 +297,66 @@ are single sweep runs at ss_hot listed in ``doc/drive_budget.rst``.
        of the macro. The worst driven kick is 0.00077 at tt, 0.00071 at
        ss_hot and 0.0013 at ff_cold, and the worst quiet one 0.014 at all
        three (``doc/stability.rst``, commit f64d6db). ss_cold was not run.
+
+Review of the chosen drive plan
+-------------------------------
+
+Once the drive chain of ``doc/drive_budget.rst`` had been chosen and built,
+one further reviewer who had no part in it tried to break it by reading and
+hand calculation on the committed circuits and the recorded runs. No
+simulation was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The splitter's input is not matched to the 50 ohm source: one leg
+       presents about 51-j76 ohm to its 25 ohm half, which reflects
+       3.2 to 4.7 dB of the available power over the passive corners. The
+       architecture's 11 dB of gain at back-off is missed at ss_hot
+       (10.34 dB), and the row keeps 0.34 dB of margin.
+     - moderate
+     - None in this step. An RC network cannot cancel the reactance, and a
+       lower splitter impedance loads the driver gates more.
+     - ``gain_backoff`` at every corner (10.34 dB at ss_hot in the CI run
+       of commit 2ae5f8d); the mismatch rows run only at tt.
+   * - N2
+     - The driver comment claimed that a gate cannot swing up by more than
+       its driver's dc drop. The pair has no current-source tail, so its
+       mean current rises under drive, and the main gate swings up 0.62 V
+       at tt and vpa 2.5 V against the 0.46 V that claim allows.
+     - minor
+     - The comment in ``circuit/driver.spice`` now states the measured
+       swing.
+     - ``stress`` and ``sweep`` gate amplitudes (``vgm_amp_sat_v``,
+       ``vga_amp_sat_v``).
+   * - N3
+     - The tail switch is about 8 ohm at tt, not the 4 ohm its comment
+       gave, and it degenerates the pair to 4.5 mA a side where the mirror
+       ratio alone gives about 9 mA. No replica tracks that switch.
+     - minor
+     - Comments corrected. The quiescent current at tt (23.3 mA) and the
+       driver currents at the corners come from simulation with the switch
+       in place.
+     - ``quiescent`` at tt; ``sweep`` prints the drivers' currents.
+   * - N4
+     - The aux current lags the main by 100 degrees at tt and ss_hot and by
+       80 to 82 degrees at the low passive corners, outside the budget of
+       86 to 90. At ss_hot a 100 degree lag costs about 1 point of peak
+       passive efficiency in the written combiner.
+     - minor
+     - None; the splitter keeps 90 degrees between its outputs, and the
+       difference comes from the drivers and the class-C stage.
+     - ``sweep`` prints ``aux_lag_sat_deg`` at every corner (no row).
+   * - N5
+     - A sweep run takes about 4 minutes of CPU, twice the architecture's
+       2 minutes, because each of its 28 levels is 250 ns.
+     - minor
+     - None; CI holds its 30 minutes (18 min 42 s, ``doc/runtime.rst``).
+     - The CI run time in ``doc/runtime.rst``.
