@@ -15,6 +15,10 @@ time.
        2ae5f8d, nothing else running)
      - 18 min 42 s
      - 121 min
+   * - Whole CI again (commit bf437fe, the same circuits and benches with
+       corrected comments and the system bench on the shared source include)
+     - 18 min 50 s
+     - 121 min
    * - of which ``signoff run signoff/angdor.toml``, rows
      - 14 min 53 s
      -
