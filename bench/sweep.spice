@@ -52,8 +52,6 @@ while index < length(levels)
   let vin = v(sp) - v(sn)
   let vout = v(rfout)
   let ipa = -i(vpa)
-  let ipa_main = l.xdut.xcomb.l1sb#branch - l.xdut.xcomb.l1sa#branch
-  let ipa_aux = l.xdut.xcomb.l2pb#branch - l.xdut.xcomb.l2pa#branch
   let vgm_d = v(xdut.gmp) - v(xdut.gmn)
   let vga_d = v(xdut.gap) - v(xdut.gan)
   let vdm_d = v(xdut.mp) - v(xdut.mn)
@@ -69,8 +67,8 @@ while index < length(levels)
   let idrv_main_n = @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[id]
   let idrv_aux_p = @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[id]
   let idrv_aux_n = @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[id]
-  linearize vin vout ipa ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
-  wrdata {$kind}_{$&index}.txt vin vout ipa ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
+  linearize vin vout ipa vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
+  wrdata {$kind}_{$&index}.txt vin vout ipa vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
   echo "$kind $&index $&level $&vpa_supply $&check_ns" >> levels.txt
   setplot const
   let index = index + 1

@@ -225,15 +225,7 @@ proc main {} {
         expr {"" in [lrange $passive $index [expr {$index + 1}]] ? "" : [meas::at_output $pout $passive $target]}
     }
 
-    # settling, gain flatness and load modulation
-    set settle 0.0
-    set settle_de 0.0
-    foreach row $dut {
-        set settle [expr {max($settle, abs([dict get $row settle_db]))}]
-        set settle_de [expr {max($settle_de, abs([dict get $row settle_de_pts]))}]
-    }
-    dict set figures settle_db $settle
-    dict set figures settle_de_pts $settle_de
+    # gain flatness and load modulation
     set gains [pick $dut gain_db]
     dict set figures gain_step_db [expr {[lindex $gains 1] - [lindex $gains 0]}]
     optional load_ratio {
@@ -296,6 +288,16 @@ proc main {} {
     } else {
         note "no ref levels, so the aux-off reference figures are not printed"
     }
+
+    # settling over every level, the reference's too
+    set settle 0.0
+    set settle_de 0.0
+    foreach row $rows {
+        set settle [expr {max($settle, abs([dict get $row settle_db]))}]
+        set settle_de [expr {max($settle_de, abs([dict get $row settle_de_pts]))}]
+    }
+    dict set figures settle_db $settle
+    dict set figures settle_de_pts $settle_de
 
     set lines [table_lines $rows]
     set channel [open [file join $directory sweep_table.txt] w]

@@ -222,6 +222,20 @@ test sweep-7 {settling figures are the largest change over 6 ns, in either direc
     list $status [dict get $printed settle_db] [dict get $printed settle_de_pts] [dict get $printed psat_dbm]
 } -match close -result [list 0 0.1 [expr {30 * (1 - pow(10, -0.01))}] 16.333333]
 
+test sweep-8 {an unsettled reference level counts in the settling figure} -body {
+    set directory [file join $scratch sweep_settle_ref]
+    set early {}
+    foreach level $ref_levels {
+        if {[dict get $level index] == 13} {
+            dict set level early_pout [expr {[dict get $level pout] + 0.2}]
+        }
+        lappend early $level
+    }
+    synthetic::sweep_run $directory [concat $dut_levels $early]
+    lassign [run_post sweep.tcl $directory] status output errors
+    list $status [dict get [figures $output] settle_db]
+} -match close -result {0 0.2}
+
 test sweep-fault-no_compression {sweep that never compresses fails} -body {
     set directory [file join $scratch fault_no_compression]
     synthetic::sweep_run $directory [synthetic::levels dut 1 [lrange $dut_table 0 3]]

@@ -67,13 +67,11 @@ proc synthetic::sweep_level {path level {cycles 12} {step 10e-12}} {
         set vout [lmap t $time a $before b $vout {expr {$t < $switch ? $a : $b}}]
     }
 
-    set names {time vin vout ipa ipa_main ipa_aux vgm_d vga_d vdm_d vda_d idm_d ida_d}
+    set names {time vin vout ipa vgm_d vga_d vdm_d vda_d idm_d ida_d}
     set columns [list $time \
         [tone $time 0.0 $source $vin_phase] \
         $vout \
         [tone $time $supply [expr {0.8 * $supply}] 20.0 [expr {0.4 * $supply}]] \
-        [tone $time [expr {0.7 * $supply}] [expr {0.5 * $supply}] 20.0 [expr {0.2 * $supply}]] \
-        [tone $time [expr {0.3 * $supply}] [expr {0.3 * $supply}] 80.0 [expr {0.2 * $supply}]] \
         [tone $time 0.0 [dict get $level vgm] 30.0] \
         [tone $time 0.0 [dict get $level vga] -60.0] \
         [tone $time 0.0 [dict get $level vdm] [expr {$idm_phase + [dict get $level theta]}] 0.1] \
