@@ -15,9 +15,21 @@ ren en_s en 100
 rl rfout 0 50
 xdut rfip rfin rfout vpa vdd 0 en en angdor
 
-.save rfout xdut.gmp xdut.gmn xdut.gap xdut.gan xdut.mp xdut.mn xdut.ap xdut.an xdut.vcas
-+ xdut.xmain.sp xdut.xmain.sn xdut.xaux.sp xdut.xaux.sn
-+ xdut.xdrvm.dn xdut.xdrva.dn xdut.ip xdut.qp xdut.xdrvm.tail xdut.xdrva.tail
+* terminal voltages of each device against its own source, so the stage's wiring
+* resistance stays outside the reading in every view of the stage
+.save rfout
++ @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vbs]
++ @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vbs]
++ @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vbs]
++ @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vbs]
++ @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vbs]
++ @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vbs]
++ @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vbs]
++ @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vbs]
++ @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vbs]
++ @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vbs]
++ @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vbs]
++ @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vbs]
 
 .control
 set num_threads=1
@@ -56,48 +68,56 @@ echo "stress_settle_db = $&settle"
 setplot $lastplot
 
 if const.compression >= 3
-  linearize v(rfout) v(xdut.gmp) v(xdut.gmn) v(xdut.gap) v(xdut.gan) v(xdut.mp) v(xdut.mn) v(xdut.ap) v(xdut.an) v(xdut.vcas) v(xdut.xmain.sp) v(xdut.xmain.sn) v(xdut.xaux.sp) v(xdut.xaux.sn) v(xdut.xdrvm.dn) v(xdut.xdrva.dn) v(xdut.ip) v(xdut.qp) v(xdut.xdrvm.tail) v(xdut.xdrva.tail)
-  let core_main_p.d = v(xdut.xmain.sp)
-  let core_main_p.g = v(xdut.gmp)
-  let core_main_p.s = 0 * v(rfout)
-  let core_main_p.b = 0 * v(rfout)
-  let core_main_n.d = v(xdut.xmain.sn)
-  let core_main_n.g = v(xdut.gmn)
-  let core_main_n.s = 0 * v(rfout)
-  let core_main_n.b = 0 * v(rfout)
-  let core_aux_p.d = v(xdut.xaux.sp)
-  let core_aux_p.g = v(xdut.gap)
-  let core_aux_p.s = 0 * v(rfout)
-  let core_aux_p.b = 0 * v(rfout)
-  let core_aux_n.d = v(xdut.xaux.sn)
-  let core_aux_n.g = v(xdut.gan)
-  let core_aux_n.s = 0 * v(rfout)
-  let core_aux_n.b = 0 * v(rfout)
-  let casc_main_p.d = v(xdut.mp)
-  let casc_main_p.g = v(xdut.vcas)
-  let casc_main_p.s = v(xdut.xmain.sp)
-  let casc_main_p.b = 0 * v(rfout)
-  let casc_main_n.d = v(xdut.mn)
-  let casc_main_n.g = v(xdut.vcas)
-  let casc_main_n.s = v(xdut.xmain.sn)
-  let casc_main_n.b = 0 * v(rfout)
-  let casc_aux_p.d = v(xdut.ap)
-  let casc_aux_p.g = v(xdut.vcas)
-  let casc_aux_p.s = v(xdut.xaux.sp)
-  let casc_aux_p.b = 0 * v(rfout)
-  let casc_aux_n.d = v(xdut.an)
-  let casc_aux_n.g = v(xdut.vcas)
-  let casc_aux_n.s = v(xdut.xaux.sn)
-  let casc_aux_n.b = 0 * v(rfout)
-  let core_drvm_p.d = v(xdut.xdrvm.dn)
-  let core_drvm_p.g = v(xdut.ip)
-  let core_drvm_p.s = v(xdut.xdrvm.tail)
-  let core_drvm_p.b = 0 * v(rfout)
-  let core_drva_p.d = v(xdut.xdrva.dn)
-  let core_drva_p.g = v(xdut.qp)
-  let core_drva_p.s = v(xdut.xdrva.tail)
-  let core_drva_p.b = 0 * v(rfout)
-  wrdata stress.txt core_main_p.d core_main_p.g core_main_p.s core_main_p.b core_main_n.d core_main_n.g core_main_n.s core_main_n.b core_aux_p.d core_aux_p.g core_aux_p.s core_aux_p.b core_aux_n.d core_aux_n.g core_aux_n.s core_aux_n.b casc_main_p.d casc_main_p.g casc_main_p.s casc_main_p.b casc_main_n.d casc_main_n.g casc_main_n.s casc_main_n.b casc_aux_p.d casc_aux_p.g casc_aux_p.s casc_aux_p.b casc_aux_n.d casc_aux_n.g casc_aux_n.s casc_aux_n.b core_drvm_p.d core_drvm_p.g core_drvm_p.s core_drvm_p.b core_drva_p.d core_drva_p.g core_drva_p.s core_drva_p.b
+  linearize @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vbs] @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vbs] @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vbs] @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vbs] @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vbs] @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vbs] @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vbs] @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vbs] @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vbs] @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vbs] @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vbs] @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vbs]
+  let core_main_p.d = @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vds]
+  let core_main_p.g = @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vgs]
+  let core_main_p.s = 0 * @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vds]
+  let core_main_p.b = @m.xdut.xmain.xcsp.msky130_fd_pr__nfet_01v8[vbs]
+  let core_main_n.d = @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vds]
+  let core_main_n.g = @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vgs]
+  let core_main_n.s = 0 * @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vds]
+  let core_main_n.b = @m.xdut.xmain.xcsn.msky130_fd_pr__nfet_01v8[vbs]
+  let core_aux_p.d = @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vds]
+  let core_aux_p.g = @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vgs]
+  let core_aux_p.s = 0 * @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vds]
+  let core_aux_p.b = @m.xdut.xaux.xcsp.msky130_fd_pr__nfet_01v8[vbs]
+  let core_aux_n.d = @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vds]
+  let core_aux_n.g = @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vgs]
+  let core_aux_n.s = 0 * @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vds]
+  let core_aux_n.b = @m.xdut.xaux.xcsn.msky130_fd_pr__nfet_01v8[vbs]
+  let casc_main_p.d = @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_main_p.g = @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+  let casc_main_p.s = 0 * @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_main_p.b = @m.xdut.xmain.xcap.msky130_fd_pr__nfet_g5v0d10v5[vbs]
+  let casc_main_n.d = @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_main_n.g = @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+  let casc_main_n.s = 0 * @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_main_n.b = @m.xdut.xmain.xcan.msky130_fd_pr__nfet_g5v0d10v5[vbs]
+  let casc_aux_p.d = @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_aux_p.g = @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+  let casc_aux_p.s = 0 * @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_aux_p.b = @m.xdut.xaux.xcap.msky130_fd_pr__nfet_g5v0d10v5[vbs]
+  let casc_aux_n.d = @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_aux_n.g = @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+  let casc_aux_n.s = 0 * @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let casc_aux_n.b = @m.xdut.xaux.xcan.msky130_fd_pr__nfet_g5v0d10v5[vbs]
+  let core_drvm_p.d = @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vds]
+  let core_drvm_p.g = @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vgs]
+  let core_drvm_p.s = 0 * @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vds]
+  let core_drvm_p.b = @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[vbs]
+  let core_drvm_n.d = @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vds]
+  let core_drvm_n.g = @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vgs]
+  let core_drvm_n.s = 0 * @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vds]
+  let core_drvm_n.b = @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[vbs]
+  let core_drva_p.d = @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vds]
+  let core_drva_p.g = @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vgs]
+  let core_drva_p.s = 0 * @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vds]
+  let core_drva_p.b = @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[vbs]
+  let core_drva_n.d = @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vds]
+  let core_drva_n.g = @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vgs]
+  let core_drva_n.s = 0 * @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vds]
+  let core_drva_n.b = @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[vbs]
+  wrdata stress.txt core_main_p.d core_main_p.g core_main_p.s core_main_p.b core_main_n.d core_main_n.g core_main_n.s core_main_n.b core_aux_p.d core_aux_p.g core_aux_p.s core_aux_p.b core_aux_n.d core_aux_n.g core_aux_n.s core_aux_n.b casc_main_p.d casc_main_p.g casc_main_p.s casc_main_p.b casc_main_n.d casc_main_n.g casc_main_n.s casc_main_n.b casc_aux_p.d casc_aux_p.g casc_aux_p.s casc_aux_p.b casc_aux_n.d casc_aux_n.g casc_aux_n.s casc_aux_n.b core_drvm_p.d core_drvm_p.g core_drvm_p.s core_drvm_p.b core_drvm_n.d core_drvm_n.g core_drvm_n.s core_drvm_n.b core_drva_p.d core_drva_p.g core_drva_p.s core_drva_p.b core_drva_n.d core_drva_n.g core_drva_n.s core_drva_n.b
 else
   echo "stress: the drive did not reach 3 dB compression, no stress figures"
 end
