@@ -27,14 +27,14 @@ xsof su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps
 * current. The replica runs at twice the first cut's current to halve its 1/gm, which
 * holds vgm within 10 mV while the gates rectify at full drive.
 xprp vgm pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=12 mult=12 ad=5.8 as=5.8 pd=41 ps=41
-xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=27.55 pd=188 ps=200
-xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=54 as=57 pd=216 ps=234
+xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=29.7 as=29.7 pd=186 ps=186
+xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=370 ps=370
 
 * auxiliary gate bias: its own replica, so its mismatch is drawn apart from the main's.
 * 28 units: 12 for the replica, 16 across ra for the class-c depth (122 mV at tt, 144 at ss_hot)
 xpra rta pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=28 mult=28 ad=5.8 as=5.8 pd=41 ps=41
-xrpa rpa rta vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=27.55 pd=188 ps=200
-xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=54 as=57 pd=216 ps=234
+xrpa rpa rta vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=29.7 as=29.7 pd=186 ps=186
+xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=370 ps=370
 xra rta vga vss sky130_fd_pr__res_high_po w=4 l={aux_drop_l}
 xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=16 mult=16 ad=11.6 as=11.6 pd=81 ps=81
 
@@ -42,7 +42,7 @@ xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=16 mult=16 ad=11.6 as=11.
 * 25 ns with the cascode gates and 10 pF of decoupling against the drains' second harmonic
 xpcs vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=24 mult=24 ad=5.8 as=5.8 pd=41 ps=41
 xrc vcas cd vss sky130_fd_pr__res_high_po w=2 l=6
-xcd cd cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=12 as=14 pd=92 ps=106
+xcd cd cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=82 ps=82
 xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 
 * gate bias decoupling: shunts the second harmonic that the gate feeds bring back,

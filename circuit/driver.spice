@@ -4,16 +4,16 @@
 
 * input pair: 40 units of the 5 um bias device. The tail switch degenerates it, so a
 * side carries about 4.5 mA at tt, not the 9 mA the mirror ratio alone would give.
-xmp dn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
-xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
+xmp dn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
+xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 
 * dummy pair: same devices on the bias, carries the current while en is low
-xdp dn vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
-xdn dp vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.5 pd=11.6 ps=22.2
+xdp dn vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
+xdn dp vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 
 * steering switches: about 8 ohm on at tt, 0.12 V at 15 mA under full drive
-xsw tail en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=11.6 ps=22.2
-xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=11.6 ps=22.2
+xsw tail en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=16.5 as=16.5 pd=107 ps=107
+xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=16.5 as=16.5 pd=107 ps=107
 
 * enable inverter: drives two switch gates of 0.2 pF in under 1 ns
 xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16

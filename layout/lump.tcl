@@ -85,6 +85,18 @@ proc group_fingers {devices} {
     return $groups
 }
 
+proc mean_of {voltages fingers terminal} {
+    set sum 0.0
+    foreach finger $fingers {
+        set node [string tolower [dict get $finger $terminal]]
+        if {![dict exists $voltages $node]} {
+            fail "no voltage for $node"
+        }
+        set sum [expr {$sum + [dict get $voltages $node]}]
+    }
+    expr {$sum / [llength $fingers]}
+}
+
 # One operating point of the wiring alone: a unit current leaves each named
 # port (or source terminal set) and enters the fingers' terminals in equal shares.
 proc solve_wiring {resistors groups half} {
@@ -138,18 +150,6 @@ proc solve_wiring {resistors groups half} {
     }
     if {[dict size $voltages] == 0} {
         fail "ngspice printed no node voltages for $path"
-    }
-
-    proc mean_of {voltages fingers terminal} {
-        set sum 0.0
-        foreach finger $fingers {
-            set node [string tolower [dict get $finger $terminal]]
-            if {![dict exists $voltages $node]} {
-                fail "no voltage for $node"
-            }
-            set sum [expr {$sum + [dict get $voltages $node]}]
-        }
-        expr {$sum / [llength $fingers]}
     }
 
     # a unit current into a net at 0 V: each ohm reads as a volt below the port
