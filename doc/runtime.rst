@@ -12,22 +12,23 @@ time.
      - Wall
      - CPU
    * - Whole CI (``.ci/run`` in a fresh clone with an empty HOME, commit
-       2ae5f8d, nothing else running)
-     - 18 min 42 s
-     - 121 min
-   * - Whole CI again (commit bf437fe, the same circuits and benches with
-       corrected comments and the system bench on the shared source include)
-     - 18 min 50 s
-     - 121 min
+       50b55cc, nothing else running)
+     - 15 min 27 s
+     - 101 min
    * - of which ``signoff run signoff/angdor.toml``, rows
-     - 14 min 53 s
+     - 12 min 22 s
      -
    * - of which the same, planted faults
-     - 33 s
+     - 25 s
      -
    * - of which ``signoff run signoff/stage.toml``
-     - about 2 min 40 s
+     - about 2 min 30 s
      -
+   * - Whole CI, earlier (commit 2ae5f8d, before the drivers' and replicas'
+       junction perimeters were corrected and the stress read at each
+       device's terminals)
+     - 18 min 42 s
+     - 121 min
    * - Stage sign-off alone (``signoff run signoff/stage.toml``, commit
        d9827e1)
      - 2 min 6 s
@@ -50,4 +51,5 @@ Magic's own netlist of the same extraction, with every finger as a device and
 
 The CI run above (``/usr/bin/time -v bash .ci/run``) also installed its Debian
 packages, built the sequencer, the layout and the lumped netlist, and passed
-``make test``. Its rows are the figures of ``README.md``.
+``make test``. The figures of ``README.md`` are from the last run, of
+commit 50b55cc.

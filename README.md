@@ -49,7 +49,7 @@ The wake-up sequencer, `sequencer` in `rtl/sequencer.sv`:
 ## Results
 
 The figures below were printed by `signoff run signoff/angdor.toml` in the
-`.ci/run` of commit 2ae5f8d recorded in `doc/runtime.rst`, and the table was
+`.ci/run` of commit 50b55cc recorded in `doc/runtime.rst`, and the table was
 written from that run's `spec/values.csv` by `make results`. The output stage
 in every row is the drawn one, simulated from the lumped netlist of its RC
 extraction (`doc/layout.rst`); signoff labels the rows "schematic" because
@@ -58,22 +58,22 @@ the splitter, drivers, combiner and bias are not drawn. psat is taken at vpa
 ss_hot and ss_cold are the same run there); the other rows are at each
 corner's own supplies. Limits are the specification's, and ampm is a stretch
 row that gates nothing. In the ten mismatch samples at tt the worst
-de_backoff is 27.2% and the worst gain_backoff 13.4 dB.
+de_backoff is 27.2% and the worst gain_backoff 13.3 dB.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 12 | dBm | 16.47 |  |  |  | schematic |
-| function | at least 12 | dBm | 16.47 | 13.7 | 15.23 | 19.88 | schematic |
-| psat | at least 12 | dBm | 15.62 | 14.21 | 15.76 | 15.74 | schematic |
-| de_backoff | at least 20 | % | 27.33 | 21.16 | 25.41 | 30.9 | schematic |
-| gain_backoff | at least 10 | dB | 13.66 | 10.34 | 13.39 | 18.74 | schematic |
-| ampm | at most 10 (stretch) | deg | 2.191 | 4.995 | 8.465 | 13.61 | schematic |
-| stress_core | at most 1.98 | V | 1.663 | 1.657 | 1.849 | 1.881 | schematic |
-| stress_cascode | at most 5.5 | V | 5.145 | 4.703 | 4.844 | 5.287 | schematic |
+| function | at least 12 | dBm | 16.47 | 13.68 | 15.22 | 19.88 | schematic |
+| psat | at least 12 | dBm | 15.62 | 14.19 | 15.76 | 15.73 | schematic |
+| de_backoff | at least 20 | % | 27.34 | 21.12 | 25.4 | 30.89 | schematic |
+| gain_backoff | at least 10 | dB | 13.64 | 10.31 | 13.36 | 18.73 | schematic |
+| ampm | at most 10 (stretch) | deg | 2.22 | 4.951 | 8.446 | 13.66 | schematic |
+| stress_core | at most 1.98 | V | 1.688 | 1.657 | 1.849 | 1.878 | schematic |
+| stress_cascode | at most 5.5 | V | 5.153 | 4.706 | 4.858 | 5.288 | schematic |
 | quiescent | at most 25 | mA | 23.26 |  |  |  | schematic |
-| powerdown | at most 10 | uA | 0.4812 | 0.37 | 0.37 | 0.6935 | schematic |
+| powerdown | at most 10 | uA | 0.4828 | 0.3713 | 0.3713 | 0.6952 | schematic |
 | wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | schematic |
-| wake_bias | at most 2 | % | 0.01373 | 0.01927 | 0.03771 | 0.001969 | schematic |
+| wake_bias | at most 2 | % | 0.01373 | 0.01921 | 0.03774 | 0.001954 | schematic |
 | startup | at least 0.9 |  | 1 | 1 | 1 | 1 | schematic |
 | stability | at least 1 |  | 1.026 | 1.026 | 1.026 | 1.026 | schematic |
 
