@@ -88,21 +88,26 @@ runs at the crossed corners, made by hand outside CI.
 
 ## Use
 
-The project needs these tools on the path: `signoff` (the sign-off command
-installed on the design machine), ngspice 45, Icarus Verilog, Yosys with
-read_slang, Magic, netgen, KLayout, Tcl 8.6 with tcllib and GNU make, and the
-sky130A kit under `$PDK_ROOT`. `signoff` judges the project. Only a run whose last line is
+The design machine comes with the tools that the project runs: `signoff`
+(the sign-off command), ngspice 45, Icarus Verilog, Yosys with read_slang,
+Magic, netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Tcl 8.6, tcllib and GNU
+make come from Debian's packages, which `scripts/install` adds. `signoff` judges the project. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on `signoff/pending`.
 
 Run the input-power sweep at tt and print its table:
 
-    make sweep
+    scripts/install && make sweep
 
 Pass the tests (Tcl measurement tests, the sequencer's self-check on its RTL
 and on its synthesised netlist, and the combiner's generator check):
 
-    make test
+    scripts/install && make test
+
+`scripts/install` installs the Debian packages that the project uses (Tcl
+8.6, tcllib and GNU make) where they are missing, and fails if a tool that
+comes with the design machine is absent.
 
 Draw the output stage (`build/layout/stage.gds`), write the lumped netlist
 that the macro's benches simulate, and sign the stage off on its own:
