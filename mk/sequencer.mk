@@ -23,3 +23,23 @@ build/sequencer_cells_tb.vvp: build/sequencer_cells.v tests/seq/sequencer_tb.sv
 test-seq: build/sequencer_tb.vvp build/sequencer_cells_tb.vvp
 	vvp -N build/sequencer_tb.vvp
 	vvp -N build/sequencer_cells_tb.vvp
+
+# the command benches of signoff/angdor.toml, by hand; each prints its figures
+.PHONY: seq-test seq-reset flow flow-tools
+seq-test:
+	bash tests/seq/seq_test.sh
+
+seq-reset:
+	bash tests/seq/seq_reset.sh
+
+flow: flow-tools
+	bash flow/run.sh
+
+FLOW_HOME ?= /opt/orfs/flow
+
+flow-tools:
+	@for tool in openroad yosys klayout tclsh python3 time; do \
+	  env sh -c "command -v $$tool" >/dev/null || { echo "flow: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -f $(FLOW_HOME)/Makefile -a -d $(FLOW_HOME)/platforms/sky130hd || \
+	  { echo "flow: no OpenROAD-flow-scripts with sky130hd under $(FLOW_HOME)" >&2; exit 1; }

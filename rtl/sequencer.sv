@@ -28,8 +28,11 @@ module sequencer (
   // en_meta, the synchroniser's first stage, can be upset, because on a rising
   // en every other flop has D equal to its reset value and on a falling en
   // every flop is held in reset.
+  // The latch is also open during reset. A latch that powers up unknown with
+  // clk stopped high would otherwise give the flops an unknown clock as their
+  // clear is lifted, and the kit's flop models then turn unknown.
   always_latch
-    if (!clk)
+    if (!(clk && rst_n))
       gate_open = en;
 
   assign gated_clk = clk & gate_open;

@@ -81,9 +81,10 @@ The drawn stage passes its own sign-off (`signoff/stage.toml`: DRC, LVS and
 a knee of 0.27 V at ss_hot against 0.4 V). The project's rows for load
 modulation, driver linearity, the auxiliary's cost at ss_hot and the
 combiner's load ratio at the low MIM corner are unmet and stand on
-`signoff/pending` with their figures. The real-number model and the
-sequencer's own rows (self-checking bench, reset test, OpenROAD flow) are not
-built yet and stand there too. `doc/crossed_corners.rst` holds the blocks'
+`signoff/pending` with their figures. The real-number model is not
+built yet and stands there too. The sequencer's own rows (self-checking
+bench, reset test, OpenROAD flow) are held by three command benches
+(`doc/sequencer.rst`). `doc/crossed_corners.rst` holds the blocks'
 runs at the crossed corners, made by hand outside CI.
 
 ## Use
@@ -91,7 +92,9 @@ runs at the crossed corners, made by hand outside CI.
 The project needs these tools on the path: `signoff` (the sign-off command
 installed on the design machine), ngspice 45, Icarus Verilog, Yosys with
 read_slang, Magic, netgen, KLayout, Tcl 8.6 with tcllib and GNU make, and the
-sky130A kit under `$PDK_ROOT`. `signoff` judges the project. Only a run whose last line is
+sky130A kit under `$PDK_ROOT`. The sequencer's flow also needs OpenROAD,
+Python 3, GNU time and OpenROAD-flow-scripts under `$FLOW_HOME`
+(`make flow-tools` checks them). `signoff` judges the project. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on `signoff/pending`.
 
@@ -124,7 +127,8 @@ the macro's whole sign-off, and `.ci/run` does what CI does.
 | `meas/` | Tcl measurement procedures and the post scripts of the sweep, stress and system benches |
 | `design/` | the combiner's closed-form design script |
 | `scripts/`, `mk/` | the sequencer's synthesis script, the results-table writer and make rules |
+| `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints and run script |
 | `signoff/` | the macro's and the stage's sign-off configurations, the locked limits and the pending list |
 | `crossed/` | a configuration of the crossed corners, run by hand outside CI |
-| `tests/` | tcltest suites, the sequencer's self-check, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table (`design_review.rst`), design failures (`failures.rst`), the drive budget (`drive_budget.rst`), the drawn stage (`layout.rst`, `stage_layout.png`), the stability probes (`stability.rst`), the crossed corners (`crossed_corners.rst`) and run times (`runtime.rst`) |
+| `tests/` | tcltest suites, the sequencer's self-check, its wake-up and reset testbenches, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | the design review table (`design_review.rst`), design failures (`failures.rst`), the drive budget (`drive_budget.rst`), the drawn stage (`layout.rst`, `stage_layout.png`), the stability probes (`stability.rst`), the sequencer and its benches (`sequencer.rst`), the crossed corners (`crossed_corners.rst`) and run times (`runtime.rst`) |
