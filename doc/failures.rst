@@ -307,3 +307,32 @@ With the conductance the twin's main drain common mode swings 9.0 V at rest
 with no kick at all, and mu does not move. The row stability_kick fails by a
 factor of 19 while the row stability passes. At the psat drive the large
 swing quenches the oscillation and that condition alone passes.
+
+Unknown outputs after reset from the clock gate latch
+-----------------------------------------------------
+
+The first reset test on the synthesised netlist counted 59,049 unknown
+outputs (``seq_reset``, logic in Icarus with the kit's Verilog models,
+before commit e9a4071). All of them came from the 19,683 power-up states in
+which the clock gate latch was unknown, released with en and clk both high.
+All three outputs stayed unknown and ready never rose. The RTL gave none.
+
+With clk stopped high through reset the latch never opened, so the gated
+clock was unknown as the clears were lifted. The kit's flop model then turns
+a flop unknown where D differs from Q, which is the synchroniser's first
+stage (D is 1). The count took the unknown from bias_en one edge later and
+kept it until en fell.
+
+A latch cleared with the flops would be the usual cure, but Yosys with
+read_slang maps such a latch to a plain latch whose enable is a gate of clk
+and the clear (``sky130_fd_sc_hd__lpflow_inputisolatch_1`` here), not to
+``sky130_fd_sc_hd__dlrtn_1``. The latch is now transparent while rst_n is low
+as well as while clk is low, which maps to ``dlxtn`` with an and gate on its
+enable. ``seq_reset`` then counts no unknown output in 236,196 releases a
+view (commit e9a4071). The and gate toggles with clk in power-down and
+raises powerdown_logic at 105 C from 0.222 uA to 0.452 uA at tt, and to
+0.545 uA at ff_cold, against 1 uA (``signoff sim signoff/angdor.toml
+powerdown``, tt on commits 5013725 and e9a4071, ff_cold on e9a4071). The
+wake bench is unchanged at tt, with ready 811.8 ns after en and a bias error
+of 0.0137% (``signoff sim signoff/angdor.toml wake --corner tt``, commit
+e9a4071).

@@ -33,6 +33,18 @@ time.
        d9827e1)
      - 2 min 6 s
      - 4 min 47 s
+   * - Sequencer wake-up bench (``signoff sim signoff/angdor.toml seq_test``,
+       commit e9a4071)
+     - 2.5 s
+     - 2.9 s
+   * - Sequencer reset test (``seq_reset``, the RTL and the netlist in
+       parallel, commit e9a4071)
+     - 1 min 39 s
+     - 2 min 50 s
+   * - Sequencer flow (``flow``, of which 77 s in OpenROAD-flow-scripts,
+       commit e9a4071)
+     - 1 min 21 s
+     - 1 min 36 s
 
 The sweep dominates. Each of its 28 levels is a transient of 250 ns at a
 20 ps step: 150 ns to settle and a second window 100 ns later for the

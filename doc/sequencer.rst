@@ -145,3 +145,40 @@ the flops enter reset or closes holding the en that it already passes.
 violations counts the detailed router's last DRC count, the nets that
 check_antennas reports and the max slew and max capacitance violations at
 both corners. Negative slack is left to the two slack figures.
+
+Results
+-------
+
+The figures below were printed by ``signoff sim signoff/angdor.toml BENCH
+--corner tt`` on commit e9a4071.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - seq_test.failures
+     - at most 0
+     - 0 (8,848 checks on each view)
+   * - seq_reset.unknowns
+     - at most 0
+     - 0 (236,196 releases on each view)
+   * - flow.violations
+     - at most 0
+     - 0
+   * - flow.slack_slow_ns
+     - at least 0
+     - 1.401 (hold, setup 9.321)
+   * - flow.slack_fast_ns
+     - at least 0
+     - 0.274 (hold, setup 9.142)
+
+The clock gate's own check has 1.910 ns of hold and 12.663 ns of setup slack
+at the slow corner, and 0.453 ns and 14.458 ns at the fast corner.
+
+The planted fault ``tests/faults/bias_from_first_stage.patch`` takes bias_en
+from the synchroniser's first stage. Applied to a copy of the same commit,
+it gave 350 failures in seq_test (175 on each view, every one a bias_en high
+after the first edge of a wake-up), run by hand with ``bash
+tests/seq/seq_test.sh``.
