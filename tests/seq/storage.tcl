@@ -1,6 +1,4 @@
 # tclsh tests/seq/storage.tcl NETLIST INCLUDE
-# Writes the reset testbench's preload tasks for the flops and the clock gate
-# latch of a synthesised sequencer netlist.
 
 lassign $argv netlist_path include_path
 if {$include_path eq ""} {
