@@ -107,9 +107,9 @@ and on its synthesised netlist, and the combiner's generator check):
 
     scripts/install && make test
 
-`scripts/install` installs the Debian packages that the project uses (Tcl
-8.6, tcllib and GNU make) where they are missing, and fails if a tool that
-comes with the design machine is absent.
+`scripts/install` installs the Debian packages that the project uses where
+they are missing, and fails if a tool that comes with the design machine is
+absent.
 
 Draw the output stage (`build/layout/stage.gds`), write the lumped netlist
 that the macro's benches simulate, and sign the stage off on its own:
