@@ -4,6 +4,7 @@ module angdor_wake #(
   parameter real VGM_V = 0.62,
   parameter real VGA_V = 0.50,
   parameter real DELAY_NS = 20.0,
+  parameter real DELAY_GA_NS = DELAY_NS,
   parameter real TAU_GM_NS = 60.0,
   parameter real TAU_GA_NS = 60.0,
   parameter real TAU_DRV_NS = 20.0,
@@ -29,10 +30,10 @@ module angdor_wake #(
       gate_aux = 0.0;
     end else begin
       since_enable = since_enable + STEP_NS;
-      if (since_enable > DELAY_NS) begin
+      if (since_enable > DELAY_NS)
         gate_main = gate_main + (VGM_V - gate_main) * (1.0 - $exp(-STEP_NS / TAU_GM_NS));
+      if (since_enable > DELAY_GA_NS)
         gate_aux = gate_aux + (VGA_V - gate_aux) * (1.0 - $exp(-STEP_NS / TAU_GA_NS));
-      end
     end
 
     if (bias_en && drv_en)

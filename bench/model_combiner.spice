@@ -1,0 +1,61 @@
+combiner impedance matrix at 900 MHz with both stages at their quiescent point
+.param inject=0
+
+* supplies and the real bias
+vpa vpa 0 {vpa}
+vdd vdd 0 {vdd}
+xbias vdd vdd 0 vgm vga vcas vbd bias
+
+* stages: main class ab, aux class c, gates held at their bias
+xmain vgm vgm mps mns vcas 0 stage
+xaux vga vga aps ans vcas 0 stage
+
+* one differential test current at a time: main (inject 0) or aux (inject 1)
+im mns mps dc 0 ac {1 - inject}
+ia ans aps dc 0 ac {inject}
+
+* ammeters into the combiner ports
+vimp mps mp 0
+vimn mns mn 0
+viap aps ap 0
+vian ans an 0
+xcomb mp mn ap an vpa out 0 combiner
+rl out 0 50
+
+.control
+set num_threads=1
+op
+let vcas_op = v(vcas)
+let imain = -(i(vimp) + i(vimn)) / 2
+let iaux = -(i(viap) + i(vian)) / 2
+if vcas_op < 1 or vcas_op > 2 or imain < 1e-4 or iaux < 1e-6
+  echo "bias not at its quiescent point: vcas $&vcas_op V, main $&imain A a side"
+  quit 1
+end
+let rdc_main = (vpa - v(mp)) / imain
+let rdc_aux = (vpa - v(ap)) / iaux
+echo "main_idle_a = $&imain"
+echo "aux_idle_a = $&iaux"
+echo "rdc_main_ohm = $&rdc_main"
+echo "rdc_aux_ohm = $&rdc_aux"
+
+* port impedances and transfer to the output, per ampere of test current
+foreach port main aux
+  ac lin 1 900meg 900meg
+  let zm_re = real(v(mps, mns))
+  let zm_im = imag(v(mps, mns))
+  let za_re = real(v(aps, ans))
+  let za_im = imag(v(aps, ans))
+  let zo_re = real(v(out))
+  let zo_im = imag(v(out))
+  echo "z_main_{$port}_re = $&zm_re"
+  echo "z_main_{$port}_im = $&zm_im"
+  echo "z_aux_{$port}_re = $&za_re"
+  echo "z_aux_{$port}_im = $&za_im"
+  echo "z_out_{$port}_re = $&zo_re"
+  echo "z_out_{$port}_im = $&zo_im"
+  alterparam inject = 1
+  reset
+end
+.endc
+.end

@@ -1,0 +1,367 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here wave.tcl]
+source [file join $here rf.tcl]
+source [file join $here model_fit.tcl]
+
+set backoff 6.0
+set qam_papr_db 5.8
+set qam_symbols 2000
+set qam_seed 20240611
+set model_levels {}
+for {set level -38.0} {$level <= 20.0} {set level [expr {$level + 0.5}]} {
+    lappend model_levels $level
+}
+set small_signal_dbm -38.0
+
+proc note {message} {
+    puts stderr "model: $message"
+}
+
+proc environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        model::fail "$name is not set"
+    }
+    return $env($name)
+}
+
+# a bench deck copied into the run folder behind the corner's header and netlist
+proc deck {name {levels {}}} {
+    global root directory
+    set source [file join $root bench model_$name.spice]
+    set lines [model::read_lines_of $source]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    set replaced 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+((bench|circuit)/\S+)$} $line -> path]} {
+            set line ".include [file join $root $path]"
+        } elseif {[regexp {^compose levels values } $line]} {
+            if {[llength $levels] == 0} {
+                model::fail "$source takes levels and none were given"
+            }
+            set line "compose levels values [join [lmap level $levels {format (%.4f) $level}]]"
+            incr replaced
+        }
+        lappend out $line
+    }
+    if {[llength $levels] > 0 && $replaced != 1} {
+        model::fail "$source has no single 'compose levels values' line"
+    }
+    set path [file join $directory model_$name.spice]
+    set channel [open $path w]
+    puts $channel [join $out \n]
+    close $channel
+    return $path
+}
+
+proc simulate {name {levels {}}} {
+    global directory
+    set path [deck $name $levels]
+    set log [file join $directory model_$name.log]
+    set status [catch {exec -ignorestderr ngspice -b [file tail $path] < /dev/null > $log 2>@1} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error\M|fatal|.*interrupted due to error|.*timestep too small|.*no such command)} $line]} {
+            model::fail "$name: ngspice printed '[string trim $line]', see $log"
+        }
+    }
+    if {$status} {
+        model::fail "$name: ngspice failed ($message), see $log"
+    }
+    return $log
+}
+
+proc model::read_lines_of {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    return $lines
+}
+
+# output power, supply current and phase of each macro level
+proc macro_levels {levels} {
+    global directory
+    cd $directory
+    simulate macro $levels
+    set rows {}
+    set index 0
+    foreach level $levels {
+        set data [meas::read_data [file join $directory macro_$index.txt]]
+        lassign [meas::fundamental $data vout] amplitude phase
+        lassign [meas::fundamental $data vin] input_amplitude input_phase
+        set pout [meas::dbm [meas::power $amplitude 50.0]]
+        lappend rows [dict create pav $level pout $pout ipa [meas::mean $data ipa] \
+            phase [meas::wrap [expr {$phase - $input_phase}]]]
+        file rename -force [file join $directory macro_$index.txt] [file join $directory macro_[format %.3f $level].txt]
+        incr index
+    }
+    return $rows
+}
+
+proc by_drive {a b} {
+    expr {[dict get $a pav] < [dict get $b pav] ? -1 : [dict get $a pav] > [dict get $b pav]}
+}
+
+proc column_of {rows key} {
+    lmap row $rows {dict get $row $key}
+}
+
+proc run_model {name arguments} {
+    global directory
+    set log [file join $directory model_$name.log]
+    if {[catch {exec -ignorestderr vvp -N [file join $directory model.vvp] {*}$arguments > $log 2>@1} message]} {
+        model::fail "model run $name failed ($message), see $log"
+    }
+    foreach line [model::read_lines_of $log] {
+        if {[string match angdor_model:* $line] || [string match model_tb:* $line]} {
+            model::fail "model run $name: $line"
+        }
+    }
+}
+
+proc read_model_table {path} {
+    set rows {}
+    foreach line [model::read_lines_of $path] {
+        if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
+        if {[llength $line] != 5} {
+            model::fail "$path: '$line' is not five fields"
+        }
+        lassign [lmap field $line {model::number $field $path}] pav pout phase supply de
+        lappend rows [dict create pav $pav pout $pout phase $phase supply_ma $supply de $de]
+    }
+    if {[llength $rows] == 0} {
+        model::fail "$path: no levels"
+    }
+    return $rows
+}
+
+proc write_levels {path levels} {
+    set channel [open $path w]
+    puts $channel [join [lmap level $levels {format %.6f $level}] \n]
+    close $channel
+}
+
+proc main {} {
+    global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm
+    set directory [meas::run_folder]
+    set vpa [model::number [environment SIGNOFF_VPA] SIGNOFF_VPA]
+    cd $directory
+
+    # stage, bias and cascode
+    set log [simulate stage]
+    set bias [model::read_figures $log {vgm_v vga_v vcas_v vbd_v rf_gain rf_deg}]
+    set table [model::read_columns [file join $directory stage_iv.txt] {vgs vds id_side}]
+    set vgs {}
+    set vds {}
+    set current {}
+    foreach g [dict get $table vgs] d [dict get $table vds] i [dict get $table id_side] {
+        if {$g >= 0.3 - 1e-6 && abs($g * 10 - round($g * 10)) < 1e-3 && abs($d * 5 - round($d * 5)) < 1e-3} {
+            lappend vgs $g
+            lappend vds $d
+            lappend current $i
+        }
+    }
+    set law [model::fit_stage $vgs $vds $current [expr {min(5.2, 2 * $vpa + 0.4)}]]
+
+    # splitter and drivers
+    set drive [model::read_figures [simulate drive] {split_main_mag split_main_deg split_aux_mag split_aux_deg
+        driver_main_mag driver_main_deg driver_aux_mag driver_aux_deg}]
+    simulate driver
+    set static [model::read_columns [file join $directory driver_dc.txt] {vin main aux}]
+    set branch [dict create]
+    foreach side {main aux} {
+        set fit [model::fit_driver [dict get $static vin] [dict get $static $side]]
+        dict set branch $side swing_v [expr {[dict get $fit swing_v] * [dict get $drive driver_${side}_mag] / [dict get $fit gain]}]
+        dict set branch $side smoothness [dict get $fit smoothness]
+        dict set branch $side rms [dict get $fit rms]
+    }
+
+    # combiner
+    set names {rdc_main_ohm rdc_aux_ohm}
+    foreach port {main aux out} {
+        foreach from {main aux} {
+            lappend names z_${port}_${from}_re z_${port}_${from}_im
+        }
+    }
+    set network [model::read_figures [simulate combiner] $names]
+
+    # wake-up from the enables
+    simulate wake
+    set wake [meas::read_data [file join $directory wake.txt]]
+    set time [meas::column $wake time]
+    set bias_on [model::crossing $time [meas::column $wake bias_enable] [expr {[environment SIGNOFF_VDD] / 2}] 0]
+    set driver_on [model::crossing $time [meas::column $wake driver_enable] [expr {[environment SIGNOFF_VDD] / 2}] 0]
+    set settling [dict create]
+    foreach name {gate_main gate_aux} {
+        set values [meas::column $wake $name]
+        set final [model::mean_between $time $values [expr {$driver_on - 100e-9}] [expr {$driver_on - 10e-9}]]
+        dict set settling $name [model::first_order $time $values $bias_on [expr {$driver_on - 10e-9}] 0.0 $final]
+        dict set settling $name final $final
+    }
+    set values [meas::column $wake pair_main]
+    set idle [model::mean_between $time $values [expr {$driver_on - 100e-9}] [expr {$driver_on - 10e-9}]]
+    set final [model::mean_between $time $values [expr {[lindex $time end] - 100e-9}] [lindex $time end]]
+    dict set settling driver [model::first_order $time $values $driver_on [lindex $time end] $idle $final]
+
+    # parameters of the model at this corner
+    set parameters [dict create \
+        VGM_V [dict get $settling gate_main final] \
+        VGA_V [dict get $settling gate_aux final] \
+        DELAY_NS [expr {1e9 * [dict get $settling gate_main delay]}] \
+        DELAY_GA_NS [expr {1e9 * [dict get $settling gate_aux delay]}] \
+        TAU_GM_NS [expr {1e9 * [dict get $settling gate_main tau]}] \
+        TAU_GA_NS [expr {1e9 * [dict get $settling gate_aux tau]}] \
+        TAU_DRV_NS [expr {max(0.01, 1e9 * [dict get $settling driver tau])}]]
+    foreach side {main aux} prefix {MAIN AUX} {
+        dict set parameters ${prefix}_SPLIT_GAIN [dict get $drive split_${side}_mag]
+        dict set parameters ${prefix}_SPLIT_DEG [dict get $drive split_${side}_deg]
+        dict set parameters ${prefix}_DRIVER_GAIN [dict get $drive driver_${side}_mag]
+        dict set parameters ${prefix}_DRIVER_DEG [dict get $drive driver_${side}_deg]
+        dict set parameters ${prefix}_SWING_V [dict get $branch $side swing_v]
+        dict set parameters ${prefix}_SMOOTHNESS [dict get $branch $side smoothness]
+    }
+    foreach {key name} {vt_v VT_V slope_v SLOPE_V exponent EXPONENT gain GAIN imax_a IMAX_A sharpness SHARPNESS
+                        knee_v KNEE_V knee_exponent KNEE_EXPONENT lambda LAMBDA} {
+        dict set parameters STAGE_$name [dict get $law $key]
+    }
+    dict set parameters STAGE_RF_GAIN [dict get $bias rf_gain]
+    dict set parameters STAGE_RF_DEG [dict get $bias rf_deg]
+    foreach port {main aux out} {
+        foreach from {main aux} {
+            foreach part {re im} {
+                dict set parameters Z_[string toupper ${port}_${from}_$part] [dict get $network z_${port}_${from}_$part]
+            }
+        }
+    }
+    dict set parameters MAIN_DC_OHM [dict get $network rdc_main_ohm]
+    dict set parameters AUX_DC_OHM [dict get $network rdc_aux_ohm]
+
+    # the model, built with its parameters as defparams
+    set channel [open [file join $directory model_fitted.sv] w]
+    puts $channel "// fitted at corner [environment SIGNOFF_CORNER] by meas/model_bench.tcl"
+    puts $channel "module model_fitted;"
+    dict for {name value} $parameters {
+        puts $channel "  defparam model_tb.model.$name = [format %.8g $value];"
+    }
+    puts $channel "endmodule"
+    close $channel
+    set sources [list [file join $root bench model_tb.sv] {*}[lsort [glob [file join $root model *.sv]]] \
+        [file join $directory model_fitted.sv]]
+    if {[catch {exec iverilog -g2012 -s model_tb -s model_fitted -o [file join $directory model.vvp] {*}$sources 2>@1} message]} {
+        model::fail "iverilog failed: $message"
+    }
+
+    # the model's own saturation and back-off drive
+    write_levels [file join $directory model_levels.txt] $model_levels
+    run_model sweep [list +vpa=$vpa +levels=[file join $directory model_levels.txt] +table=[file join $directory model_table.txt]]
+    set rows [read_model_table [file join $directory model_table.txt]]
+    set pav [column_of $rows pav]
+    set pout [column_of $rows pout]
+    set sat [meas::compression $pav $pout]
+    set psat_model [dict get $sat pout_dbm]
+    set drive_sat_model [dict get $sat pin_dbm]
+    set position [meas::locate $pout [expr {$psat_model - $backoff}]]
+    set drive_backoff_model [meas::at_position $pav $position]
+    set de_backoff_model [meas::at_position [column_of $rows de] $position]
+
+    # the macro around the model's own back-off and saturation drives, then at both back-off drives
+    set levels [list $small_signal_dbm]
+    foreach centre [list $drive_backoff_model $drive_sat_model] {
+        foreach offset {-2 0 2} {
+            lappend levels [expr {round(2 * ($centre + $offset)) / 2.0}]
+        }
+    }
+    set levels [lsort -real -unique $levels]
+    set macro [macro_levels $levels]
+    for {set pass 0} {1} {incr pass} {
+        set macro [lsort -command by_drive $macro]
+        set macro_pav [column_of $macro pav]
+        set macro_pout [column_of $macro pout]
+        set more {}
+        if {[catch {meas::compression $macro_pav $macro_pout} sat]} {
+            set top [lindex $macro_pav end]
+            set more [list [expr {$top + 2}] [expr {$top + 4}]]
+        } else {
+            set psat_macro [dict get $sat pout_dbm]
+            lassign [meas::locate $macro_pout [expr {$psat_macro - $backoff}]] index
+            set low [lindex $macro_pav $index]
+            set high [lindex $macro_pav [expr {$index + 1}]]
+            if {$high - $low > 2.5} {
+                set more [list [expr {round($low + $high) / 2.0}]]
+            }
+        }
+        if {[llength $more] == 0} break
+        if {$pass >= 3} {
+            model::fail "macro: no 2 dB bracket of saturation and back-off after [llength $macro] levels"
+        }
+        lappend macro {*}[macro_levels $more]
+    }
+    set drive_backoff_macro [meas::at_position $macro_pav [meas::locate $macro_pout [expr {$psat_macro - $backoff}]]]
+    set exact [macro_levels [list $drive_backoff_macro $drive_backoff_model]]
+
+    write_levels [file join $directory model_exact.txt] [list $drive_backoff_macro $drive_backoff_model]
+    run_model exact [list +vpa=$vpa +levels=[file join $directory model_exact.txt] +table=[file join $directory model_exact_table.txt] \
+        +qam=[file join $directory model_qam.txt] +target_dbm=[expr {$psat_model - $qam_papr_db}] \
+        +papr_db=$qam_papr_db +symbols=$qam_symbols +seed=$qam_seed]
+    set model_exact [read_model_table [file join $directory model_exact_table.txt]]
+    set qam [model::read_figures [file join $directory model_qam.txt] {qam_papr_db qam_pout_dbm qam_pav_dbm qam_de_pct}]
+
+    set errors {}
+    foreach row $model_exact transistor $exact {
+        lappend errors [expr {[dict get $row pout] - [dict get $transistor pout]}]
+    }
+    set worst [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]
+
+    # record
+    set channel [open [file join $directory model_parameters.txt] w]
+    dict for {name value} $parameters {
+        puts $channel [format "%-22s %.6g" $name $value]
+    }
+    puts $channel [format "%-22s %.4g" stage_fit_rms [dict get $law rms]]
+    puts $channel [format "%-22s %.4g" driver_main_fit_rms [dict get $branch main rms]]
+    puts $channel [format "%-22s %.4g" driver_aux_fit_rms [dict get $branch aux rms]]
+    close $channel
+    foreach row $macro {
+        puts [format "# macro pav %7.3f dBm  pout %7.3f dBm  gain %6.3f dB  ipa %6.2f mA" [dict get $row pav] \
+            [dict get $row pout] [expr {[dict get $row pout] - [dict get $row pav]}] [expr {1e3 * [dict get $row ipa]}]]
+    }
+
+    set figures [dict create \
+        error_db $worst \
+        error_backoff_macro_db [lindex $errors 0] \
+        error_backoff_model_db [lindex $errors 1] \
+        psat_dbm $psat_model \
+        psat_macro_dbm $psat_macro \
+        gain_ss_db [dict get [meas::compression $pav $pout] gain_ss_db] \
+        gain_ss_macro_db [expr {[lindex $macro_pout 0] - [lindex $macro_pav 0]}] \
+        pin_backoff_dbm $drive_backoff_model \
+        pin_backoff_macro_dbm $drive_backoff_macro \
+        de_backoff_pct $de_backoff_model \
+        qam_de_pct [dict get $qam qam_de_pct] \
+        qam_papr_db [dict get $qam qam_papr_db] \
+        qam_pout_dbm [dict get $qam qam_pout_dbm] \
+        fit_vgm_v [dict get $parameters VGM_V] \
+        fit_vga_v [dict get $parameters VGA_V] \
+        fit_delay_ns [dict get $parameters DELAY_NS] \
+        fit_delay_ga_ns [dict get $parameters DELAY_GA_NS] \
+        fit_tau_gm_ns [dict get $parameters TAU_GM_NS] \
+        fit_tau_ga_ns [dict get $parameters TAU_GA_NS] \
+        fit_tau_drv_ns [dict get $parameters TAU_DRV_NS] \
+        fit_stage_rms [dict get $law rms]]
+    dict for {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+if {[catch main message]} {
+    note $message
+    exit 1
+}

@@ -1,0 +1,172 @@
+`timescale 1ns / 1ps
+
+module angdor_model #(
+  parameter real VGM_V = 0.641,
+  parameter real VGA_V = 0.519,
+  parameter real DELAY_NS = 20.0,
+  parameter real DELAY_GA_NS = 20.0,
+  parameter real TAU_GM_NS = 60.0,
+  parameter real TAU_GA_NS = 60.0,
+  parameter real TAU_DRV_NS = 20.0,
+
+  parameter real MAIN_SPLIT_GAIN = 0.495,
+  parameter real MAIN_SPLIT_DEG = -47.8,
+  parameter real MAIN_DRIVER_GAIN = 3.02,
+  parameter real MAIN_DRIVER_DEG = -30.9,
+  parameter real MAIN_SWING_V = 1.1,
+  parameter real MAIN_SMOOTHNESS = 1.5,
+  parameter real AUX_SPLIT_GAIN = 0.378,
+  parameter real AUX_SPLIT_DEG = -137.9,
+  parameter real AUX_DRIVER_GAIN = 3.62,
+  parameter real AUX_DRIVER_DEG = -31.6,
+  parameter real AUX_SWING_V = 1.3,
+  parameter real AUX_SMOOTHNESS = 1.5,
+
+  parameter real STAGE_VT_V = 0.55,
+  parameter real STAGE_SLOPE_V = 0.04,
+  parameter real STAGE_EXPONENT = 2.0,
+  parameter real STAGE_GAIN = 0.3,
+  parameter real STAGE_IMAX_A = 0.09,
+  parameter real STAGE_SHARPNESS = 3.0,
+  parameter real STAGE_KNEE_V = 0.4,
+  parameter real STAGE_KNEE_EXPONENT = 0.3,
+  parameter real STAGE_LAMBDA = 0.03,
+  parameter real STAGE_RF_GAIN = 0.86,
+  parameter real STAGE_RF_DEG = -39.0,
+
+  parameter real Z_MAIN_MAIN_RE = 292.0,
+  parameter real Z_MAIN_MAIN_IM = -1.8,
+  parameter real Z_MAIN_AUX_RE = 62.1,
+  parameter real Z_MAIN_AUX_IM = -103.5,
+  parameter real Z_AUX_MAIN_RE = 62.1,
+  parameter real Z_AUX_MAIN_IM = -103.5,
+  parameter real Z_AUX_AUX_RE = 36.4,
+  parameter real Z_AUX_AUX_IM = -24.0,
+  parameter real Z_OUT_MAIN_RE = 29.6,
+  parameter real Z_OUT_MAIN_IM = -79.6,
+  parameter real Z_OUT_AUX_RE = 22.1,
+  parameter real Z_OUT_AUX_IM = -21.3,
+  parameter real MAIN_DC_OHM = 4.17,
+  parameter real AUX_DC_OHM = 2.34,
+
+  parameter integer ITERATIONS = 400,
+  parameter real TOLERANCE_V = 1e-5
+) (
+  input  logic bias_en,
+  input  logic drv_en,
+  input  real  vpa,
+  input  real  source_re,
+  input  real  source_im,
+  output real  out_re,
+  output real  out_im,
+  output real  pout_w,
+  output real  supply_a
+);
+
+  localparam real LOAD_OHM = 50.0;
+
+  real vgm;
+  real vga;
+  real drive;
+
+  angdor_wake #(
+    .VGM_V(VGM_V), .VGA_V(VGA_V), .DELAY_NS(DELAY_NS), .DELAY_GA_NS(DELAY_GA_NS),
+    .TAU_GM_NS(TAU_GM_NS), .TAU_GA_NS(TAU_GA_NS), .TAU_DRV_NS(TAU_DRV_NS)
+  ) wake (
+    .bias_en(bias_en), .drv_en(drv_en), .vgm(vgm), .vga(vga), .drive(drive)
+  );
+
+  angdor_branch #(
+    .SPLIT_GAIN(MAIN_SPLIT_GAIN), .SPLIT_DEG(MAIN_SPLIT_DEG), .DRIVER_GAIN(MAIN_DRIVER_GAIN),
+    .DRIVER_DEG(MAIN_DRIVER_DEG), .SWING_V(MAIN_SWING_V), .SMOOTHNESS(MAIN_SMOOTHNESS)
+  ) main_branch ();
+
+  angdor_branch #(
+    .SPLIT_GAIN(AUX_SPLIT_GAIN), .SPLIT_DEG(AUX_SPLIT_DEG), .DRIVER_GAIN(AUX_DRIVER_GAIN),
+    .DRIVER_DEG(AUX_DRIVER_DEG), .SWING_V(AUX_SWING_V), .SMOOTHNESS(AUX_SMOOTHNESS)
+  ) aux_branch ();
+
+  angdor_stage #(
+    .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
+    .IMAX_A(STAGE_IMAX_A), .SHARPNESS(STAGE_SHARPNESS), .KNEE_V(STAGE_KNEE_V),
+    .KNEE_EXPONENT(STAGE_KNEE_EXPONENT), .LAMBDA(STAGE_LAMBDA),
+    .RF_GAIN(STAGE_RF_GAIN), .RF_DEG(STAGE_RF_DEG)
+  ) main_stage ();
+
+  angdor_stage #(
+    .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
+    .IMAX_A(STAGE_IMAX_A), .SHARPNESS(STAGE_SHARPNESS), .KNEE_V(STAGE_KNEE_V),
+    .KNEE_EXPONENT(STAGE_KNEE_EXPONENT), .LAMBDA(STAGE_LAMBDA),
+    .RF_GAIN(STAGE_RF_GAIN), .RF_DEG(STAGE_RF_DEG)
+  ) aux_stage ();
+
+  angdor_combiner #(
+    .MAIN_MAIN_RE(Z_MAIN_MAIN_RE), .MAIN_MAIN_IM(Z_MAIN_MAIN_IM),
+    .MAIN_AUX_RE(Z_MAIN_AUX_RE), .MAIN_AUX_IM(Z_MAIN_AUX_IM),
+    .AUX_MAIN_RE(Z_AUX_MAIN_RE), .AUX_MAIN_IM(Z_AUX_MAIN_IM),
+    .AUX_AUX_RE(Z_AUX_AUX_RE), .AUX_AUX_IM(Z_AUX_AUX_IM),
+    .OUT_MAIN_RE(Z_OUT_MAIN_RE), .OUT_MAIN_IM(Z_OUT_MAIN_IM),
+    .OUT_AUX_RE(Z_OUT_AUX_RE), .OUT_AUX_IM(Z_OUT_AUX_IM),
+    .MAIN_DC_OHM(MAIN_DC_OHM), .AUX_DC_OHM(AUX_DC_OHM), .LOAD_OHM(LOAD_OHM)
+  ) combiner ();
+
+  // output phasor and vpa current for one source phasor at the present bias and drive
+  task automatic respond(input real supply, input real drive_re, input real drive_im,
+                         output real output_re, output real output_im, output real current);
+    real gate_main_re, gate_main_im, gate_aux_re, gate_aux_im;
+    real drain_main_re, drain_main_im, drain_aux_re, drain_aux_im;
+    real next_main_re, next_main_im, next_aux_re, next_aux_im;
+    real side_main_re, side_main_im, side_aux_re, side_aux_im;
+    real mean_main, mean_aux;
+    real step, change, last_change;
+    integer n;
+
+    main_branch.gate(drive_re, drive_im, drive, gate_main_re, gate_main_im);
+    aux_branch.gate(drive_re, drive_im, drive, gate_aux_re, gate_aux_im);
+
+    // drain swings by damped iteration through the knee
+    drain_main_re = 0.0;
+    drain_main_im = 0.0;
+    drain_aux_re = 0.0;
+    drain_aux_im = 0.0;
+    mean_main = 0.0;
+    mean_aux = 0.0;
+    step = 0.5;
+    last_change = 1e30;
+    for (n = 0; n < ITERATIONS; n = n + 1) begin
+      main_stage.cycle(vgm, gate_main_re, gate_main_im, supply - MAIN_DC_OHM * mean_main,
+                       drain_main_re, drain_main_im, side_main_re, side_main_im, mean_main);
+      aux_stage.cycle(vga, gate_aux_re, gate_aux_im, supply - AUX_DC_OHM * mean_aux,
+                      drain_aux_re, drain_aux_im, side_aux_re, side_aux_im, mean_aux);
+
+      // a side pulls its current out of its drain, so the port current is minus the side's
+      combiner.combine(-side_main_re, -side_main_im, -side_aux_re, -side_aux_im,
+                     next_main_re, next_main_im, next_aux_re, next_aux_im, output_re, output_im);
+
+      change = $sqrt((next_main_re - drain_main_re) ** 2 + (next_main_im - drain_main_im) ** 2
+                     + (next_aux_re - drain_aux_re) ** 2 + (next_aux_im - drain_aux_im) ** 2);
+      if (change < TOLERANCE_V)
+        break;
+      if (change > last_change && step > 0.05)
+        step = step / 2.0;
+      last_change = change;
+      drain_main_re = drain_main_re + step * (next_main_re - drain_main_re);
+      drain_main_im = drain_main_im + step * (next_main_im - drain_main_im);
+      drain_aux_re = drain_aux_re + step * (next_aux_re - drain_aux_re);
+      drain_aux_im = drain_aux_im + step * (next_aux_im - drain_aux_im);
+    end
+    if (n == ITERATIONS)
+      $display("angdor_model: drain swings not settled after %0d iterations (%g V left)", ITERATIONS, change);
+    current = 2.0 * (mean_main + mean_aux);
+  endtask
+
+  always @(vpa, source_re, source_im, vgm, vga, drive) begin : evaluate
+    real result_re, result_im, current;
+    respond(vpa, source_re, source_im, result_re, result_im, current);
+    out_re = result_re;
+    out_im = result_im;
+    pout_w = (result_re * result_re + result_im * result_im) / (2.0 * LOAD_OHM);
+    supply_a = current;
+  end
+
+endmodule

@@ -1,0 +1,72 @@
+`timescale 1ns / 1ps
+
+module angdor_stage #(
+  parameter real VT_V = 0.55,
+  parameter real SLOPE_V = 0.04,
+  parameter real EXPONENT = 2.0,
+  parameter real GAIN = 0.3,
+  parameter real IMAX_A = 0.09,
+  parameter real SHARPNESS = 3.0,
+  parameter real KNEE_V = 0.4,
+  parameter real KNEE_EXPONENT = 0.3,
+  parameter real LAMBDA = 0.03,
+  parameter real RF_GAIN = 0.86,
+  parameter real RF_DEG = -39.0,
+  parameter integer POINTS = 32
+) ();
+
+  localparam real TWO_PI = 6.28318530717959;
+  localparam real DEGREE = 3.14159265358979 / 180.0;
+
+  // drain current of one side
+  function automatic real drain_current(input real vgs, input real vds);
+    real ratio;
+    real overdrive;
+    real channel;
+    real clipped;
+    real knee;
+
+    if (vds <= 0.0)
+      return 0.0;
+    ratio = (vgs - VT_V) / SLOPE_V;
+    if (ratio > 40.0)
+      overdrive = vgs - VT_V;
+    else
+      overdrive = SLOPE_V * $ln(1.0 + $exp(ratio));
+    channel = GAIN * $pow(overdrive, EXPONENT);
+    clipped = channel / $pow(1.0 + $pow(channel / IMAX_A, SHARPNESS), 1.0 / SHARPNESS);
+    knee = KNEE_V * $pow(clipped / IMAX_A, KNEE_EXPONENT);
+    if (knee < 1e-3)
+      knee = 1e-3;
+    return clipped * $tanh(vds / knee) * (1.0 + LAMBDA * vds);
+  endfunction
+
+  // One side over one rf cycle: fundamental phasor and mean of its drain current. The gate phasor
+  // is turned and scaled by the stage's own 900 MHz transconductance against its dc value first,
+  // because the gate wiring and the cascode node cost about 1.3 dB that the dc law cannot show.
+  task automatic cycle(input real bias, input real port_re, input real port_im,
+                       input real drain_dc, input real drain_re, input real drain_im,
+                       output real fundamental_re, output real fundamental_im, output real mean);
+    integer k;
+    real angle;
+    real current;
+    real gate_re;
+    real gate_im;
+
+    gate_re = RF_GAIN * (port_re * $cos(RF_DEG * DEGREE) - port_im * $sin(RF_DEG * DEGREE));
+    gate_im = RF_GAIN * (port_im * $cos(RF_DEG * DEGREE) + port_re * $sin(RF_DEG * DEGREE));
+
+    fundamental_re = 0.0;
+    fundamental_im = 0.0;
+    mean = 0.0;
+    for (k = 0; k < POINTS; k = k + 1) begin
+      angle = TWO_PI * k / POINTS;
+      current = drain_current(bias + 0.5 * (gate_re * $cos(angle) - gate_im * $sin(angle)),
+                              drain_dc + 0.5 * (drain_re * $cos(angle) - drain_im * $sin(angle)));
+      mean = mean + current / POINTS;
+      fundamental_re = fundamental_re + 2.0 * current * $cos(angle) / POINTS;
+      fundamental_im = fundamental_im - 2.0 * current * $sin(angle) / POINTS;
+    end
+  endtask
+
+endmodule
