@@ -318,7 +318,7 @@ proc main {} {
     foreach row $model_exact transistor $exact {
         lappend errors [expr {[dict get $row pout] - [dict get $transistor pout]}]
     }
-    set worst [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]
+    set worst [model::worst_error [column_of $model_exact pout] [column_of $exact pout]]
 
     # record
     set channel [open [file join $directory model_parameters.txt] w]

@@ -332,3 +332,15 @@ proc model::first_order {time values start until initial final {band 0.02}} {
     set delay [expr {$half - $start - $tau * log(2)}]
     dict create tau $tau delay [expr {max(0.0, $delay)}] half $half settled $inside
 }
+
+# largest model-against-transistor error in dB over pairs of output powers
+proc model::worst_error {model transistor} {
+    if {[llength $model] != [llength $transistor] || [llength $model] == 0} {
+        fail "[llength $model] model powers against [llength $transistor] transistor powers"
+    }
+    set worst 0.0
+    foreach a $model b $transistor {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}

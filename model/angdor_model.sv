@@ -49,8 +49,8 @@ module angdor_model #(
   parameter real MAIN_DC_OHM = 4.17,
   parameter real AUX_DC_OHM = 2.34,
 
-  parameter integer ITERATIONS = 400,
-  parameter real TOLERANCE_V = 1e-5
+  parameter integer ITERATIONS = 2000,
+  parameter real TOLERANCE_V = 1e-4
 ) (
   input  logic bias_en,
   input  logic drv_en,
@@ -147,7 +147,7 @@ module angdor_model #(
                      + (next_aux_re - drain_aux_re) ** 2 + (next_aux_im - drain_aux_im) ** 2);
       if (change < TOLERANCE_V)
         break;
-      if (change > last_change && step > 0.05)
+      if (change > last_change && step > 0.01)
         step = step / 2.0;
       last_change = change;
       drain_main_re = drain_main_re + step * (next_main_re - drain_main_re);
