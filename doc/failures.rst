@@ -307,3 +307,26 @@ With the conductance the twin's main drain common mode swings 9.0 V at rest
 with no kick at all, and mu does not move. The row stability_kick fails by a
 factor of 19 while the row stability passes. At the psat drive the large
 swing quenches the oscillation and that condition alone passes.
+
+Model gain above the transistors at back-off
+--------------------------------------------
+
+The first model took the stage's drain current from its dc I(vgs, vds)
+law alone and read 1.1 dB above the transistors at the transistors' own
+back-off drive (``model``, tt, on commit cfeae90 before the fix). The cause
+is the drawn stage's gate wiring and cascode node, which take the
+transconductance at 900 MHz to 0.86 of its dc value with 39 degrees of lag.
+The model now turns and scales each stage's gate phasor by that ratio,
+measured on the drawn stage at the main bias in ``bench/model_stage.spice``,
+which brought the error to 0.20 dB at tt.
+
+The same model reads 0.74 dB below the transistors at both back-off drives
+at ss_cold, and its psat 0.68 dB low (``model``, ss_cold, commit a240ba1). The ratio is measured at the quiescent point, where
+the cascode's own transconductance is smallest, so it overstates the loss at
+the large currents of back-off and saturation. This is open. A ratio that
+follows the stage current, measured at a second bias, is the next step.
+
+At ss_hot the model's damped iteration of the drain swings does not settle
+at the largest drives of the QAM table (0.12 V left after 2000 iterations,
+``model``, ss_hot, commit a240ba1), so no figure is printed there. This is
+open.

@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
 module angdor_wake #(
-  parameter real VGM_V = 0.62,
-  parameter real VGA_V = 0.50,
-  parameter real DELAY_NS = 20.0,
-  parameter real DELAY_GA_NS = DELAY_NS,
-  parameter real TAU_GM_NS = 60.0,
-  parameter real TAU_GA_NS = 60.0,
-  parameter real TAU_DRV_NS = 20.0,
+  parameter real VGM_V = 0.641,
+  parameter real VGA_V = 0.5192,
+  parameter real DELAY_NS = 92.08,
+  parameter real DELAY_GA_NS = 64.07,
+  parameter real TAU_GM_NS = 52.32,
+  parameter real TAU_GA_NS = 55.9,
+  parameter real TAU_DRV_NS = 0.07506,
   parameter real STEP_NS = 1.0
 ) (
   input  logic bias_en,

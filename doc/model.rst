@@ -1,0 +1,347 @@
+Amplifier model
+===============
+
+``angdor_model`` (``model/angdor_model.sv``) is a real-number SystemVerilog
+model of the macro for Icarus (``iverilog -g2012``). It follows the
+behavioural Doherty model of the dissertation "Silicon-based RF/mm-wave power
+amplifiers and transmitters for future energy-efficient and broadband
+communication systems" (Section 3.1): two RF current sources, one for each
+stage, feed the output network, and output power, stage loads and drain
+efficiency follow from the currents. Here the network is the measured
+impedance matrix of the combiner rather than a lossy quarter-wave line, and
+each current source is the drawn stage's own clipped conduction current.
+The model is static at the carrier. It works on the complex envelope and
+takes one response for each envelope sample.
+
+Blocks
+------
+
+One block a file, each a module that holds its parameters and a task with
+its equations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - File
+     - Content
+   * - angdor_wake
+     - model/angdor_wake.sv
+     - gate biases vgm and vga and the driver scale ``drive`` from bias_en and drv_en
+   * - angdor_branch
+     - model/angdor_branch.sv
+     - splitter and driver of one branch: gain, phase and swing limit
+   * - angdor_stage
+     - model/angdor_stage.sv
+     - one stage side: drain current law, taken over an RF cycle to its fundamental and mean
+   * - angdor_combiner
+     - model/angdor_combiner.sv
+     - port voltages and output voltage from the two differential drain currents
+   * - angdor_model
+     - model/angdor_model.sv
+     - the blocks wired, the drain-swing iteration and the outputs
+
+.. list-table:: Ports of angdor_model
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - bias_en, drv_en
+     - input logic
+     - the macro's enables
+   * - vpa
+     - input real
+     - PA supply (V)
+   * - source_re, source_im
+     - input real
+     - differential open-circuit voltage phasor of the 50 ohm source (V)
+   * - out_re, out_im
+     - output real
+     - output voltage phasor across 50 ohm (V)
+   * - pout_w
+     - output real
+     - output power (W)
+   * - supply_a
+     - output real
+     - vpa current of both stages (A)
+
+The outputs follow every change of the source, of vpa and of the wake-up
+state. The task ``respond`` gives the same result for one source phasor at
+the present bias, and the testbench ``bench/model_tb.sv`` calls it directly
+for static sweeps.
+
+Equations
+---------
+
+Phasors are peak values, x(t) = Re{X exp(jwt)}, and every voltage and
+current at a port is differential.
+
+*Branch.* For a source phasor S the gate phasor of a branch is
+G = drive x R(a |S|) x exp(j(split_deg + driver_deg) + j arg S), with
+a = split_gain x driver_gain and the limiter
+R(x) = x / (1 + (x / swing_v)^(2p))^(1/(2p)) (smoothness p).
+
+*Stage.* One side's drain current is
+i(vgs, vds) = c / (1 + (c / imax)^s)^(1/s) x tanh(vds / vk) x (1 + lambda vds),
+with c = gain x u^n and the soft overdrive u = m ln(1 + exp((vgs - vt) / m)).
+The knee vk = knee_v (c / imax)^knee_exponent narrows as the current falls.
+Over one cycle the gate of a side is vg + Re{H G exp(jt)} / 2 and its drain
+Vdc + Re{D exp(jt)} / 2, where vg is vgm or vga, D the port's drain
+phasor and Vdc = vpa less the coil's dc drop. H = rf_gain exp(j rf_deg) is
+the stage's transconductance at 900 MHz over its dc value. The fundamental
+I1 and the mean I0 of the side's current come from 32 points of the cycle.
+The other side is the same waveform half a cycle later, so the port current
+is -I1 and the stage draws 2 I0 from vpa.
+
+*Combiner.* D_main = Zmm I_main + Zma I_aux, D_aux = Zam I_main + Zaa I_aux,
+Vout = Zom I_main + Zoa I_aux, from the impedance matrix at 900 MHz with the
+output in 50 ohm. Coil loss is in the matrix.
+
+*Drain swings.* The stage currents depend on the drain phasors through the
+knee, so both are iterated from zero with a damped update (step 0.5, halved
+whenever the change grows, down to 0.01) until they move by less than
+0.1 mV. A response that has not settled after 2000 steps is reported and
+fails the bench.
+
+*Outputs.* pout = |Vout|^2 / 100 ohm, AM-PM is arg Vout - arg S, and
+drain efficiency is pout / (vpa (2 I0_main + 2 I0_aux)).
+
+*Wake-up.* ``angdor_wake`` holds the gate biases at zero while bias_en is
+low and lets each settle to its own value with a first-order time constant
+after its own delay. ``drive`` rises with TAU_DRV_NS once both enables are
+high. The stages take their bias from vgm and vga and the branches scale
+their gate amplitude by ``drive``, so the output before ready follows the
+bias.
+
+Parameters and their fit
+------------------------
+
+The command bench ``model`` (``meas/model_bench.tcl``) fits every parameter
+at each corner from block decks run through the corner's header and netlist,
+the drawn stage included. ``meas/model_fit.tcl`` holds the fits, tested by
+``tests/model_fit.test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Deck
+     - Fit
+   * - STAGE_VT_V, STAGE_SLOPE_V, STAGE_EXPONENT, STAGE_GAIN, STAGE_IMAX_A,
+       STAGE_SHARPNESS, STAGE_KNEE_V, STAGE_KNEE_EXPONENT, STAGE_LAMBDA
+     - bench/model_stage.spice: one side's dc current, vgs 0 to 1.8 V, vds 0
+       to 5.4 V, vcas from the bias block
+     - downhill simplex on errors relative to the current plus 1 mA, vgs
+       from 0.3 V in 0.1 V steps, vds in 0.2 V steps up to 2 vpa + 0.4 V
+   * - STAGE_RF_GAIN, STAGE_RF_DEG
+     - bench/model_stage.spice: ac drain current over gate voltage at the
+       main bias, drains held
+     - ratio at 900 MHz to its value at 1 MHz
+   * - MAIN_SPLIT_GAIN, MAIN_SPLIT_DEG, AUX_SPLIT_GAIN, AUX_SPLIT_DEG,
+       MAIN_DRIVER_GAIN, MAIN_DRIVER_DEG, AUX_DRIVER_GAIN, AUX_DRIVER_DEG
+     - bench/model_drive.spice: ac on the macro, splitter outputs over the
+       source voltage, gates over splitter outputs
+     - read directly
+   * - MAIN_SWING_V, MAIN_SMOOTHNESS, AUX_SWING_V, AUX_SMOOTHNESS
+     - bench/model_driver.spice: each driver's dc differential transfer,
+       loaded by its stage
+     - describing function of the transfer, fitted by the limiter R and
+       referred to the gate by the ac over dc gain
+   * - Z_*, MAIN_DC_OHM, AUX_DC_OHM
+     - bench/model_combiner.spice: test currents into each port, both stages
+       at their quiescent point
+     - read directly
+   * - VGM_V, VGA_V, DELAY_NS, DELAY_GA_NS, TAU_GM_NS, TAU_GA_NS, TAU_DRV_NS
+     - bench/model_wake.spice: the macro with no RF, bias_en at 50 ns and
+       drv_en at 1050 ns
+     - mean gate level before drv_en, and a first-order rise through its 50%
+       point and the time it stays within 2%; the driver from its input pair
+       current
+
+The main gate overshoots by about 7% before it settles, so TAU_GM_NS is set
+by the 2% point rather than the rise, to keep the time to settle right.
+
+The defaults of ``angdor_model`` and ``angdor_wake`` are the tt fit of the
+run below (``model``, tt, commit a240ba1). The stage law's relative rms
+error was 2.8% and the drivers' 0.6% and 0.5%.
+
+.. list-table:: Fitted parameters at tt
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - VGM_V, VGA_V
+     - 0.641 V, 0.519 V
+   * - DELAY_NS, DELAY_GA_NS
+     - 92.1 ns, 64.1 ns
+   * - TAU_GM_NS, TAU_GA_NS, TAU_DRV_NS
+     - 52.3 ns, 55.9 ns, 0.075 ns
+   * - MAIN_SPLIT_GAIN, MAIN_SPLIT_DEG
+     - 0.495, -47.8 deg
+   * - AUX_SPLIT_GAIN, AUX_SPLIT_DEG
+     - 0.378, -137.9 deg
+   * - MAIN_DRIVER_GAIN, MAIN_DRIVER_DEG, MAIN_SWING_V, MAIN_SMOOTHNESS
+     - 3.02, -30.9 deg, 1.28 V, 1.25
+   * - AUX_DRIVER_GAIN, AUX_DRIVER_DEG, AUX_SWING_V, AUX_SMOOTHNESS
+     - 3.62, -31.6 deg, 1.32 V, 1.48
+   * - STAGE_VT_V, STAGE_SLOPE_V, STAGE_EXPONENT, STAGE_GAIN
+     - 0.537 V, 0.106 V, 3.35, 1.05
+   * - STAGE_IMAX_A, STAGE_SHARPNESS, STAGE_KNEE_V, STAGE_KNEE_EXPONENT, STAGE_LAMBDA
+     - 91.7 mA, 1.25, 0.400 V, 0.290, 0.051 /V
+   * - STAGE_RF_GAIN, STAGE_RF_DEG
+     - 0.860, -39.3 deg
+   * - Z_MAIN_MAIN, Z_MAIN_AUX = Z_AUX_MAIN, Z_AUX_AUX
+     - 292.0 - j1.8, 62.1 - j103.5, 36.4 - j24.0 ohm
+   * - Z_OUT_MAIN, Z_OUT_AUX
+     - 29.6 - j79.6, 22.1 - j21.3 ohm
+   * - MAIN_DC_OHM, AUX_DC_OHM
+     - 4.17 ohm, 2.34 ohm
+
+Agreement with the transistors
+------------------------------
+
+The bench also drives the macro (``bench/model_macro.spice``, the drive and
+settling of ``bench/sweep.spice``: 150 ns, then a 100 ns window) at -38 dBm,
+around the model's own back-off and saturation drives, and at more levels
+until saturation and the back-off output each lie within a 2 dB step. From
+these it takes the transistors' psat and back-off drive as the sweep bench
+does, runs the macro once more at the transistors' back-off drive and at the
+model's, and prints ``model.error_db``, the larger of the two differences of
+output power. The row model_agreement holds it to 0.5 dB. The macro runs at
+each corner's own vpa, so psat here is not the psat row's figure at 1.6 V.
+
+.. list-table:: ``signoff sim signoff/angdor.toml model --corner C``, commit a240ba1
+   :header-rows: 1
+
+   * - Corner
+     - error_db
+     - model psat
+     - macro psat
+     - model de at back-off
+     - qam_de_pct
+     - CPU
+   * - tt
+     - 0.20 dB
+     - 16.09 dBm
+     - 16.58 dBm
+     - 31.1%
+     - 31.1%
+     - 145 s
+   * - ss_hot
+     - none, the drain-swing iteration did not settle
+     -
+     -
+     -
+     -
+     - 113 s
+   * - ss_cold
+     - 0.75 dB (missed)
+     - 15.08 dBm
+     - 15.76 dBm
+     - 27.0%
+     - 29.5%
+     - 132 s
+   * - ff_cold
+     - 0.43 dB
+     - 19.60 dBm
+     - 19.64 dBm
+     - 32.5%
+     - 32.2%
+     - 173 s
+
+The ff_cold run was made on the same files before they were committed as
+a240ba1. The misses are kept in ``signoff/pending`` and
+``doc/failures.rst``.
+
+QAM drive
+---------
+
+The testbench draws 2000 64-QAM symbols from a fixed seed (20240611), shapes
+them with a root-raised-cosine filter (roll-off 0.35, eight samples a
+symbol, so 80 MS/s at 10 MSym/s), and clips the envelope magnitude at the
+level that leaves a measured PAPR of 5.8 dB (``model.qam_papr_db``). It
+builds the model's static response on 257 drive amplitudes, scales the
+drive until the average output is 5.8 dB below the model's psat, and prints
+the average drain efficiency as ``model.qam_de_pct`` (stretch row qam_de).
+
+Records
+-------
+
+``make model-amam`` and ``make model-acpr`` (``mk/model.mk``) use the model
+that the bench fitted at MODEL_CORNER (tt by default), running the bench
+first when its run folder holds none. Both were run once at tt on the model
+of the tt run above.
+
+.. list-table:: ``make model-amam``, tt, 0.1 dB steps from -38 to 20 dBm
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - psat, and its drive
+     - 16.09 dBm, 9.89 dBm
+   * - small-signal gain, peak gain
+     - 9.19 dB, 13.68 dB
+   * - gain at back-off
+     - 13.58 dB
+   * - drain efficiency at psat and at back-off
+     - 41.2%, 31.1%
+   * - AM-PM from 10 dB back-off to psat
+     - 9.47 deg
+
+.. list-table:: ``make model-acpr``, tt, 20000 symbols, 159808 samples
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - average output, average available input
+     - 10.29 dBm, -2.48 dBm
+   * - average drain efficiency
+     - 31.1%
+   * - ACPR at the output, lower and upper (10 MHz channels 15 MHz apart)
+     - -32.2 dBc, -32.1 dBc
+   * - ACPR of the clipped input, lower and upper
+     - -59.2 dBc, -59.1 dBc
+
+The spectrum is a Welch average of 1024-point Hann windows with half
+overlap. The input's own regrowth comes from the clipping that sets the
+PAPR.
+
+Planted fault
+-------------
+
+``tests/faults/combiner_tm2_coupling.patch`` writes TM2's two coupling lines
+with TM1's coupling (0.461 in place of 0.784) in ``design/combiner.tcl`` and
+in the regenerated ``circuit/combiner.spice``, so ``make test-combiner``
+still passes. Its [[fault]] entry expects the row combiner_eff_peak to fail.
+On a patched copy at tt, ``combiner_ac`` read 47.8% peak and 40.1% back-off
+passive efficiency, against 58% and 43% minimum. The model bench on the same
+copy (``model``, tt, commit a240ba1 with the patch) moved these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unpatched
+     - Patched
+   * - model psat
+     - 16.09 dBm
+     - 12.79 dBm
+   * - macro psat
+     - 16.58 dBm
+     - 12.81 dBm
+   * - model small-signal gain
+     - 9.19 dB
+     - 6.39 dB
+   * - model de at back-off
+     - 31.1%
+     - 16.2%
+   * - qam_de_pct
+     - 31.1%
+     - 18.0% (17.9996, below the row's 18)
+   * - error_db
+     - 0.20 dB
+     - 0.06 dB
+
+The model still agrees with the transistors under the fault, because both
+read the same wrong coupling through the block runs.
