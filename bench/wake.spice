@@ -23,6 +23,7 @@ xdut rfip rfin rfout vpa vdd 0 bias_en drv_en angdor
 
 .csparam half={vdd/2}
 .save en ready xdut.gmp xdut.gmn xdut.gap xdut.gan xdut.vcas i(vpa)
++ bias_en drv_en xdut.vgm xdut.vga
 
 .control
 set num_threads=1
@@ -50,5 +51,13 @@ meas tran ipa_min min i(vpa) from=3u to=3.5u
 meas tran ipa_idle avg i(vpa) from=2.8u to=2.95u
 let surge = -ipa_min * 1e3
 echo "ipa_peak_en_low_ma = $&surge"
+
+* waveform for the datasheet
+let vgm = v(xdut.vgm)
+let vga = v(xdut.vga)
+set wr_singlescale
+set wr_vecnames
+linearize en bias_en drv_en ready vgm vga
+wrdata wake_wave.txt en bias_en drv_en ready vgm vga
 .endc
 .end
