@@ -8,6 +8,7 @@ all: build/sequencer.vvp build/sequencer_cells.spice layout lumped
 
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 test: all test-meas test-seq test-combiner
 
