@@ -40,12 +40,12 @@ do for [corner in "tt ss_hot"] {
     unset output
 }
 
-set terminal pngcairo size 640,420 font "DejaVu Sans,9" linewidth 1.2
+set terminal pngcairo size 680,420 font "DejaVu Sans,9" linewidth 1.2
 set grid
 set xlabel "output power (dBm)"
 
 # main stage load
-set output out."/load.png"
+set output out."/sweep_load.png"
 set title "Resistance seen by the main stage\n{/:Italic ".run_sweep."}" font ",10"
 set ylabel "main load, differential (ohm)"
 set key bottom left
@@ -56,7 +56,7 @@ plot work."/sweep_tt_dut.dat" using 2:6 with linespoints ls 1 title "tt", \
 unset output
 
 # phase against the lowest level
-set output out."/ampm.png"
+set output out."/sweep_ampm.png"
 set title "AM-PM, output phase against the lowest input level\n{/:Italic ".run_sweep."}" font ",10"
 set ylabel "phase change (degrees)"
 set key bottom left

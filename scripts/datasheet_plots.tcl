@@ -6,7 +6,7 @@ namespace eval datasheet {
     variable wake_columns {en bias_en drv_en ready vgm vga}
     variable sweep_corners {tt ss_hot}
     variable wake_corner tt
-    variable figures {sweep_tt sweep_ss_hot load ampm wake}
+    variable figures {sweep_tt sweep_ss_hot sweep_load sweep_ampm wake}
 }
 
 # rows of sweep_table.txt by kind, each sorted by input power
@@ -163,7 +163,11 @@ proc datasheet::main {run_folder work_folder out_folder run} {
     file mkdir $work_folder $out_folder
 
     foreach corner $sweep_corners {
-        set rows [read_sweep [file join $run_folder spec sweep $corner sweep_table.txt]]
+        set path [file join $run_folder spec sweep $corner sweep_table.txt]
+        set rows [read_sweep $path]
+        if {[llength [dict get $rows ref]] < 2} {
+            meas::fail "$path: fewer than two aux-off levels"
+        }
         foreach kind {dut ref} {
             write_lines [file join $work_folder sweep_${corner}_$kind.dat] [sweep_data [dict get $rows $kind]]
         }
@@ -171,11 +175,12 @@ proc datasheet::main {run_folder work_folder out_folder run} {
     set wake [read_wake [file join $run_folder spec wake $wake_corner wake_wave.txt]]
     write_lines [file join $work_folder wake_$wake_corner.dat] [wake_data $wake]
 
-    # gnuplot returns 0 after some errors, so old figures are removed first and each must be written anew
+    # Old figures are removed first, because gnuplot only warns about a data
+    # file it cannot read and would leave the old figure in place.
     foreach name $figures {
         file delete [file join $out_folder $name.png]
     }
-    set corners [join $sweep_corners ", "]
+    set corners [join $sweep_corners " and "]
     exec gnuplot \
         -e "work = '$work_folder'; out = '$out_folder'" \
         -e "run_tt = '[title $run sweep tt]'" \

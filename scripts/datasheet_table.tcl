@@ -61,11 +61,11 @@ proc table::read_toml {path} {
             set current [dict create]
             continue
         }
-
-        # a comment after a quoted string or a value
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key value]} {
             fail "$where: cannot read '$line'"
         }
+
+        # a comment after the value
         regsub {\s+#[^"]*$} $value "" value
         dict set current $key [toml_value $value $where]
     }
@@ -138,11 +138,23 @@ proc table::read_status {path} {
         set about [lindex $cells $row_column]
         set verdict [lindex $cells $status_column]
 
-        # tables of runs made apart and joined can judge a row twice, and then a miss is kept
-        if {[dict exists $status $about] && [string match met* $verdict]} continue
-        dict set status $about $verdict
+        # Tables of runs made apart and joined can judge a row more than once.
+        # A pass then gives way, and other verdicts are listed side by side.
+        if {![dict exists $status $about] || [string match met* [dict get $status $about]]} {
+            dict set status $about $verdict
+        } elseif {![string match met* $verdict] && $verdict ni [split [dict get $status $about] ";"]} {
+            dict append status $about ";$verdict"
+        }
     }
     return $status
+}
+
+# signoff's verdicts without the netlist, which the Source column gives
+proc table::verdict_text {verdicts} {
+    join [lmap part [split $verdicts ";"] {
+        regsub { on the [^(]*} $part " " part
+        string trim $part
+    }] ", "
 }
 
 proc table::read_pending {path} {
@@ -270,23 +282,33 @@ proc table::rst_table {title specs values status pending benches drawn name} {
     foreach spec $specs {
         set row [dict get $spec name]
         set entries [expr {[dict exists $values $row] ? [dict get $values $row] : {}}]
+
+        # runs made with --corner hold a row at corners that it does not name
+        if {[dict exists $spec corners]} {
+            set corners [regexp -all -inline {[A-Za-z0-9_]+} [dict get $spec corners]]
+            set entries [lmap entry $entries {
+                if {[lindex [split [lindex $entry 0]] 0] ni $corners} continue
+                set entry
+            }]
+        }
         set about [expr {[dict exists $spec about] ? [dict get $spec about] : ""}]
         set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
         if {[llength $entries] > 0} {
             lassign [figures $entries] least typical greatest
             set verdict [expr {[dict exists $status $about] ? [dict get $status $about] : "not judged in this run"}]
-            regsub { on the [^(]*} $verdict " " verdict
-            set verdict [string trim $verdict]
+            set verdict [verdict_text $verdict]
         } else {
             lassign {"" "" ""} least typical greatest
             set bench [lindex [split [dict get $spec figure] .] 0]
-            if {"$name:spec:$row" in $pending || ![dict exists $benches $bench]} {
+            if {[dict exists $status $about]} {
+                set verdict [verdict_text [dict get $status $about]]
+            } elseif {"$name:spec:$row" in $pending || ![dict exists $benches $bench]} {
                 set verdict "pending, not yet run"
             } else {
                 set verdict "not in this run"
             }
         }
-        if {"$name:spec:$row" in $pending && [llength $entries] > 0} {
+        if {"$name:spec:$row" in $pending && $verdict ne "pending, not yet run"} {
             append verdict " (on the pending list)"
         }
         lappend lines "   * - ``$row``" "" "       $about" \

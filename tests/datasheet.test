@@ -25,7 +25,7 @@ test sweep-1 {levels sorted by input power, kinds apart, undefined load kept emp
     list [lmap row [dict get $rows dut] {dict get $row pav_dbm}] \
         [lmap row [dict get $rows dut] {dict get $row rload_ohm}] \
         [lmap row [dict get $rows ref] {dict get $row pout_dbm}]
-} -result {{-20.0 -10.0 0.0} {{} 164.0 182.69} 10.221}
+} -result {{-20.0 -10.0 0.0} {{} 164.0 182.69} {10.221 10.45}}
 
 test sweep-2 {phase against the lowest level, unwrapped across 180 degrees} -body {
     set rows [datasheet::read_sweep [file join $cases run spec sweep tt sweep_table.txt]]
@@ -89,6 +89,19 @@ test plots-3 {run folder without the wake waveform fails} -setup {
     failure {datasheet::main [file join $scratch nowake] $scratch $scratch "test"}
 } -match glob -result {*wake/tt/wake_wave.txt: no such file}
 
+test plots-5 {sweep without the aux-off reference fails} -setup {
+    file mkdir [file join $scratch noref spec sweep tt]
+    set channel [open [file join $scratch noref spec sweep tt sweep_table.txt] w]
+    foreach line [split [table::read_file [file join $cases run spec sweep tt sweep_table.txt]] \n] {
+        if {![string match ref* $line]} {
+            puts $channel $line
+        }
+    }
+    close $channel
+} -body {
+    failure {datasheet::main [file join $scratch noref] $scratch $scratch "test"}
+} -match glob -result {*noref/spec/sweep/tt/sweep_table.txt: fewer than two aux-off levels}
+
 test plots-4 {run name with a quote is refused} -body {
     failure {datasheet::main [file join $cases run] $scratch $scratch "the run's name"}
 } -match glob -result {the run name may not hold a single quote*}
@@ -128,6 +141,12 @@ test table-4 {written rows: figures, limit, source and verdict} -body {
     [list {1.138 (tt)} 1.138 {1.16 (ss\_hot)} {at least 1.5} \u2013 {extracted stage} {missed (on the pending list)}] \
     [list \u2013 \u2013 \u2013 {at most 0.5} dB model {pending, not yet run}]]
 
+test table-11 {a row held at tt alone ignores other corners} -body {
+    set output [file join $scratch table.rst]
+    table::main signoff/angdor.toml [file join $cases values values.csv] "test run" $output
+    lrange [table_row $output function_tt] 0 2
+} -result [list \u2013 16.47 \u2013]
+
 test table-5 {the generated file says what wrote it and from which run} -body {
     set output [file join $scratch table.rst]
     table::main signoff/angdor.toml [file join $cases values values.csv] "test run" $output
@@ -150,8 +169,9 @@ test table-9 {a row judged twice keeps its miss in either order} -body {
     set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|"
     set met "| load | at least 1.5 | 1.6 |  | tt | 1.6 | 1.6 | met on the schematic |"
     set missed "| load | at least 1.5 | 1.1 |  | ss_hot | 1.1 | 1.1 | missed on the schematic |"
+    set unmeasured "| load | at least 1.5 |  |  |  |  |  | not measured |"
     set verdicts {}
-    foreach order [list [list $met $missed] [list $missed $met]] {
+    foreach order [list [list $met $missed] [list $missed $met] [list $met $missed $unmeasured $met]] {
         set path [file join $scratch status.md]
         set channel [open $path w]
         puts $channel [join [list $header {*}$order] \n]
@@ -159,7 +179,12 @@ test table-9 {a row judged twice keeps its miss in either order} -body {
         lappend verdicts [dict get [table::read_status $path] load]
     }
     return $verdicts
-} -result {{missed on the schematic} {missed on the schematic}}
+} -result {{missed on the schematic} {missed on the schematic} {missed on the schematic;not measured}}
+
+test table-10 {verdicts shown without the netlist} -body {
+    list [table::verdict_text "met on the schematic (stretch)"] \
+        [table::verdict_text "missed on the schematic;not measured"]
+} -result {{met (stretch)} {missed, not measured}}
 
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,339 @@
+Angdor datasheet
+================
+
+Angdor is a 900 MHz two-way Doherty power amplifier macro on SKY130
+(sky130A) for the transmitter of a sub-GHz radio. It delivers at least
+12 dBm into 50 ohm from a 1.6 V PA supply and holds at least 20% drain
+efficiency 6 dB below saturation. The macro has a power-down state, and a
+wake-up sequencer enables its bias and its drivers in a fixed order.
+
+A differential input is split into quadrature by one RC-CR section and
+amplified by one class-A driver per branch. The drivers feed two identical
+cascode stages (nfet_01v8 under nfet_g5v0d10v5), the main biased class AB
+and the auxiliary class C. A parallel-combining-transformer network with
+Q = 12 coil models combines the two stages into 50 ohm, and its loss is
+included in every efficiency figure. A constant-gm generator with a
+start-up branch sets the gate biases (vgm, vga), the cascode gate (vcas) and
+the driver bias (vbd).
+
+Block diagram
+-------------
+
+::
+
+                  RC-CR splitter      class-A drivers        cascode stages        PCT combiner (Q = 12 coils)
+  rfip/rfin --+-- RC (lag) --> driver (main, 5 units) --C--> main, class AB ==> TM1 2:2, k1 0.5 ==+
+   50 ohm     |                                                                                     +==> TM2 1:1, k2 0.85 ==> rfout
+              +-- CR, crossed --> driver (aux, 4 units) --C--> aux, class C ======================+       50 ohm
+                               ^ vbd                  ^ vgm / vga, vcas
+  en, clk, rst_n --> sequencer --> bias_en --> bias (constant gm, start-up, power-down)
+                               --> drv_en --> drivers
+                               --> ready
+
+Pins
+----
+
+The macro is the subcircuit ``angdor`` in ``circuit/angdor.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfip, rfin
+     - input
+     - differential RF input at 900 MHz, driven from 50 ohm and ac-coupled inside
+   * - rfout
+     - output
+     - single-ended RF output into 50 ohm to vss
+   * - vpa
+     - supply
+     - PA supply at the combiner's centre taps, the only supply that drain efficiency counts
+   * - vdd
+     - supply
+     - bias and driver supply
+   * - vss
+     - ground
+     -
+   * - bias_en
+     - input, vdd logic
+     - enables the bias generator, and low pulls every bias output to vss, vcas first
+   * - drv_en
+     - input, vdd logic
+     - steers the driver current from the dummy pairs to the input pairs
+
+The wake-up sequencer is the module ``sequencer`` in ``rtl/sequencer.sv``.
+Its outputs reach the macro through sky130_fd_sc_hd buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 32 MHz reference
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en
+     - input
+     - asynchronous request, synchronised inside, and low clears every output at once
+   * - bias_en
+     - output
+     - to the macro's bias_en
+   * - drv_en
+     - output
+     - to the macro's drv_en
+   * - ready
+     - output
+     - the amplifier may be driven
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - PA supply, vpa
+     - 1.6
+     - 1.8
+     - 2.5
+     - V
+   * - Bias supply, vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Carrier frequency
+     -
+     - 900
+     -
+     - MHz
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+   * - Sequencer clock, clk
+     -
+     - 32
+     -
+     - MHz
+
+Every figure is taken at the four corners below. Slow devices run with high
+resistors and capacitors and fast devices with low ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Resistors and capacitors
+     - vdd (V)
+     - vpa (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 1.8
+     - 1.8
+     - 27
+   * - ss_hot
+     - ss
+     - high
+     - 1.62
+     - 1.6
+     - 105
+   * - ss_cold
+     - ss
+     - high
+     - 1.62
+     - 1.6
+     - -40
+   * - ff_cold
+     - ff
+     - low
+     - 1.98
+     - 2.5
+     - -40
+
+Some rows fix a condition at every corner. Saturated power (psat) is taken
+at vpa 1.6 V, device stress at vpa 2.5 V and power-down current at 105 C, so
+ss_hot and ss_cold are the same run for power-down. Quiescent current is
+specified at tt alone. The mismatch rows draw ten fixed-seed samples of
+mismatch at tt.
+
+Electrical characteristics
+--------------------------
+
+The tables below are written by ``make datasheet`` (``scripts/datasheet_table.tcl``)
+from the ``spec/values.csv`` and ``spec/table.md`` that a sign-off run leaves,
+and are not edited by hand. Min and Max are the least and the greatest figure
+over the corners, with the corner that gave each. Typ is the figure at tt.
+Limits are the specification's. A stretch row is printed and gates nothing.
+Status is signoff's own verdict, and a row that stands on the pending list is
+marked so.
+
+The Source column says which netlist a figure comes from:
+
+- *extracted stage*: both output stages are the drawn stage, simulated from
+  the lumped netlist of its RC extraction (see Layout), while the splitter,
+  drivers, combiner and bias are schematics. signoff labels such a run
+  "schematic" because those four blocks are not drawn.
+- *model*: the real-number SystemVerilog model.
+- *RTL* and *routed layout*: the sequencer in Icarus and after the OpenROAD
+  flow.
+
+The present tables come from ``signoff sim`` runs of commit 3045edb, one
+bench at one corner a run (``signoff sim signoff/angdor.toml BENCH --corner
+CORNER --samples 0``), and one run of the sweep at tt with its ten mismatch
+samples (``--samples 10``). Their ``values.csv`` and ``table.md`` files were
+joined into one folder before the table was written. The model rows stay
+pending and not yet run, because the model is not built.
+
+.. include:: datasheet_table.rst
+
+Typical performance
+-------------------
+
+The sweep bench drives the macro from the 50 ohm source at one input level
+per transient and reads each level after 150 ns of drive. It runs the upper
+levels once more with both auxiliary gates grounded, which gives the aux-off
+reference.
+
+.. figure:: sweep_tt.png
+
+   Output power, power gain and drain efficiency against available input
+   power at tt (vpa 1.8 V), with the aux-off reference. Run:
+   ``signoff sim signoff/angdor.toml sweep --corner tt --samples 0`` on
+   commit 3045edb.
+
+.. figure:: sweep_ss_hot.png
+
+   The same at ss_hot (vpa 1.6 V, vdd 1.62 V, 105 C), the corner with the
+   least back-off efficiency and gain. Run:
+   ``signoff sim signoff/angdor.toml sweep --corner ss_hot --samples 0`` on
+   commit 3045edb.
+
+The main stage's load is the real part of its differential drain voltage
+over its drain current at 900 MHz. With the auxiliary stage off it stays
+flat (166 ohm at tt). With the auxiliary stage on, it rises from 165 to
+183 ohm at tt as the auxiliary stage starts to conduct, and then falls to
+151 ohm at saturation. At ss_hot it falls from 185 to 155 ohm. Both give
+less load modulation between back-off and saturation than the row
+``load_ratio`` asks for.
+
+.. figure:: sweep_load.png
+
+   Resistance seen by the main stage against output power at tt and ss_hot,
+   with the aux-off references. Runs: the two sweep runs above.
+
+.. figure:: sweep_ampm.png
+
+   Output phase against output power, referred to the lowest input level
+   (-38 dBm), at tt and ss_hot. The row ``ampm`` reads the span from 10 dB
+   back-off to saturation. Runs: the two sweep runs above.
+
+Wake-up and power-down
+----------------------
+
+The sequencer synchronises en to clk and counts clk from there. At tt with
+the kit's buffers at transistor level, the wake bench gives the times below,
+counted from en rising at 101 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Rule, clk periods
+     - At tt (ns after en)
+   * - bias_en rises
+     - within 3 after en
+     - 61
+   * - drv_en rises
+     - 16 after bias_en
+     - 562
+   * - ready rises
+     - 8 after drv_en
+     - 811
+   * - longest wake-up
+     - 27, which is 844 ns
+     -
+
+drv_en only steers the driver current from the dummy pairs to the input
+pairs on the same loads, so the stage gates see almost no step when it
+rises. When en falls, the sequencer clears bias_en, drv_en and ready at
+once, without a clock edge. The bias generator's switch on vcas is 25 times
+the gate switches, so vcas falls within about 1 ns, well ahead of the stage
+gates behind their feeds. The vpa current peaks at 12.1 mA as en falls, against
+3.4 mA settled (wake bench, tt).
+
+.. figure:: wake.png
+
+   en, bias_en, drv_en and ready (top) and the gate biases vgm and vga
+   (bottom) from power-down to ready and back, at tt. en rises at 100 ns and
+   falls at 3 us. Run:
+   ``signoff sim signoff/angdor.toml wake --corner tt --samples 0`` on
+   commit 3045edb.
+
+In this run vgm settles at 0.641 V and vga at 0.519 V. Note that vga
+overshoots to about 1.27 V some 110 ns after bias_en while the bias starts
+up, and is within 0.2% of its final value when drv_en rises. Both biases dip
+by less than 1% as drv_en rises and are within 0.01% when ready rises.
+
+Layout
+------
+
+The output stage is drawn once, in Magic, and placed twice (main and
+auxiliary). Its GDS bounding box is 106.98 um by 61.0 um (6525.8 um²), read
+with KLayout from ``build/layout/stage.gds`` as built by ``make all`` on
+commit 3045edb. The coils of the combiner stay lumped models outside the
+drawn core, and the splitter, drivers, bias, decoupling capacitors and the
+combiner's capacitors are not drawn yet, so the macro has no area figure.
+The stage has a sign-off of its own (``signoff/stage.toml``, with DRC, LVS
+and its knee), which was not rerun for this datasheet. Its drawing and
+extraction are described in ``doc/layout.rst``.
+
+.. figure:: stage_layout.png
+
+   The drawn stage, made by ``make plot`` (``layout/plot.py``) from
+   ``build/layout/stage.gds`` on commit 3045edb.
+
+Open items
+----------
+
+The rows below stand on the pending list with their best figures and the
+attempts made. They are printed as unmet.
+
+- ``load_ratio``: the main stage's large-signal load changes by 1.14 at tt
+  against at least 1.5, because the auxiliary stage already carries current
+  at back-off.
+- ``driver_linear``: the class-A driver pairs are driven past cut-off at the
+  psat drive, about 8 dB into compression.
+- ``aux_cost``: at ss_hot the auxiliary stage costs more back-off efficiency
+  than the 2.6 points allowed, and at ff_cold the aux-off reference cannot
+  reach the back-off point, so no figure is printed there.
+- ``combiner_load_ratio``: at ff_cold, with low MIM capacitors, the
+  network's back-off load turns inductive.
+
+The stretch rows gate nothing. ``ampm`` is missed at ff_cold (vpa 2.5 V),
+and ``drive_ratio`` at every corner. The crossed corners, run by hand outside CI
+(``doc/crossed_corners.rst``), hold misses of their own, which stand on the
+pending list too.
+
+The real-number model (rows ``model_agreement`` and ``qam_de``), the
+sequencer's self-checking bench around the model, its reset test and its
+OpenROAD flow are not built yet, so their rows are pending and not yet run.

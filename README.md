@@ -48,6 +48,12 @@ The wake-up sequencer, `sequencer` in `rtl/sequencer.sv`:
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) holds the electrical characteristics
+with min, typical and max over the corners, the source of every figure, the
+typical-performance plots and the wake-up timing. `make datasheet` writes its
+table and plots from a sign-off run's folder (`build/signoff/angdor` unless
+`DATASHEET_RUN` names another).
+
 The figures below were printed by `signoff run signoff/angdor.toml` in the
 `.ci/run` of commit 50b55cc recorded in `doc/runtime.rst`, and the table was
 written from that run's `spec/values.csv` by `make results`. The output stage
@@ -110,8 +116,11 @@ that the macro's benches simulate, and sign the stage off on its own:
     make layout lumped
     signoff run signoff/stage.toml
 
-`make plot` redraws `doc/stage_layout.png` from that GDS. `make signoff` runs
-the macro's whole sign-off, and `.ci/run` does what CI does.
+`make plot` redraws `doc/stage_layout.png` from that GDS. After a sign-off
+run, `make datasheet` rewrites the datasheet's table and plots from its
+folder, and installs gnuplot-nox from Debian first if gnuplot is missing.
+`make signoff` runs the macro's whole sign-off, and `.ci/run` does what CI
+does.
 
 ## Layout of the tree
 
@@ -123,8 +132,8 @@ the macro's whole sign-off, and `.ci/run` does what CI does.
 | `bench/` | ngspice decks, one a bench, with the supplies and the 50 ohm source as includes (`supplies.spice`, `source.spice`) |
 | `meas/` | Tcl measurement procedures and the post scripts of the sweep, stress and system benches |
 | `design/` | the combiner's closed-form design script |
-| `scripts/`, `mk/` | the sequencer's synthesis script, the results-table writer and make rules |
+| `scripts/`, `mk/` | the sequencer's synthesis script, the results-table writer, the datasheet's table and plot writers and make rules |
 | `signoff/` | the macro's and the stage's sign-off configurations, the locked limits and the pending list |
 | `crossed/` | a configuration of the crossed corners, run by hand outside CI |
 | `tests/` | tcltest suites, the sequencer's self-check, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table (`design_review.rst`), design failures (`failures.rst`), the drive budget (`drive_budget.rst`), the drawn stage (`layout.rst`, `stage_layout.png`), the stability probes (`stability.rst`), the crossed corners (`crossed_corners.rst`) and run times (`runtime.rst`) |
+| `doc/` | the datasheet (`datasheet.rst`, with its generated table and plots), the design review table (`design_review.rst`), design failures (`failures.rst`), the drive budget (`drive_budget.rst`), the drawn stage (`layout.rst`, `stage_layout.png`), the stability probes (`stability.rst`), the crossed corners (`crossed_corners.rst`) and run times (`runtime.rst`) |
