@@ -175,8 +175,8 @@ proc datasheet::main {run_folder work_folder out_folder run} {
     set wake [read_wake [file join $run_folder spec wake $wake_corner wake_wave.txt]]
     write_lines [file join $work_folder wake_$wake_corner.dat] [wake_data $wake]
 
-    # Old figures are removed first, because gnuplot only warns about a data
-    # file it cannot read and would leave the old figure in place.
+    # Old figures are removed first, so that a figure gnuplot skipped cannot
+    # pass for a new one.
     foreach name $figures {
         file delete [file join $out_folder $name.png]
     }
