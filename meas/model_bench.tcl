@@ -13,6 +13,7 @@ for {set level -38.0} {$level <= 20.0} {set level [expr {$level + 0.5}]} {
     lappend model_levels $level
 }
 set small_signal_dbm -38.0
+set chain_levels {-26.0 -14.0 -8.0 -4.0 0.0 4.0 8.0 14.0}
 
 proc note {message} {
     puts stderr "model: $message"
@@ -27,7 +28,7 @@ proc environment {name} {
 }
 
 # a bench deck copied into the run folder behind the corner's header and netlist
-proc deck {name {levels {}}} {
+proc deck {name {levels {}} {run {}} {overrides {}}} {
     global root directory
     set source [file join $root bench model_$name.spice]
     set lines [model::read_lines_of $source]
@@ -38,6 +39,9 @@ proc deck {name {levels {}}} {
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+((bench|circuit)/\S+)$} $line -> path]} {
             set line ".include [file join $root $path]"
+        } elseif {[regexp {^\.param\s+(\w+)=\S+$} $line -> parameter] && [dict exists $overrides $parameter]} {
+            set line ".param $parameter=[dict get $overrides $parameter]"
+            dict unset overrides $parameter
         } elseif {[regexp {^compose levels values } $line]} {
             if {[llength $levels] == 0} {
                 model::fail "$source takes levels and none were given"
@@ -50,17 +54,23 @@ proc deck {name {levels {}}} {
     if {[llength $levels] > 0 && $replaced != 1} {
         model::fail "$source has no single 'compose levels values' line"
     }
-    set path [file join $directory model_$name.spice]
+    if {[dict size $overrides] > 0} {
+        model::fail "$source has no single-valued .param line for [join [dict keys $overrides] {, }]"
+    }
+    if {$run eq ""} {
+        set run $name
+    }
+    set path [file join $directory model_$run.spice]
     set channel [open $path w]
     puts $channel [join $out \n]
     close $channel
     return $path
 }
 
-proc simulate {name {levels {}}} {
+proc simulate {name {levels {}} {run {}} {overrides {}}} {
     global directory
-    set path [deck $name $levels]
-    set log [file join $directory model_$name.log]
+    set path [deck $name $levels $run $overrides]
+    set log [file join $directory [file rootname [file tail $path]].log]
     set status [catch {exec -ignorestderr ngspice -b [file tail $path] < /dev/null > $log 2>@1} message]
     set channel [open $log r]
     set text [read $channel]
@@ -101,6 +111,45 @@ proc macro_levels {levels} {
         lappend rows [dict create pav $level pout $pout ipa [meas::mean $data ipa] \
             phase [meas::wrap [expr {$phase - $input_phase}]]]
         file rename -force [file join $directory macro_$index.txt] [file join $directory macro_[format %.3f $level].txt]
+        incr index
+    }
+    return $rows
+}
+
+# Source, gate phasors, drain swing and one side's channel current of each stage at each level of the
+# drive chain. The channel current is the drain pin's less the output capacitance's own.
+proc chain_levels {levels output_capacitance held} {
+    global directory
+    cd $directory
+    set run [expr {$held ? "chain_held" : "chain_loaded"}]
+    simulate chain $levels $run [dict create held $held]
+    set omega [expr {2 * acos(-1) * $meas::f0}]
+    set rows {}
+    set index 0
+    foreach level $levels {
+        set path [file join $directory chain_$index.txt]
+        set data [meas::read_data $path]
+        lassign [meas::fundamental $data vin] source source_phase
+        set row [dict create pav $level source $source]
+        foreach side {main aux} {
+            lassign [meas::fundamental $data gate_$side] gate gate_phase
+            lassign [meas::fundamental $data drain_$side] drain drain_phase
+            lassign [meas::fundamental $data ${side}_p] pin pin_phase
+            set turn [expr {$drain_phase * acos(-1) / 180}]
+            set capacitance [dict get $output_capacitance $side]
+            set channel_re [expr {$pin * cos($pin_phase * acos(-1) / 180) + $omega * $capacitance * $drain * sin($turn)}]
+            set channel_im [expr {$pin * sin($pin_phase * acos(-1) / 180) - $omega * $capacitance * $drain * cos($turn)}]
+            set channel_phase [expr {atan2($channel_im, $channel_re) * 180 / acos(-1)}]
+            dict set row ${side}_gate $gate
+            dict set row ${side}_phase [meas::wrap [expr {$gate_phase - $source_phase}]]
+            dict set row ${side}_current [expr {hypot($channel_re, $channel_im)}]
+            dict set row ${side}_turn [meas::wrap [expr {$channel_phase - $gate_phase}]]
+            dict set row ${side}_drain [list $drain [meas::wrap [expr {$drain_phase - $gate_phase}]]]
+            dict set row ${side}_drain_dc [meas::mean $data drain_$side]
+            dict set row ${side}_bias [meas::mean $data bias_$side]
+        }
+        lappend rows $row
+        file rename -force $path [file join $directory ${run}_[format %.3f $level].txt]
         incr index
     }
     return $rows
@@ -150,14 +199,14 @@ proc write_levels {path levels} {
 }
 
 proc main {} {
-    global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm
+    global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm chain_levels
     set directory [meas::run_folder]
     set vpa [model::number [environment SIGNOFF_VPA] SIGNOFF_VPA]
     cd $directory
 
     # stage, bias and cascode
     set log [simulate stage]
-    set bias [model::read_figures $log {vgm_v vga_v vcas_v vbd_v rf_gain rf_deg}]
+    set bias [model::read_figures $log {vgm_v vga_v vcas_v vbd_v cout_main_side_f cout_aux_side_f}]
     set table [model::read_columns [file join $directory stage_iv.txt] {vgs vds id_side}]
     set vgs {}
     set vds {}
@@ -174,14 +223,25 @@ proc main {} {
     # splitter and drivers
     set drive [model::read_figures [simulate drive] {split_main_mag split_main_deg split_aux_mag split_aux_deg
         driver_main_mag driver_main_deg driver_aux_mag driver_aux_deg}]
-    simulate driver
-    set static [model::read_columns [file join $directory driver_dc.txt] {vin main aux}]
+    # The branches are fitted with the drains swinging into tuned loads, because the drain swing loads the
+    # gates. The stages are fitted with their drains held at vpa, where the dc law needs no knee.
+    set output_capacitance [dict create main [dict get $bias cout_main_side_f] aux [dict get $bias cout_aux_side_f]]
+    set chain [chain_levels $chain_levels $output_capacitance 0]
+    set held [chain_levels $chain_levels $output_capacitance 1]
     set branch [dict create]
     foreach side {main aux} {
-        set fit [model::fit_driver [dict get $static vin] [dict get $static $side]]
-        dict set branch $side swing_v [expr {[dict get $fit swing_v] * [dict get $drive driver_${side}_mag] / [dict get $fit gain]}]
-        dict set branch $side smoothness [dict get $fit smoothness]
-        dict set branch $side rms [dict get $fit rms]
+        set gain [expr {[dict get $drive split_${side}_mag] * [dict get $drive driver_${side}_mag]}]
+        dict set branch $side [model::fit_branch [column_of $chain source] [column_of $chain ${side}_gate] \
+            [column_of $chain ${side}_phase] $gain]
+    }
+    # The class-C aux at rest carries less than the law's subthreshold fit can resolve, so its small levels
+    # are left out and its scale holds below the first level that carries 1 mA.
+    set stage_drive [dict create]
+    foreach side {main aux} least {1e-4 1e-3} {
+        set bias_level [expr {[tcl::mathop::+ {*}[column_of $held ${side}_bias]] / [llength $held]}]
+        dict set stage_drive $side [model::stage_drive $law $bias_level [column_of $held ${side}_drain_dc] \
+            [column_of $held ${side}_gate] [column_of $held ${side}_current] [column_of $held ${side}_turn] $least \
+            [column_of $held ${side}_drain]]
     }
 
     # combiner
@@ -227,13 +287,15 @@ proc main {} {
         dict set parameters ${prefix}_DRIVER_DEG [dict get $drive driver_${side}_deg]
         dict set parameters ${prefix}_SWING_V [dict get $branch $side swing_v]
         dict set parameters ${prefix}_SMOOTHNESS [dict get $branch $side smoothness]
+        dict set parameters ${prefix}_CLIP_DEG [dict get $branch $side clip_deg]
+        foreach key {gain_0 gain_1 gain_2 deg_0 deg_1 deg_2 low_v high_v} {
+            dict set parameters ${prefix}_RF_[string toupper $key] [dict get $stage_drive $side $key]
+        }
     }
     foreach {key name} {vt_v VT_V slope_v SLOPE_V exponent EXPONENT gain GAIN imax_a IMAX_A sharpness SHARPNESS
                         knee_v KNEE_V knee_exponent KNEE_EXPONENT lambda LAMBDA} {
         dict set parameters STAGE_$name [dict get $law $key]
     }
-    dict set parameters STAGE_RF_GAIN [dict get $bias rf_gain]
-    dict set parameters STAGE_RF_DEG [dict get $bias rf_deg]
     foreach port {main aux out} {
         foreach from {main aux} {
             foreach part {re im} {

@@ -204,36 +204,6 @@ proc model::fit_stage {vgs vds current vds_max {floor 1e-3}} {
     return $law
 }
 
-# fundamental amplitude of an odd static curve driven by a cosine, by table lookup
-proc model::describing {x y amplitude {points 64}} {
-    set sum 0.0
-    for {set k 0} {$k < $points} {incr k} {
-        set angle [expr {2 * acos(-1) * ($k + 0.5) / $points}]
-        set sum [expr {$sum + [lookup $x $y [expr {$amplitude * cos($angle)}]] * cos($angle)}]
-    }
-    expr {2 * $sum / $points}
-}
-
-proc model::lookup {x y value} {
-    if {$value < [lindex $x 0] || $value > [lindex $x end]} {
-        fail "[format %g $value] lies outside the table's [format %g [lindex $x 0]] to [format %g [lindex $x end]]"
-    }
-    set low 0
-    set high [expr {[llength $x] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $x $middle] <= $value} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set xa [lindex $x $low]
-    set xb [lindex $x $high]
-    set ya [lindex $y $low]
-    expr {$ya + ([lindex $y $high] - $ya) * ($value - $xa) / ($xb - $xa)}
-}
-
 proc model::rapp {gain swing smoothness input} {
     set linear [expr {$gain * $input}]
     expr {$linear / (1 + ($linear / $swing) ** (2 * $smoothness)) ** (0.5 / $smoothness)}
@@ -249,35 +219,6 @@ proc model::driver_cost {amplitudes fundamentals gain point} {
         set sum [expr {$sum + (([rapp $gain $swing $smoothness $a] - $f) / $f) ** 2}]
     }
     expr {$sum / [llength $amplitudes]}
-}
-
-# small-signal gain, swing limit and smoothness of a driver's describing function
-proc model::fit_driver {x y} {
-    if {[llength $x] != [llength $y] || [llength $x] < 11} {
-        fail "driver table: [llength $x] inputs against [llength $y] outputs"
-    }
-    set span [expr {min(-[lindex $x 0], [lindex $x end])}]
-    if {$span <= 0} {
-        fail "driver table does not straddle zero input"
-    }
-    set small [expr {$span / 100}]
-    set gain [expr {[describing $x $y $small] / $small}]
-    if {$gain <= 0} {
-        fail "driver table: small-signal gain [format %g $gain] is not positive"
-    }
-    set amplitudes {}
-    set fundamentals {}
-    for {set k 1} {$k <= 40} {incr k} {
-        set a [expr {$span * $k / 40.0}]
-        lappend amplitudes $a
-        lappend fundamentals [describing $x $y $a]
-    }
-    set peak [tcl::mathfunc::max {*}$fundamentals]
-    set cost [list model::driver_cost $amplitudes $fundamentals $gain]
-    lassign [minimise $cost [list $peak 2.0] [list [expr {$peak / 5}] 0.5]] point value
-    lassign [minimise $cost $point [list [expr {$peak / 20}] 0.1]] point value
-    lassign $point swing smoothness
-    dict create gain $gain swing_v $swing smoothness $smoothness rms [expr {sqrt($value)}]
 }
 
 # first crossing of a level at or after a time, interpolated
@@ -343,4 +284,150 @@ proc model::worst_error {model transistor} {
         set worst [expr {max($worst, abs($a - $b))}]
     }
     return $worst
+}
+
+# fundamental phasor of one side's current under the dc law, against the gate's phase: gate at bias plus
+# half the differential amplitude, drain at vds plus its own amplitude turned by drain_deg
+proc model::quasi_phasor {law bias amplitude vds {drain 0.0} {drain_deg 0.0} {points 64}} {
+    set turn [expr {$drain_deg * acos(-1) / 180}]
+    set sum_re 0.0
+    set sum_im 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set angle [expr {2 * acos(-1) * $k / $points}]
+        set current [stage_current $law [expr {$bias + 0.5 * $amplitude * cos($angle)}] \
+            [expr {$vds + $drain * cos($angle + $turn)}]]
+        set sum_re [expr {$sum_re + 2 * $current * cos($angle) / $points}]
+        set sum_im [expr {$sum_im + 2 * $current * sin($angle) / $points}]
+    }
+    list $sum_re $sum_im
+}
+
+proc model::quasi_static {law bias amplitude vds {drain 0.0} {drain_deg 0.0}} {
+    lassign [quasi_phasor $law $bias $amplitude $vds $drain $drain_deg] re im
+    expr {hypot($re, $im)}
+}
+
+# least-squares c0 + c1 x + c2 x^2
+proc model::quadratic {x y} {
+    if {[llength $x] != [llength $y] || [llength $x] < 3} {
+        fail "a quadratic needs three points or more, [llength $x] given against [llength $y]"
+    }
+    set s [lrepeat 5 0.0]
+    set t [lrepeat 3 0.0]
+    foreach u $x v $y {
+        for {set k 0} {$k < 5} {incr k} {
+            lset s $k [expr {[lindex $s $k] + $u ** $k}]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset t $k [expr {[lindex $t $k] + $v * $u ** $k}]
+        }
+    }
+    lassign $s s0 s1 s2 s3 s4
+    lassign $t t0 t1 t2
+    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
+    if {abs($det) < 1e-18} {
+        fail "a quadratic through [llength $x] points at [join $x {, }] is not determined"
+    }
+    set c0 [expr {($t0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($t1 * $s4 - $s3 * $t2) + $s2 * ($t1 * $s3 - $s2 * $t2)) / $det}]
+    set c1 [expr {($s0 * ($t1 * $s4 - $t2 * $s3) - $t0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $t2 - $t1 * $s2)) / $det}]
+    set c2 [expr {($s0 * ($s2 * $t2 - $s3 * $t1) - $s1 * ($s1 * $t2 - $t1 * $s2) + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
+    list $c0 $c1 $c2
+}
+
+# Scale and turn of a stage's gate drive under drive. At each level the gate amplitude is scaled until the
+# dc law's fundamental, with the drain swinging as measured, equals the side current measured at 900 MHz,
+# and the turn is what the measured current leads the law's. Levels whose current is below least are left
+# out, because a class-C stage at rest gives a ratio of two small numbers, and so are levels whose drain
+# swings below floor, where the dc law's knee stands in for the cascode and the scale reads the knee's error.
+# vds is one drain voltage or one a level, and drains holds each level's drain amplitude and its phase
+# against the gate, or is empty.
+proc model::stage_drive {law bias vds amplitudes currents turns {least 1e-3} {drains {}} {floor 0.0}} {
+    set count [llength $amplitudes]
+    if {[llength $currents] != $count || [llength $turns] != $count} {
+        fail "stage drive: $count amplitudes, [llength $currents] currents, [llength $turns] turns"
+    }
+    if {[llength $vds] == 1} {
+        set vds [lrepeat $count $vds]
+    }
+    if {[llength $drains] == 0} {
+        set drains [lrepeat $count {0.0 0.0}]
+    }
+    if {[llength $vds] != $count || [llength $drains] != $count} {
+        fail "stage drive: $count amplitudes, [llength $vds] drain voltages, [llength $drains] drain swings"
+    }
+    set used {}
+    set scales {}
+    set degrees {}
+    foreach amplitude $amplitudes current $currents turn $turns supply $vds drain $drains {
+        if {$amplitude <= 0} {
+            fail "stage drive: gate amplitude $amplitude is not positive"
+        }
+        if {[llength $drain] != 2} {
+            fail "stage drive: drain swing '$drain' is not an amplitude and a phase"
+        }
+        lassign $drain swing drain_deg
+        if {$current < $least || $supply - $swing < $floor} continue
+        set low 0.0
+        set high [expr {4.0 * $amplitude}]
+        if {[quasi_static $law $bias $high $supply $swing $drain_deg] < $current} {
+            fail "stage drive: the law gives less than [format %.3g $current] A at four times a gate amplitude of [format %.3g $amplitude] V"
+        }
+        for {set k 0} {$k < 60} {incr k} {
+            set middle [expr {($low + $high) / 2}]
+            if {[quasi_static $law $bias $middle $supply $swing $drain_deg] < $current} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set scale [expr {($low + $high) / (2 * $amplitude)}]
+        lassign [quasi_phasor $law $bias [expr {$scale * $amplitude}] $supply $swing $drain_deg] law_re law_im
+        set law_deg [expr {atan2($law_im, $law_re) * 180 / acos(-1)}]
+        lappend used $amplitude
+        lappend scales $scale
+        lappend degrees [expr {fmod($turn - $law_deg + 540.0, 360.0) - 180.0}]
+    }
+    if {[llength $used] < 3} {
+        fail "stage drive: [llength $used] levels carry [format %.3g $least] A or more, three are needed"
+    }
+    lassign [quadratic $used $scales] gain_0 gain_1 gain_2
+    lassign [quadratic $used $degrees] deg_0 deg_1 deg_2
+    dict create gain_0 $gain_0 gain_1 $gain_1 gain_2 $gain_2 deg_0 $deg_0 deg_1 $deg_1 deg_2 $deg_2 \
+        low_v [tcl::mathfunc::min {*}$used] high_v [tcl::mathfunc::max {*}$used] scales $scales
+}
+
+# swing limit, smoothness and turn at full compression of a branch, from its gate amplitudes and phases
+# against the source amplitude, with the small-signal gain given
+proc model::fit_branch {sources gates phases gain} {
+    if {[llength $sources] != [llength $gates] || [llength $sources] != [llength $phases] || [llength $sources] < 4} {
+        fail "branch: [llength $sources] sources, [llength $gates] gates, [llength $phases] phases, four or more needed"
+    }
+    if {$gain <= 0} {
+        fail "branch: small-signal gain $gain is not positive"
+    }
+    foreach source $sources gate $gates {
+        if {$source <= 0 || $gate <= 0} {
+            fail "branch: source $source V or gate $gate V is not positive"
+        }
+    }
+    set peak [tcl::mathfunc::max {*}$gates]
+    set cost [list model::driver_cost $sources $gates $gain]
+    lassign [minimise $cost [list $peak 2.0] [list [expr {$peak / 5}] 0.5]] point value
+    lassign [minimise $cost $point [list [expr {$peak / 20}] 0.1]] point value
+    lassign $point swing smoothness
+
+    # phase against the smallest level, through the origin in the compression
+    set order [lsort -real -indices $sources]
+    set reference [lindex $phases [lindex $order 0]]
+    set numerator 0.0
+    set denominator 0.0
+    foreach source $sources phase $phases {
+        set linear [expr {$gain * $source}]
+        set compression [expr {1.0 - [rapp $gain $swing $smoothness $source] / $linear}]
+        set turn [expr {fmod($phase - $reference + 540.0, 360.0) - 180.0}]
+        set numerator [expr {$numerator + $compression * $turn}]
+        set denominator [expr {$denominator + $compression * $compression}]
+    }
+    set clip [expr {$denominator > 1e-9 ? $numerator / $denominator : 0.0}]
+    dict create swing_v $swing smoothness $smoothness clip_deg $clip rms [expr {sqrt($value)}]
 }

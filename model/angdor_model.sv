@@ -15,12 +15,14 @@ module angdor_model #(
   parameter real MAIN_DRIVER_DEG = -30.86,
   parameter real MAIN_SWING_V = 1.277,
   parameter real MAIN_SMOOTHNESS = 1.252,
+  parameter real MAIN_CLIP_DEG = 0.0,
   parameter real AUX_SPLIT_GAIN = 0.3783,
   parameter real AUX_SPLIT_DEG = -137.9,
   parameter real AUX_DRIVER_GAIN = 3.615,
   parameter real AUX_DRIVER_DEG = -31.61,
   parameter real AUX_SWING_V = 1.323,
   parameter real AUX_SMOOTHNESS = 1.475,
+  parameter real AUX_CLIP_DEG = 0.0,
 
   parameter real STAGE_VT_V = 0.5374,
   parameter real STAGE_SLOPE_V = 0.1058,
@@ -31,8 +33,22 @@ module angdor_model #(
   parameter real STAGE_KNEE_V = 0.3995,
   parameter real STAGE_KNEE_EXPONENT = 0.29,
   parameter real STAGE_LAMBDA = 0.05093,
-  parameter real STAGE_RF_GAIN = 0.8595,
-  parameter real STAGE_RF_DEG = -39.31,
+  parameter real MAIN_RF_GAIN_0 = 0.88,
+  parameter real MAIN_RF_GAIN_1 = 0.0,
+  parameter real MAIN_RF_GAIN_2 = 0.0,
+  parameter real MAIN_RF_DEG_0 = -44.0,
+  parameter real MAIN_RF_DEG_1 = 0.0,
+  parameter real MAIN_RF_DEG_2 = 0.0,
+  parameter real MAIN_RF_LOW_V = 0.05,
+  parameter real MAIN_RF_HIGH_V = 1.3,
+  parameter real AUX_RF_GAIN_0 = 0.88,
+  parameter real AUX_RF_GAIN_1 = 0.0,
+  parameter real AUX_RF_GAIN_2 = 0.0,
+  parameter real AUX_RF_DEG_0 = -44.0,
+  parameter real AUX_RF_DEG_1 = 0.0,
+  parameter real AUX_RF_DEG_2 = 0.0,
+  parameter real AUX_RF_LOW_V = 0.05,
+  parameter real AUX_RF_HIGH_V = 1.3,
 
   parameter real Z_MAIN_MAIN_RE = 292.0,
   parameter real Z_MAIN_MAIN_IM = -1.83,
@@ -49,8 +65,9 @@ module angdor_model #(
   parameter real MAIN_DC_OHM = 4.167,
   parameter real AUX_DC_OHM = 2.343,
 
-  parameter integer ITERATIONS = 2000,
-  parameter real TOLERANCE_V = 1e-4
+  parameter integer ITERATIONS = 50,
+  parameter integer RAMP_STEPS = 16,
+  parameter real TOLERANCE_V = 1e-7
 ) (
   input  logic bias_en,
   input  logic drv_en,
@@ -78,26 +95,32 @@ module angdor_model #(
 
   angdor_branch #(
     .SPLIT_GAIN(MAIN_SPLIT_GAIN), .SPLIT_DEG(MAIN_SPLIT_DEG), .DRIVER_GAIN(MAIN_DRIVER_GAIN),
-    .DRIVER_DEG(MAIN_DRIVER_DEG), .SWING_V(MAIN_SWING_V), .SMOOTHNESS(MAIN_SMOOTHNESS)
+    .DRIVER_DEG(MAIN_DRIVER_DEG), .SWING_V(MAIN_SWING_V), .SMOOTHNESS(MAIN_SMOOTHNESS),
+    .CLIP_DEG(MAIN_CLIP_DEG)
   ) main_branch ();
 
   angdor_branch #(
     .SPLIT_GAIN(AUX_SPLIT_GAIN), .SPLIT_DEG(AUX_SPLIT_DEG), .DRIVER_GAIN(AUX_DRIVER_GAIN),
-    .DRIVER_DEG(AUX_DRIVER_DEG), .SWING_V(AUX_SWING_V), .SMOOTHNESS(AUX_SMOOTHNESS)
+    .DRIVER_DEG(AUX_DRIVER_DEG), .SWING_V(AUX_SWING_V), .SMOOTHNESS(AUX_SMOOTHNESS),
+    .CLIP_DEG(AUX_CLIP_DEG)
   ) aux_branch ();
 
   angdor_stage #(
     .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
     .IMAX_A(STAGE_IMAX_A), .SHARPNESS(STAGE_SHARPNESS), .KNEE_V(STAGE_KNEE_V),
     .KNEE_EXPONENT(STAGE_KNEE_EXPONENT), .LAMBDA(STAGE_LAMBDA),
-    .RF_GAIN(STAGE_RF_GAIN), .RF_DEG(STAGE_RF_DEG)
+    .RF_GAIN_0(MAIN_RF_GAIN_0), .RF_GAIN_1(MAIN_RF_GAIN_1), .RF_GAIN_2(MAIN_RF_GAIN_2),
+    .RF_DEG_0(MAIN_RF_DEG_0), .RF_DEG_1(MAIN_RF_DEG_1), .RF_DEG_2(MAIN_RF_DEG_2),
+    .RF_LOW_V(MAIN_RF_LOW_V), .RF_HIGH_V(MAIN_RF_HIGH_V)
   ) main_stage ();
 
   angdor_stage #(
     .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
     .IMAX_A(STAGE_IMAX_A), .SHARPNESS(STAGE_SHARPNESS), .KNEE_V(STAGE_KNEE_V),
     .KNEE_EXPONENT(STAGE_KNEE_EXPONENT), .LAMBDA(STAGE_LAMBDA),
-    .RF_GAIN(STAGE_RF_GAIN), .RF_DEG(STAGE_RF_DEG)
+    .RF_GAIN_0(AUX_RF_GAIN_0), .RF_GAIN_1(AUX_RF_GAIN_1), .RF_GAIN_2(AUX_RF_GAIN_2),
+    .RF_DEG_0(AUX_RF_DEG_0), .RF_DEG_1(AUX_RF_DEG_1), .RF_DEG_2(AUX_RF_DEG_2),
+    .RF_LOW_V(AUX_RF_LOW_V), .RF_HIGH_V(AUX_RF_HIGH_V)
   ) aux_stage ();
 
   angdor_combiner #(
@@ -110,54 +133,164 @@ module angdor_model #(
     .MAIN_DC_OHM(MAIN_DC_OHM), .AUX_DC_OHM(AUX_DC_OHM), .LOAD_OHM(LOAD_OHM)
   ) combiner ();
 
+  // Operating point: drain phasors of main and aux, then the mean current of a side of each.
+  // Icarus passes no arrays to tasks, so the solver works on these module arrays.
+  real point [0:5];
+  real trial [0:5];
+  real probe [0:5];
+  real delta [0:5];
+  real error [0:5];
+  real trial_error [0:5];
+  real probe_error [0:5];
+  real jacobian [0:41];
+  real state [0:5];
+  real gate_main_re, gate_main_im, gate_aux_re, gate_aux_im;
+  real scale = 1.0;
+
+  initial
+    for (int i = 0; i < 6; i++)
+      state[i] = 0.0;
+
+  // residual of x in volts, the means scaled by 100 ohm, for the gates at scale of their drive
+  task automatic residual(input real supply, input real x0, input real x1, input real x2, input real x3,
+                          input real x4, input real x5, output real f0, output real f1, output real f2,
+                          output real f3, output real f4, output real f5,
+                          output real output_re, output real output_im);
+    real side_main_re, side_main_im, side_aux_re, side_aux_im;
+    real mean_main, mean_aux;
+    real next_main_re, next_main_im, next_aux_re, next_aux_im;
+
+    main_stage.cycle(vgm, scale * gate_main_re, scale * gate_main_im, supply - MAIN_DC_OHM * x4,
+                     x0, x1, side_main_re, side_main_im, mean_main);
+    aux_stage.cycle(vga, scale * gate_aux_re, scale * gate_aux_im, supply - AUX_DC_OHM * x5,
+                    x2, x3, side_aux_re, side_aux_im, mean_aux);
+
+    // a side pulls its current out of its drain, so the port current is minus the side's
+    combiner.combine(-side_main_re, -side_main_im, -side_aux_re, -side_aux_im,
+                     next_main_re, next_main_im, next_aux_re, next_aux_im, output_re, output_im);
+    f0 = x0 - next_main_re;
+    f1 = x1 - next_main_im;
+    f2 = x2 - next_aux_re;
+    f3 = x3 - next_aux_im;
+    f4 = 100.0 * (x4 - mean_main);
+    f5 = 100.0 * (x5 - mean_aux);
+  endtask
+
+  task automatic evaluate_point(input real supply, output real norm);
+    real output_re, output_im;
+    residual(supply, point[0], point[1], point[2], point[3], point[4], point[5],
+             error[0], error[1], error[2], error[3], error[4], error[5], output_re, output_im);
+    norm = 0.0;
+    for (int i = 0; i < 6; i++)
+      norm = norm + error[i] * error[i];
+    norm = $sqrt(norm);
+  endtask
+
+  // Newton steps with a numerical jacobian, halved while they do not lower the residual
+  task automatic newton(input real supply, output logic converged);
+    real output_re, output_im, norm, trial_norm, step, pivot, factor, held;
+    int best;
+
+    converged = 1'b0;
+    evaluate_point(supply, norm);
+    for (int n = 0; n < ITERATIONS; n++) begin
+      if (norm < TOLERANCE_V)
+        break;
+
+      for (int j = 0; j < 6; j++) begin
+        for (int i = 0; i < 6; i++)
+          probe[i] = point[i];
+        probe[j] = point[j] + (j < 4 ? 1e-5 : 1e-7);
+        residual(supply, probe[0], probe[1], probe[2], probe[3], probe[4], probe[5],
+                 probe_error[0], probe_error[1], probe_error[2], probe_error[3], probe_error[4],
+                 probe_error[5], output_re, output_im);
+        for (int i = 0; i < 6; i++)
+          jacobian[7 * i + j] = (probe_error[i] - error[i]) / (probe[j] - point[j]);
+      end
+      for (int i = 0; i < 6; i++)
+        jacobian[7 * i + 6] = -error[i];
+
+      // gaussian elimination with partial pivoting
+      for (int k = 0; k < 6; k++) begin
+        best = k;
+        for (int row = k + 1; row < 6; row++)
+          if ($abs(jacobian[7 * row + k]) > $abs(jacobian[7 * best + k]))
+            best = row;
+        for (int j = 0; j < 7; j++) begin
+          held = jacobian[7 * k + j];
+          jacobian[7 * k + j] = jacobian[7 * best + j];
+          jacobian[7 * best + j] = held;
+        end
+        pivot = jacobian[7 * k + k];
+        if ($abs(pivot) < 1e-15)
+          return;
+        for (int row = k + 1; row < 6; row++) begin
+          factor = jacobian[7 * row + k] / pivot;
+          for (int j = k; j < 7; j++)
+            jacobian[7 * row + j] = jacobian[7 * row + j] - factor * jacobian[7 * k + j];
+        end
+      end
+      for (int k = 5; k >= 0; k--) begin
+        delta[k] = jacobian[7 * k + 6];
+        for (int j = k + 1; j < 6; j++)
+          delta[k] = delta[k] - jacobian[7 * k + j] * delta[j];
+        delta[k] = delta[k] / jacobian[7 * k + k];
+      end
+
+      step = 1.0;
+      do begin
+        for (int i = 0; i < 6; i++)
+          trial[i] = point[i] + step * delta[i];
+        residual(supply, trial[0], trial[1], trial[2], trial[3], trial[4], trial[5],
+                 trial_error[0], trial_error[1], trial_error[2], trial_error[3], trial_error[4],
+                 trial_error[5], output_re, output_im);
+        trial_norm = 0.0;
+        for (int i = 0; i < 6; i++)
+          trial_norm = trial_norm + trial_error[i] * trial_error[i];
+        trial_norm = $sqrt(trial_norm);
+        step = step / 2.0;
+      end while (trial_norm >= norm && step > 1e-3);
+      for (int i = 0; i < 6; i++) begin
+        point[i] = trial[i];
+        error[i] = trial_error[i];
+      end
+      norm = trial_norm;
+    end
+    converged = norm < TOLERANCE_V;
+  endtask
+
   // output phasor and vpa current for one source phasor at the present bias and drive
   task automatic respond(input real supply, input real drive_re, input real drive_im,
                          output real output_re, output real output_im, output real current);
-    real gate_main_re, gate_main_im, gate_aux_re, gate_aux_im;
-    real drain_main_re, drain_main_im, drain_aux_re, drain_aux_im;
-    real next_main_re, next_main_im, next_aux_re, next_aux_im;
-    real side_main_re, side_main_im, side_aux_re, side_aux_im;
-    real mean_main, mean_aux;
-    real step, change, last_change;
-    integer n;
+    real norm;
+    logic converged;
 
     main_branch.gate(drive_re, drive_im, drive, gate_main_re, gate_main_im);
     aux_branch.gate(drive_re, drive_im, drive, gate_aux_re, gate_aux_im);
 
-    // drain swings by damped iteration through the knee
-    drain_main_re = 0.0;
-    drain_main_im = 0.0;
-    drain_aux_re = 0.0;
-    drain_aux_im = 0.0;
-    mean_main = 0.0;
-    mean_aux = 0.0;
-    step = 0.5;
-    last_change = 1e30;
-    for (n = 0; n < ITERATIONS; n = n + 1) begin
-      main_stage.cycle(vgm, gate_main_re, gate_main_im, supply - MAIN_DC_OHM * mean_main,
-                       drain_main_re, drain_main_im, side_main_re, side_main_im, mean_main);
-      aux_stage.cycle(vga, gate_aux_re, gate_aux_im, supply - AUX_DC_OHM * mean_aux,
-                      drain_aux_re, drain_aux_im, side_aux_re, side_aux_im, mean_aux);
-
-      // a side pulls its current out of its drain, so the port current is minus the side's
-      combiner.combine(-side_main_re, -side_main_im, -side_aux_re, -side_aux_im,
-                     next_main_re, next_main_im, next_aux_re, next_aux_im, output_re, output_im);
-
-      change = $sqrt((next_main_re - drain_main_re) ** 2 + (next_main_im - drain_main_im) ** 2
-                     + (next_aux_re - drain_aux_re) ** 2 + (next_aux_im - drain_aux_im) ** 2);
-      if (change < TOLERANCE_V)
-        break;
-      if (change > last_change && step > 0.01)
-        step = step / 2.0;
-      last_change = change;
-      drain_main_re = drain_main_re + step * (next_main_re - drain_main_re);
-      drain_main_im = drain_main_im + step * (next_main_im - drain_main_im);
-      drain_aux_re = drain_aux_re + step * (next_aux_re - drain_aux_re);
-      drain_aux_im = drain_aux_im + step * (next_aux_im - drain_aux_im);
+    // from the last solution, else up from no drive in steps
+    scale = 1.0;
+    for (int i = 0; i < 6; i++)
+      point[i] = state[i];
+    newton(supply, converged);
+    if (!converged) begin
+      for (int i = 0; i < 6; i++)
+        point[i] = 0.0;
+      for (int k = 1; k <= RAMP_STEPS; k++) begin
+        scale = 1.0 * k / RAMP_STEPS;
+        newton(supply, converged);
+      end
     end
-    if (n == ITERATIONS)
-      $display("angdor_model: drain swings not settled after %0d iterations (%g V left)", ITERATIONS, change);
-    current = 2.0 * (mean_main + mean_aux);
+    if (!converged)
+      $display("angdor_model: drain swings not solved at a source of %g V", $sqrt(drive_re ** 2 + drive_im ** 2));
+    for (int i = 0; i < 6; i++)
+      state[i] = point[i];
+
+    scale = 1.0;
+    evaluate_point(supply, norm);
+    residual(supply, point[0], point[1], point[2], point[3], point[4], point[5],
+             error[0], error[1], error[2], error[3], error[4], error[5], output_re, output_im);
+    current = 2.0 * (point[4] + point[5]);
   endtask
 
   always @(vpa, source_re, source_im, vgm, vga, drive) begin : evaluate

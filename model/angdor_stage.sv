@@ -10,8 +10,14 @@ module angdor_stage #(
   parameter real KNEE_V = 0.4,
   parameter real KNEE_EXPONENT = 0.3,
   parameter real LAMBDA = 0.03,
-  parameter real RF_GAIN = 0.86,
-  parameter real RF_DEG = -39.0,
+  parameter real RF_GAIN_0 = 0.88,
+  parameter real RF_GAIN_1 = 0.0,
+  parameter real RF_GAIN_2 = 0.0,
+  parameter real RF_DEG_0 = -44.0,
+  parameter real RF_DEG_1 = 0.0,
+  parameter real RF_DEG_2 = 0.0,
+  parameter real RF_LOW_V = 0.05,
+  parameter real RF_HIGH_V = 1.3,
   parameter integer POINTS = 32
 ) ();
 
@@ -42,8 +48,9 @@ module angdor_stage #(
   endfunction
 
   // One side over one rf cycle: fundamental phasor and mean of its drain current. The gate phasor
-  // is turned and scaled by the stage's own 900 MHz transconductance against its dc value first,
-  // because the gate wiring and the cascode node cost about 1.3 dB that the dc law cannot show.
+  // is scaled and turned first, by a quadratic in its amplitude fitted to the stage's 900 MHz current
+  // under drive, because the gate wiring and the cascode node lose more at the quiescent point than
+  // at the currents of back-off and saturation. Outside the fitted amplitudes the end values hold.
   task automatic cycle(input real bias, input real port_re, input real port_im,
                        input real drain_dc, input real drain_re, input real drain_im,
                        output real fundamental_re, output real fundamental_im, output real mean);
@@ -52,9 +59,19 @@ module angdor_stage #(
     real current;
     real gate_re;
     real gate_im;
+    real reach;
+    real rf_gain;
+    real rf_turn;
 
-    gate_re = RF_GAIN * (port_re * $cos(RF_DEG * DEGREE) - port_im * $sin(RF_DEG * DEGREE));
-    gate_im = RF_GAIN * (port_im * $cos(RF_DEG * DEGREE) + port_re * $sin(RF_DEG * DEGREE));
+    reach = $sqrt(port_re * port_re + port_im * port_im);
+    if (reach < RF_LOW_V)
+      reach = RF_LOW_V;
+    if (reach > RF_HIGH_V)
+      reach = RF_HIGH_V;
+    rf_gain = RF_GAIN_0 + RF_GAIN_1 * reach + RF_GAIN_2 * reach * reach;
+    rf_turn = (RF_DEG_0 + RF_DEG_1 * reach + RF_DEG_2 * reach * reach) * DEGREE;
+    gate_re = rf_gain * (port_re * $cos(rf_turn) - port_im * $sin(rf_turn));
+    gate_im = rf_gain * (port_im * $cos(rf_turn) + port_re * $sin(rf_turn));
 
     fundamental_re = 0.0;
     fundamental_im = 0.0;

@@ -54,47 +54,94 @@ test model-stage-5 {too few points up to the drain limit fails} -body {
     error_code {model::fit_stage {0.5 0.6} {1.0 1.0} {1e-3 2e-3} 4.0}
 } -result MODEL
 
-# describing functions: a straight line and a hard limiter at twice its knee
-test model-driver-1 {a line of slope 3 has a describing gain of 3} -body {
-    set x {}
-    for {set k -100} {$k <= 100} {incr k} {
-        lappend x [expr {$k / 100.0}]
+# branch: a rapp curve of known swing, with a phase that moves 12 degrees at full compression
+proc branch_table {gain swing smoothness clip} {
+    set sources {}
+    set gates {}
+    set phases {}
+    foreach source {0.02 0.1 0.2 0.4 0.6 0.8 1.2 2.0 3.0} {
+        set gate [model::rapp $gain $swing $smoothness $source]
+        lappend sources $source
+        lappend gates $gate
+        lappend phases [expr {-87.0 + $clip * (1.0 - $gate / ($gain * $source))}]
     }
-    list [model::describing $x [lmap v $x {expr {3 * $v}}] 0.5]
-} -match close -result 1.5
+    list $sources $gates $phases
+}
 
-test model-driver-2 {a hard limiter driven to twice its knee gives 1.2188} -body {
-    set x {}
-    for {set k -400} {$k <= 400} {incr k} {
-        lappend x [expr {$k / 100.0}]
-    }
-    # (2 / pi) (asin(1/2) + (1/2) sqrt(3/4)) times the amplitude of 2
-    list [model::describing $x [lmap v $x {expr {max(-1.0, min(1.0, $v))}}] 2.0 512]
-} -match close -result [list [expr {4 / acos(-1) * (asin(0.5) + 0.5 * sqrt(0.75))}]]
-
-# the fundamental of a tanh limited at 2 V tends to 8/pi = 2.55 V, so the swing fits above 2 V
-test model-driver-3 {a tanh curve fits its small-signal gain and a swing near its limit} -body {
-    set x {}
-    for {set k -80} {$k <= 80} {incr k} {
-        lappend x [expr {$k / 100.0}]
-    }
-    set fit [model::fit_driver $x [lmap v $x {expr {2.0 * tanh(2.4 * $v)}}]]
-    list [expr {abs([dict get $fit gain] / 4.8 - 1) < 0.01}] \
-        [expr {[dict get $fit swing_v] > 2.2 && [dict get $fit swing_v] < 3.0}] \
-        [expr {[dict get $fit rms] < 0.02}]
+test model-branch-1 {a rapp table gives back its swing, smoothness and turn} -body {
+    lassign [branch_table 1.5 1.2 1.4 12.0] sources gates phases
+    set fit [model::fit_branch $sources $gates $phases 1.5]
+    list [expr {abs([dict get $fit swing_v] / 1.2 - 1) < 0.01}] \
+        [expr {abs([dict get $fit smoothness] / 1.4 - 1) < 0.03}] \
+        [expr {abs([dict get $fit clip_deg] - 12.0) < 0.1}]
 } -result {1 1 1}
 
-test model-driver-4 {an inverting curve fails rather than fitting a negative gain} -body {
-    set x {}
-    for {set k -80} {$k <= 80} {incr k} {
-        lappend x [expr {$k / 100.0}]
-    }
-    error_code {model::fit_driver $x [lmap v $x {expr {-2.0 * tanh(2.4 * $v)}}]}
+test model-branch-2 {twice the gate amplitude fits twice the swing, and a lagging turn stays negative} -body {
+    lassign [branch_table 1.5 1.2 1.4 -12.0] sources gates phases
+    set fit [model::fit_branch $sources [lmap g $gates {expr {2 * $g}}] $phases 3.0]
+    list [expr {abs([dict get $fit swing_v] / 2.4 - 1) < 0.01}] [expr {abs([dict get $fit clip_deg] + 12.0) < 0.1}]
+} -result {1 1}
+
+test model-branch-3 {a gate of zero or a short table fails} -body {
+    lassign [branch_table 1.5 1.2 1.4 12.0] sources gates phases
+    list [error_code {model::fit_branch $sources [lreplace $gates 2 2 0.0] $phases 1.5}] \
+        [error_code {model::fit_branch [lrange $sources 0 2] [lrange $gates 0 2] [lrange $phases 0 2] 1.5}]
+} -result {MODEL MODEL}
+
+test model-quadratic-1 {a quadratic through exact points, in any order} -body {
+    set x {0.1 0.5 0.9 1.3}
+    set y [lmap u $x {expr {0.8 + 0.2 * $u - 0.05 * $u * $u}}]
+    set forward [model::quadratic $x $y]
+    set backward [model::quadratic [lreverse $x] [lreverse $y]]
+    lmap c [concat $forward $backward] {format %.6f $c}
+} -result {0.800000 0.200000 -0.050000 0.800000 0.200000 -0.050000}
+
+test model-quadratic-2 {two points fail} -body {
+    error_code {model::quadratic {0.1 0.5} {1.0 2.0}}
 } -result MODEL
 
-test model-driver-5 {a table that does not straddle zero fails} -body {
-    error_code {model::fit_driver {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1} {1 2 3 4 5 6 7 8 9 10 11}}
-} -result MODEL
+# stage drive: currents made by the law itself at a known scale of the gate
+test model-drive-1 {currents made at 0.9 of the gate amplitude fit a scale of 0.9 and keep their turn} -body {
+    set amplitudes {0.1 0.4 0.8 1.2}
+    set currents [lmap a $amplitudes {model::quasi_static $known 0.64 [expr {0.9 * $a}] 1.8}]
+    set turns [lmap a $amplitudes {expr {-40.0 + 12.5 * $a}}]
+    set fit [model::stage_drive $known 0.64 1.8 $amplitudes $currents $turns]
+    set want {gain_0 0.9 gain_1 0.0 gain_2 0.0 deg_0 -40.0 deg_1 12.5 deg_2 0.0}
+    list [lmap {key value} $want {expr {abs([dict get $fit $key] - $value) < 1e-3}}] \
+        [dict get $fit low_v] [dict get $fit high_v]
+} -result {{1 1 1 1 1 1} 0.1 1.2}
+
+test model-drive-2 {twice the measured current fits a larger scale than the same current} -body {
+    set amplitudes {0.05 0.1 0.15 0.2}
+    set currents [lmap a $amplitudes {model::quasi_static $known 0.64 $a 1.8}]
+    set same [model::stage_drive $known 0.64 1.8 $amplitudes $currents {0 0 0 0}]
+    set twice [model::stage_drive $known 0.64 1.8 $amplitudes [lmap i $currents {expr {2 * $i}}] {0 0 0 0}]
+    list [format %.4f [lindex [dict get $same scales] 1]] [expr {[lindex [dict get $twice scales] 1] > 1.2}]
+} -result {1.0000 1}
+
+test model-drive-4 {with the drain swinging into the knee, the same swing gives back the scale and turn} -body {
+    set amplitudes {0.2 0.5 0.8 1.1}
+    set drains {{0.4 180.0} {0.9 180.0} {1.2 175.0} {1.3 170.0}}
+    set currents {}
+    set turns {}
+    foreach a $amplitudes d $drains {
+        lassign [model::quasi_phasor $known 0.64 [expr {0.95 * $a}] 1.6 {*}$d] re im
+        lappend currents [expr {hypot($re, $im)}]
+        lappend turns [expr {atan2($im, $re) * 180 / acos(-1) - 30.0}]
+    }
+    set fit [model::stage_drive $known 0.64 1.6 $amplitudes $currents $turns 1e-3 $drains]
+    set flat [model::stage_drive $known 0.64 1.6 $amplitudes $currents $turns 1e-3]
+    list [lmap scale [dict get $fit scales] {expr {abs($scale - 0.95) < 1e-3}}] \
+        [expr {abs([dict get $fit deg_0] + 30.0) < 0.01}] [expr {[lindex [dict get $flat scales] end] < 0.94}]
+} -result {{1 1 1 1} 1 1}
+
+test model-drive-3 {levels below the least current are left out, and fewer than three left fail} -body {
+    set amplitudes {0.1 0.4 0.8 1.2}
+    set currents [lmap a $amplitudes {model::quasi_static $known 0.64 $a 1.8}]
+    set fit [model::stage_drive $known 0.64 1.8 $amplitudes $currents {0 0 0 0} [expr {0.5 * [lindex $currents 1]}]]
+    list [dict get $fit low_v] \
+        [error_code {model::stage_drive $known 0.64 1.8 $amplitudes $currents {0 0 0 0} [lindex $currents 2]}]
+} -result {0.4 MODEL}
 
 # first-order rise of 0.64 V, 40 ns delay, 50 ns time constant, from an enable at 100 ns
 proc rise {delay tau final} {
