@@ -337,25 +337,44 @@ wake bench is unchanged at tt, with ready 811.8 ns after en and a bias error
 of 0.0137% (``signoff sim signoff/angdor.toml wake --corner tt``, commit
 e9a4071).
 
-Model gain above the transistors at back-off
---------------------------------------------
+Model against the transistors at back-off (unmet at ff_cold)
+------------------------------------------------------------
 
-The first model took the stage's drain current from its dc I(vgs, vds)
-law alone and read 1.1 dB above the transistors at the transistors' own
-back-off drive (``model``, tt, on commit cfeae90 before the fix). The cause
-is the drawn stage's gate wiring and cascode node, which take the
-transconductance at 900 MHz to 0.86 of its dc value with 39 degrees of lag.
-The model now turns and scales each stage's gate phasor by that ratio,
-measured on the drawn stage at the main bias in ``bench/model_stage.spice``,
-which brought the error to 0.20 dB at tt.
+The row model_agreement holds the model's output power within 0.5 dB of the
+macro's at both back-off drives. Each attempt below was run with
+``signoff sim signoff/angdor.toml model --corner C``.
 
-The same model reads 0.74 dB below the transistors at both back-off drives
-at ss_cold, and its psat 0.68 dB low (``model``, ss_cold, commit a240ba1). The ratio is measured at the quiescent point, where
-the cascode's own transconductance is smallest, so it overstates the loss at
-the large currents of back-off and saturation. This is open. A ratio that
-follows the stage current, measured at a second bias, is the next step.
+1. The stage's transconductance at 900 MHz over its dc value, from an ac run
+   at the main bias (0.86 with 39 degrees of lag at tt), scaled and turned
+   every gate phasor (commit a240ba1). error_db was 0.20 dB at tt, 0.75 dB
+   at ss_cold with the model 0.74 dB low, and 0.43 dB at ff_cold. At ss_hot
+   the damped iteration of the drain swings did not settle and no figure
+   was printed. With the iteration replaced by Newton steps, ss_hot read
+   1.07 dB, the model 1.8 dB low at psat.
+2. The branches and the stages were fitted from the drive chain under drive
+   (``bench/model_chain.spice``, drains into tuned resistive loads), the
+   stages' gate scale and turn as quadratics in the gate amplitude against
+   the dc law with the measured drain swing. error_db was 0.27, 0.49, 0.35
+   and 0.52 dB at tt, ss_hot, ss_cold and ff_cold, but the small-signal gain
+   read 0.4 to 0.9 dB high and psat 0.5 to 0.9 dB low, so the back-off
+   figure met only where two errors cancelled. With the drains swinging into
+   the knee the scale absorbed the dc law's knee error.
+3. As 2, with the levels whose drain dips below 0.3 V left out of the stage
+   fit: 0.60 dB at ss_hot and 0.53 dB at ff_cold.
+4. The stages fitted with their drains held at their dc level, where the dc
+   law needs no knee, and the branches with the drains swinging, because the
+   drain swing loads the gates (files of commit 6742bb9). psat now agrees
+   within 0.2 dB and the small-signal gain within 0.33 dB at every corner.
+   error_db is 0.06 dB at tt, 0.43 dB at ss_hot, 0.42 dB at ss_cold and
+   0.64 dB at ff_cold, where the model reads low.
 
-At ss_hot the model's damped iteration of the drain swings does not settle
-at the largest drives of the QAM table (0.12 V left after 2000 iterations,
-``model``, ss_hot, commit a240ba1), so no figure is printed there. This is
-open.
+Attempt 4 is kept, because its saturation and small-signal figures agree at
+every corner. The back-off error is +0.4 dB at the slow corners and -0.6 dB
+at ff_cold, so no single scale closes both. At back-off the class-AB main
+is in its expansion and the aux is turning on. The model takes the combiner
+as its impedance matrix with both stages at rest and the aux's conduction as
+a quasi-static law, and the largest expansion (ff_cold, 4 dB) shows the
+largest error. A combiner matrix taken with the aux conducting, or a stage
+fitted under a swinging drain without the dc law's knee, are the next steps.
+The row stays on ``signoff/pending`` with 0.64 dB at ff_cold.
+

@@ -78,9 +78,10 @@ Phasors are peak values, x(t) = Re{X exp(jwt)}, and every voltage and
 current at a port is differential.
 
 *Branch.* For a source phasor S the gate phasor of a branch is
-G = drive x R(a |S|) x exp(j(split_deg + driver_deg) + j arg S), with
-a = split_gain x driver_gain and the limiter
-R(x) = x / (1 + (x / swing_v)^(2p))^(1/(2p)) (smoothness p).
+G = drive x R(a |S|) x exp(j(split_deg + driver_deg + clip_deg c) + j arg S),
+with a = split_gain x driver_gain, the limiter
+R(x) = x / (1 + (x / swing_v)^(2p))^(1/(2p)) (smoothness p) and its
+compression c = 1 - R(a |S|) / (a |S|).
 
 *Stage.* One side's drain current is
 i(vgs, vds) = c / (1 + (c / imax)^s)^(1/s) x tanh(vds / vk) x (1 + lambda vds),
@@ -88,21 +89,27 @@ with c = gain x u^n and the soft overdrive u = m ln(1 + exp((vgs - vt) / m)).
 The knee vk = knee_v (c / imax)^knee_exponent narrows as the current falls.
 Over one cycle the gate of a side is vg + Re{H G exp(jt)} / 2 and its drain
 Vdc + Re{D exp(jt)} / 2, where vg is vgm or vga, D the port's drain
-phasor and Vdc = vpa less the coil's dc drop. H = rf_gain exp(j rf_deg) is
-the stage's transconductance at 900 MHz over its dc value. The fundamental
-I1 and the mean I0 of the side's current come from 32 points of the cycle.
-The other side is the same waveform half a cycle later, so the port current
-is -I1 and the stage draws 2 I0 from vpa.
+phasor and Vdc = vpa less the coil's dc drop. H scales and turns the gate
+drive by what the drawn stage's gate wiring and cascode node do at 900 MHz:
+H = (g0 + g1 A + g2 A^2) exp(j(d0 + d1 A + d2 A^2)), with A = |G| held
+between the smallest and largest gate amplitude of its fit. Main and aux
+have their own H, because the class-C aux loses more at rest. The
+fundamental I1 and the mean I0 of the side's current come from 32 points of
+the cycle. The other side is the same waveform half a cycle later, so the
+port current is -I1 and the stage draws 2 I0 from vpa.
 
 *Combiner.* D_main = Zmm I_main + Zma I_aux, D_aux = Zam I_main + Zaa I_aux,
 Vout = Zom I_main + Zoa I_aux, from the impedance matrix at 900 MHz with the
 output in 50 ohm. Coil loss is in the matrix.
 
 *Drain swings.* The stage currents depend on the drain phasors through the
-knee, so both are iterated from zero with a damped update (step 0.5, halved
-whenever the change grows, down to 0.01) until they move by less than
-0.1 mV. A response that has not settled after 2000 steps is reported and
-fails the bench.
+knee, and the drains' dc level on the mean currents through the coils'
+resistance. The four parts of the drain phasors and the two mean currents
+are solved together by Newton steps on a numerical Jacobian, each step
+halved while it does not lower the residual, starting from the last
+response's solution. A response that does not settle within 50 steps is
+solved again from rest with the drive raised in 16 steps. One that still
+does not settle to 0.1 uV is reported and fails the bench.
 
 *Outputs.* pout = |Vout|^2 / 100 ohm, AM-PM is arg Vout - arg S, and
 drain efficiency is pout / (vpa (2 I0_main + 2 I0_aux)).
@@ -134,20 +141,29 @@ the drawn stage included. ``meas/model_fit.tcl`` holds the fits, tested by
        to 5.4 V, vcas from the bias block
      - downhill simplex on errors relative to the current plus 1 mA, vgs
        from 0.3 V in 0.1 V steps, vds in 0.2 V steps up to 2 vpa + 0.4 V
-   * - STAGE_RF_GAIN, STAGE_RF_DEG
-     - bench/model_stage.spice: ac drain current over gate voltage at the
-       main bias, drains held
-     - ratio at 900 MHz to its value at 1 MHz
    * - MAIN_SPLIT_GAIN, MAIN_SPLIT_DEG, AUX_SPLIT_GAIN, AUX_SPLIT_DEG,
        MAIN_DRIVER_GAIN, MAIN_DRIVER_DEG, AUX_DRIVER_GAIN, AUX_DRIVER_DEG
      - bench/model_drive.spice: ac on the macro, splitter outputs over the
        source voltage, gates over splitter outputs
      - read directly
-   * - MAIN_SWING_V, MAIN_SMOOTHNESS, AUX_SWING_V, AUX_SMOOTHNESS
-     - bench/model_driver.spice: each driver's dc differential transfer,
-       loaded by its stage
-     - describing function of the transfer, fitted by the limiter R and
-       referred to the gate by the ac over dc gain
+   * - MAIN_SWING_V, MAIN_SMOOTHNESS, MAIN_CLIP_DEG, AUX_SWING_V,
+       AUX_SMOOTHNESS, AUX_CLIP_DEG
+     - bench/model_chain.spice: splitter, drivers and stages from the 50 ohm
+       source at eight levels (-26 to 14 dBm), settled as in the sweep, each
+       drain side into a tank tuned with the stage's own capacitance and a
+       resistor near its load in the macro (main 90 ohm, aux 60 ohm)
+     - limiter R fitted to the gate amplitudes with the ac gain held, and
+       the turn at full compression by least squares against the phase at
+       the smallest level
+   * - MAIN_RF_*, AUX_RF_* (scale, turn and their amplitude range)
+     - bench/model_chain.spice again with each drain held at its dc level,
+       and bench/model_stage.spice for the output capacitance a side at
+       900 MHz
+     - at each level, the scale of the gate amplitude for which the dc law
+       gives the measured fundamental of the channel current (the drain
+       current less that of the output capacitance), and the turn of that
+       current against the law's, each fitted by a quadratic in the gate
+       amplitude; levels below 0.1 mA (main) or 1 mA (aux) are left out
    * - Z_*, MAIN_DC_OHM, AUX_DC_OHM
      - bench/model_combiner.spice: test currents into each port, both stages
        at their quiescent point
@@ -163,8 +179,8 @@ The main gate overshoots by about 7% before it settles, so TAU_GM_NS is set
 by the 2% point rather than the rise, to keep the time to settle right.
 
 The defaults of ``angdor_model`` and ``angdor_wake`` are the tt fit of the
-run below (``model``, tt, commit a240ba1). The stage law's relative rms
-error was 2.8% and the drivers' 0.6% and 0.5%.
+run below (``model``, tt, the files of commit 6742bb9). The stage law's
+relative rms error was 2.8%.
 
 .. list-table:: Fitted parameters at tt
    :header-rows: 1
@@ -181,16 +197,18 @@ error was 2.8% and the drivers' 0.6% and 0.5%.
      - 0.495, -47.8 deg
    * - AUX_SPLIT_GAIN, AUX_SPLIT_DEG
      - 0.378, -137.9 deg
-   * - MAIN_DRIVER_GAIN, MAIN_DRIVER_DEG, MAIN_SWING_V, MAIN_SMOOTHNESS
-     - 3.02, -30.9 deg, 1.28 V, 1.25
-   * - AUX_DRIVER_GAIN, AUX_DRIVER_DEG, AUX_SWING_V, AUX_SMOOTHNESS
-     - 3.62, -31.6 deg, 1.32 V, 1.48
+   * - MAIN_DRIVER_GAIN, MAIN_DRIVER_DEG, MAIN_SWING_V, MAIN_SMOOTHNESS, MAIN_CLIP_DEG
+     - 3.02, -30.9 deg, 1.41 V, 1.10, 6.1 deg
+   * - AUX_DRIVER_GAIN, AUX_DRIVER_DEG, AUX_SWING_V, AUX_SMOOTHNESS, AUX_CLIP_DEG
+     - 3.62, -31.6 deg, 1.37 V, 1.18, 2.2 deg
    * - STAGE_VT_V, STAGE_SLOPE_V, STAGE_EXPONENT, STAGE_GAIN
      - 0.537 V, 0.106 V, 3.35, 1.05
    * - STAGE_IMAX_A, STAGE_SHARPNESS, STAGE_KNEE_V, STAGE_KNEE_EXPONENT, STAGE_LAMBDA
      - 91.7 mA, 1.25, 0.400 V, 0.290, 0.051 /V
-   * - STAGE_RF_GAIN, STAGE_RF_DEG
-     - 0.860, -39.3 deg
+   * - MAIN_RF_GAIN_0, _1, _2 and MAIN_RF_DEG_0, _1, _2, over 0.048 to 1.40 V
+     - 0.924, -0.059 /V, 0.074 /V2 and -40.8 deg, 37.8 deg/V, -18.7 deg/V2
+   * - AUX_RF_GAIN_0, _1, _2 and AUX_RF_DEG_0, _1, _2, over 0.52 to 1.35 V
+     - 0.964, -0.231 /V, 0.172 /V2 and -77.6 deg, 97.0 deg/V, -46.0 deg/V2
    * - Z_MAIN_MAIN, Z_MAIN_AUX = Z_AUX_MAIN, Z_AUX_AUX
      - 292.0 - j1.8, 62.1 - j103.5, 36.4 - j24.0 ohm
    * - Z_OUT_MAIN, Z_OUT_AUX
@@ -211,48 +229,50 @@ model's, and prints ``model.error_db``, the larger of the two differences of
 output power. The row model_agreement holds it to 0.5 dB. The macro runs at
 each corner's own vpa, so psat here is not the psat row's figure at 1.6 V.
 
-.. list-table:: ``signoff sim signoff/angdor.toml model --corner C``, commit a240ba1
+.. list-table:: ``signoff sim signoff/angdor.toml model --corner C``, files of commit 6742bb9
    :header-rows: 1
 
    * - Corner
      - error_db
-     - model psat
-     - macro psat
+     - psat, model and macro
+     - small-signal gain, model and macro
      - model de at back-off
      - qam_de_pct
-     - CPU
+     - wall time
    * - tt
-     - 0.20 dB
-     - 16.09 dBm
-     - 16.58 dBm
-     - 31.1%
-     - 31.1%
-     - 145 s
+     - 0.06 dB
+     - 16.45, 16.56 dBm
+     - 9.79, 9.59 dB
+     - 31.3%
+     - 31.2%
+     - 3 min 17 s
    * - ss_hot
-     - none, the drain-swing iteration did not settle
-     -
-     -
-     -
-     -
-     - 113 s
-   * - ss_cold
-     - 0.75 dB (missed)
-     - 15.08 dBm
-     - 15.76 dBm
-     - 27.0%
-     - 29.5%
-     - 132 s
-   * - ff_cold
      - 0.43 dB
-     - 19.60 dBm
-     - 19.64 dBm
-     - 32.5%
-     - 32.2%
-     - 173 s
+     - 14.20, 14.19 dBm
+     - 5.74, 5.53 dB
+     - 25.4%
+     - 26.7%
+     - 3 min 8 s
+   * - ss_cold
+     - 0.42 dB
+     - 15.73, 15.76 dBm
+     - 6.52, 6.19 dB
+     - 29.5%
+     - 31.3%
+     - 3 min 1 s
+   * - ff_cold
+     - 0.64 dB (missed)
+     - 19.47, 19.64 dBm
+     - 14.96, 14.89 dB
+     - 31.2%
+     - 30.8%
+     - 3 min 38 s
 
-The ff_cold run was made on the same files before they were committed as
-a240ba1. The misses are kept in ``signoff/pending`` and
-``doc/failures.rst``.
+Each run was one of two at a time on the design machine. The model meets
+psat within 0.2 dB and the small-signal gain within 0.33 dB at every corner.
+At back-off it reads 0.4 dB high at the slow corners and 0.6 dB low at
+ff_cold, where the class-AB main expands most. The miss and the attempts
+before it are kept in ``signoff/pending`` and ``doc/failures.rst``.
 
 QAM drive
 ---------
@@ -271,7 +291,7 @@ Records
 ``make model-amam`` and ``make model-acpr`` (``mk/model.mk``) use the model
 that the bench fitted at MODEL_CORNER (tt by default), running the bench
 first when its run folder holds none. Both were run once at tt on the model
-of the tt run above.
+of the tt run above, with MODEL_DIR pointed at that run's folder.
 
 .. list-table:: ``make model-amam``, tt, 0.1 dB steps from -38 to 20 dBm
    :header-rows: 1
@@ -279,15 +299,15 @@ of the tt run above.
    * - Figure
      - Value
    * - psat, and its drive
-     - 16.09 dBm, 9.89 dBm
+     - 16.46 dBm, 9.66 dBm
    * - small-signal gain, peak gain
-     - 9.19 dB, 13.68 dB
+     - 9.79 dB, 14.02 dB
    * - gain at back-off
-     - 13.58 dB
+     - 13.65 dB
    * - drain efficiency at psat and at back-off
-     - 41.2%, 31.1%
+     - 40.0%, 31.3%
    * - AM-PM from 10 dB back-off to psat
-     - 9.47 deg
+     - 5.9 deg
 
 .. list-table:: ``make model-acpr``, tt, 20000 symbols, 159808 samples
    :header-rows: 1
@@ -295,9 +315,9 @@ of the tt run above.
    * - Figure
      - Value
    * - average output, average available input
-     - 10.29 dBm, -2.48 dBm
+     - 10.65 dBm, -2.12 dBm
    * - average drain efficiency
-     - 31.1%
+     - 31.2%
    * - ACPR at the output, lower and upper (10 MHz channels 15 MHz apart)
      - -32.2 dBc, -32.1 dBc
    * - ACPR of the clipped input, lower and upper
@@ -315,8 +335,9 @@ with TM1's coupling (0.461 in place of 0.784) in ``design/combiner.tcl`` and
 in the regenerated ``circuit/combiner.spice``, so ``make test-combiner``
 still passes. Its [[fault]] entry expects the row combiner_eff_peak to fail.
 On a patched copy at tt, ``combiner_ac`` read 47.8% peak and 40.1% back-off
-passive efficiency, against 58% and 43% minimum. The model bench on the same
-copy (``model``, tt, commit a240ba1 with the patch) moved these figures:
+passive efficiency, against 58% and 43% minimum (commit a240ba1 with the
+patch). The model bench on a patched copy of commit 6742bb9 at tt moved
+these figures:
 
 .. list-table::
    :header-rows: 1
@@ -325,23 +346,27 @@ copy (``model``, tt, commit a240ba1 with the patch) moved these figures:
      - Unpatched
      - Patched
    * - model psat
-     - 16.09 dBm
-     - 12.79 dBm
+     - 16.45 dBm
+     - 13.23 dBm
    * - macro psat
-     - 16.58 dBm
+     - 16.56 dBm
      - 12.81 dBm
    * - model small-signal gain
-     - 9.19 dB
-     - 6.39 dB
+     - 9.79 dB
+     - 6.99 dB
    * - model de at back-off
-     - 31.1%
-     - 16.2%
+     - 31.3%
+     - 17.0%
    * - qam_de_pct
-     - 31.1%
-     - 18.0% (17.9996, below the row's 18)
+     - 31.2%
+     - 18.7%
    * - error_db
-     - 0.20 dB
      - 0.06 dB
+     - 0.69 dB (model_agreement fails at tt)
 
-The model still agrees with the transistors under the fault, because both
-read the same wrong coupling through the block runs.
+Both the model and the transistors read the same wrong coupling, so most of
+the fault shows in both. The model's agreement still fails at tt, because
+the wrong coupling moves the back-off point into a region where the model
+reads 0.7 dB high. The fault's entry is aimed at combiner_ac, which runs in
+seconds, because a fault reruns its row at every corner and model_agreement
+is unmet at ff_cold already.
