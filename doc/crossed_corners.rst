@@ -946,6 +946,32 @@ wake_bias, stability, stability_kick, gain_backoff, sweep_settled, gain_flat
 and bias_sag. The margins of stability (mu_min 1.026) and combiner_eff_backoff
 (43.5% against 43) are small at every corner, crossed or locked.
 
+Later runs
+----------
+
+The figures above predate the junction perimeters of commit 50b55cc and the
+splitter's 1.40 pF capacitors. Only these were run again, by the same
+command in clones of commit 58172f7 (``doc/failures.rst``, Crossed corners
+with low resistors and capacitors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Commit 58172f7
+     - With the 1.40 pF splitter
+   * - ``sweep`` at ff_hot_rc_low: psat, de_backoff
+     - 11.31 dBm, 18.46%
+     - 11.60 dBm, 19.00%
+   * - ``sweep`` at ss_hot_rc_low: psat, de_backoff
+     - 11.94 dBm, 20.18%
+     - 12.23 dBm, 20.75%
+   * - ``quiescent`` at tt_rc_low
+     - 26.56 mA
+     - not run, the splitter carries no dc current
+
+Every other bench above was not run again.
+
 Not run
 -------
 

@@ -291,7 +291,11 @@ gates behind their feeds. The vpa current peaks at 12.1 mA as en falls, against
 
 In this run vgm settles at 0.641 V and vga at 0.519 V. Note that vga
 overshoots to about 1.27 V some 110 ns after bias_en while the bias starts
-up, and is within 0.2% of its final value when drv_en rises. Both biases dip
+up, and is within 0.2% of its final value when drv_en rises. The 2 kohm gate
+feeds and the stage gates filter the overshoot, so the auxiliary stage's
+own gate (xdut.gap) stays at or below 0.519 V, and the vpa current peaks at
+7.9 mA during wake-up (a hand run of the same deck with three added
+measures, commit 58172f7, tt). Both biases dip
 by less than 1% as drv_en rises and are within 0.01% when ready rises.
 
 Layout

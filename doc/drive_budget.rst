@@ -19,7 +19,7 @@ Chosen sizes
    * - Stage width, common source and cascode, a side
      - 900 um (nfet_01v8, l 0.15) under 1800 um (nfet_g5v0d10v5, l 0.5)
    * - Splitter
-     - one RC-CR section (100 ohm, 1.35 pF), the auxiliary on the crossed
+     - one RC-CR section (100 ohm, 1.40 pF), the auxiliary on the crossed
        CR outputs
    * - Driver current, a side
      - about 4.5 mA, four sides

@@ -378,3 +378,78 @@ largest error. A combiner matrix taken with the aux conducting, or a stage
 fitted under a swinging drain without the dc law's knee, are the next steps.
 The row stays on ``signoff/pending`` with 0.64 dB at ff_cold.
 
+
+Crossed corners with low resistors and capacitors
+-------------------------------------------------
+
+The junction perimeters corrected in commit 50b55cc moved the crossed
+figures of ``doc/crossed_corners.rst``. On the circuits of commit 58172f7
+the sweep read psat 11.31 dBm and de_backoff 18.46% at ff_hot_rc_low, and
+psat 11.94 dBm (a new miss) with de_backoff 20.18% at ss_hot_rc_low, and
+the quiescent bench read 26.56 mA at tt_rc_low (``signoff sim
+crossed/crossed.toml BENCH --corner C --samples 0`` in a clone of 58172f7).
+In the RC-CR splitter the ratio of the auxiliary drive to the main's is the
+product of its resistor and capacitor, so both low take about 1.6 dB from
+the auxiliary, and at 105 C and 1.62 V the drivers' headroom limits both
+gates. Attempts, each a change to a clone of 58172f7 run with the same
+command (psat, de_backoff and gain_backoff in dB, %, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot_rc_low
+     - ss_hot_rc_low
+     - ss_hot (locked)
+     - tt_rc_low quiescent
+   * - none
+     - 11.31, 18.46, 10.80
+     - 11.94, 20.18, 12.34
+     - 14.19, 21.12, 10.31
+     - 26.56 mA
+   * - 1. splitter capacitors 26 to 27 um (1.46 pF)
+     - 11.89, 19.54
+     - 12.48, 21.26
+     - 14.22, 20.72, 10.07
+     -
+   * - 2. auxiliary driver loads 4 to 3 units
+     - 11.69, 19.15, 10.78
+     - 12.31, 20.63, 12.31
+     -
+     -
+   * - 3. driver pairs 40 to 44 units (10% more current)
+     - 11.36, 18.58
+     - 12.03, 20.38, 12.67
+     -
+     -
+   * - 4. driver pairs 40 to 36 units
+     -
+     -
+     - 14.23, 21.12, 9.90 (missed)
+     - 25.66 mA
+   * - 5. driver pairs 40 to 32 units
+     - 11.10, 17.97, 10.18
+     -
+     - 14.23, 21.08, 9.39 (missed)
+     - 24.65 mA
+   * - 6. splitter capacitors 26 to 26.5 um (1.40 pF), kept
+     - 11.60, 19.00, 10.67
+     - 12.23, 20.75, 12.16
+     - 14.21, 20.90, 10.20
+     -
+   * - 7. vcas generator 24 to 12 units
+     -
+     -
+     -
+     - 26.22 mA, vcas 1.28 V
+
+Change 6 is kept. It mends ss_hot_rc_low and takes 0.11 dB of gain and
+0.3 points of aux_cost at ss_hot, where change 1 would take 0.24 dB of the
+gain row's 0.31 dB margin. At ff_hot_rc_low psat rises with the auxiliary's
+drive (changes 1, 2 and 6) and falls with more driver current (3) and with
+less (5), so the drivers' headroom at 1.62 V and 105 C is the limit; it
+stays unmet at 11.60 dBm, with de_backoff 19.00%. The quiescent current at
+tt_rc_low follows the constant-gm reference, which rises as the poly
+resistors fall, and 10% less driver current (4) already misses the gain row
+at ss_hot, so 26.56 mA stays. The specification holds the quiescent current
+at the typical corner alone, which 22.4 mA meets.

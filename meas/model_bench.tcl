@@ -31,7 +31,7 @@ proc environment {name} {
 proc deck {name {levels {}} {run {}} {overrides {}}} {
     global root directory
     set source [file join $root bench model_$name.spice]
-    set lines [model::read_lines_of $source]
+    set lines [meas::read_lines $source]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
@@ -84,16 +84,6 @@ proc simulate {name {levels {}} {run {}} {overrides {}}} {
         model::fail "$name: ngspice failed ($message), see $log"
     }
     return $log
-}
-
-proc model::read_lines_of {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
-    return $lines
 }
 
 # output power, supply current and phase of each macro level
@@ -169,7 +159,7 @@ proc run_model {name arguments} {
     if {[catch {exec -ignorestderr vvp -N [file join $directory model.vvp] {*}$arguments > $log 2>@1} message]} {
         model::fail "model run $name failed ($message), see $log"
     }
-    foreach line [model::read_lines_of $log] {
+    foreach line [meas::read_lines $log] {
         if {[string match angdor_model:* $line] || [string match model_tb:* $line]} {
             model::fail "model run $name: $line"
         }
@@ -178,7 +168,7 @@ proc run_model {name arguments} {
 
 proc read_model_table {path} {
     set rows {}
-    foreach line [model::read_lines_of $path] {
+    foreach line [meas::read_lines $path] {
         if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
         if {[llength $line] != 5} {
             model::fail "$path: '$line' is not five fields"

@@ -5,7 +5,7 @@ source [file join $here model_fit.tcl]
 
 proc read_table {path} {
     set rows {}
-    foreach line [model::read_lines_of $path] {
+    foreach line [meas::read_lines $path] {
         if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
         if {[llength $line] != 5} {
             model::fail "$path: '$line' is not five fields"
@@ -16,16 +16,6 @@ proc read_table {path} {
         model::fail "$path: fewer than two levels"
     }
     return $rows
-}
-
-proc model::read_lines_of {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
-    return $lines
 }
 
 # compression, efficiency and AM-PM from a fine AM-AM table
@@ -126,7 +116,7 @@ proc band_power {power rate low high} {
 # adjacent-channel power ratio of both envelopes of a qam record
 proc acpr {path rate channel spacing} {
     set columns {in_re {} in_im {} out_re {} out_im {}}
-    foreach line [model::read_lines_of $path] {
+    foreach line [meas::read_lines $path] {
         if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
         if {[llength $line] != 4} {
             model::fail "$path: '$line' is not four fields"

@@ -3,11 +3,11 @@ package require csv
 namespace eval table {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # sources of rows whose bench is not in the configuration yet
+    # benches whose figures come from the model or the logic rather than a netlist of the macro
     variable planned_sources {
         model model
-        seq_test model
-        seq_reset RTL
+        seq_test {RTL and model}
+        seq_reset {RTL and gate netlist}
         flow {routed layout}
     }
 }
@@ -245,14 +245,15 @@ proc table::source {spec entries benches drawn} {
     variable planned_sources
     set bench [lindex [split [dict get $spec figure] .] 0]
     set netlist schematic
+    if {[dict exists $planned_sources $bench]} {
+        return [dict get $planned_sources $bench]
+    }
     if {[llength $entries] > 0} {
         set netlists [lsort -unique [lmap entry $entries {lindex $entry 3}]]
         if {[llength $netlists] != 1} {
             return [join $netlists ", "]
         }
         set netlist [lindex $netlists 0]
-    } elseif {[dict exists $planned_sources $bench]} {
-        return [dict get $planned_sources $bench]
     } elseif {![dict exists $benches $bench]} {
         fail "row [dict get $spec name]: bench $bench is neither in the configuration nor planned"
     }

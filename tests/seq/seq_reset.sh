@@ -1,23 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
-work=${SIGNOFF_DIR:-$root/build/seq_reset}
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-mkdir -p "$work"
-
-fail() {
-  echo "seq_reset: $*" >&2
-  exit 1
-}
-
-# netlist of this tree's RTL
-rm -rf "$work/synth"
-mkdir -p "$work/synth"
-ln -s "$root/rtl" "$work/synth/rtl"
-(cd "$work/synth" && yosys -q -l synth.log -c "$root/scripts/synth_sequencer.tcl" > /dev/null) ||
-  fail "synthesis failed, see $work/synth/synth.log"
-netlist=$work/synth/build/sequencer_cells.v
+bench=seq_reset
+source "$(dirname "$0")/synthesise.sh"
 tclsh "$root/tests/seq/storage.tcl" "$netlist" "$work/storage_cells.svh"
 
 iverilog -g2012 -Wall -I "$root/tests/seq" -s reset_tb -o "$work/rtl.vvp" \
