@@ -197,12 +197,8 @@ The Source column says which netlist a figure comes from:
 - *RTL* and *routed layout*: the sequencer in Icarus and after the OpenROAD
   flow.
 
-The present tables come from ``signoff sim`` runs of commit 3045edb, one
-bench at one corner a run (``signoff sim signoff/angdor.toml BENCH --corner
-CORNER --samples 0``), and one run of the sweep at tt with its ten mismatch
-samples (``--samples 10``). Their ``values.csv`` and ``table.md`` files were
-joined into one folder before the table was written. The model rows stay
-pending and not yet run, because the model is not built.
+The present tables come from the ``.ci/run`` of commit c596726, which ran
+``signoff run signoff/angdor.toml`` whole, with ten mismatch samples at tt.
 
 .. include:: datasheet_table.rst
 
@@ -217,16 +213,14 @@ reference.
 .. figure:: sweep_tt.png
 
    Output power, power gain and drain efficiency against available input
-   power at tt (vpa 1.8 V), with the aux-off reference. Run:
-   ``signoff sim signoff/angdor.toml sweep --corner tt --samples 0`` on
-   commit 3045edb.
+   power at tt (vpa 1.8 V), with the aux-off reference. Run: the sweep at
+   tt in the ``.ci/run`` of commit c596726.
 
 .. figure:: sweep_ss_hot.png
 
    The same at ss_hot (vpa 1.6 V, vdd 1.62 V, 105 C), the corner with the
-   least back-off efficiency and gain. Run:
-   ``signoff sim signoff/angdor.toml sweep --corner ss_hot --samples 0`` on
-   commit 3045edb.
+   least back-off efficiency and gain. Run: the sweep at ss_hot in the
+   ``.ci/run`` of commit c596726.
 
 The main stage's load is the real part of its differential drain voltage
 over its drain current at 900 MHz. With the auxiliary stage off it stays
@@ -252,7 +246,8 @@ Wake-up and power-down
 
 The sequencer synchronises en to clk and counts clk from there. At tt with
 the kit's buffers at transistor level, the wake bench gives the times below,
-counted from en rising at 101 ns.
+counted from en rising at 101 ns (wake bench at tt in the ``.ci/run`` of
+commit c596726).
 
 .. list-table::
    :header-rows: 1
@@ -279,15 +274,14 @@ rises. When en falls, the sequencer clears bias_en, drv_en and ready at
 once, without a clock edge. The bias generator's switch on vcas is 25 times
 the gate switches, so vcas falls within about 1 ns, well ahead of the stage
 gates behind their feeds. The vpa current peaks at 12.1 mA as en falls, against
-3.4 mA settled (wake bench, tt).
+3.4 mA settled (same run).
 
 .. figure:: wake.png
 
    en, bias_en, drv_en and ready (top) and the gate biases vgm and vga
    (bottom) from power-down to ready and back, at tt. en rises at 100 ns and
-   falls at 3 us. Run:
-   ``signoff sim signoff/angdor.toml wake --corner tt --samples 0`` on
-   commit 3045edb.
+   falls at 3 us. Run: the wake bench at tt in the ``.ci/run`` of commit
+   c596726.
 
 In this run vgm settles at 0.641 V and vga at 0.519 V. Note that vga
 overshoots to about 1.27 V some 110 ns after bias_en while the bias starts
@@ -304,7 +298,8 @@ Layout
 The output stage is drawn once, in Magic, and placed twice (main and
 auxiliary). Its GDS bounding box is 106.98 um by 61.0 um (6525.8 um²), read
 with KLayout from ``build/layout/stage.gds`` as built by ``make all`` on
-commit 3045edb. The coils of the combiner stay lumped models outside the
+commit 3045edb, and signoff printed the same 6525.8 um² in the ``.ci/run``
+of commit c596726. The coils of the combiner stay lumped models outside the
 drawn core, and the splitter, drivers, bias, decoupling capacitors and the
 combiner's capacitors are not drawn yet, so the macro has no area figure.
 The stage has a sign-off of its own (``signoff/stage.toml``, with DRC, LVS
@@ -314,7 +309,42 @@ extraction are described in ``doc/layout.rst``.
 .. figure:: stage_layout.png
 
    The drawn stage, made by ``make plot`` (``layout/plot.py``) from
-   ``build/layout/stage.gds`` on commit 3045edb.
+   ``build/layout/stage.gds`` on commit 3045edb. The stage has not changed
+   since.
+
+Behavioural model
+-----------------
+
+``model/angdor_model.sv`` is a real-number SystemVerilog model of the macro
+for Icarus, with the gate-bias wake-up of ``model/angdor_wake.sv``. Its
+parameters are fitted at every corner from block runs of the splitter, the
+drivers, the drawn stage, the combiner and the bias (``doc/model.rst``).
+The command bench ``model`` compares its output power 6 dB below its own
+saturation with the macro's at the same corner, and drives it with a seeded
+10 MSym/s 64-QAM signal of 5.8 dB PAPR at an average output 5.8 dB below its
+psat.
+
+.. list-table:: Model rows, ``.ci/run`` of commit c596726
+   :header-rows: 1
+
+   * - Corner
+     - model_agreement (at most 0.5 dB)
+     - qam_de (stretch, at least 18%)
+   * - tt
+     - 0.03 dB
+     - 31.2%
+   * - ss_hot
+     - 0.41 dB
+     - 26.6%
+   * - ss_cold
+     - 0.40 dB
+     - 31.1%
+   * - ff_cold
+     - 0.65 dB, missed
+     - 30.9%
+
+A longer QAM run of the model at tt (20000 symbols, ``make model-acpr``)
+gives -32.2 dBc of adjacent-channel power at the output.
 
 Open items
 ----------
@@ -332,12 +362,18 @@ attempts made. They are printed as unmet.
   reach the back-off point, so no figure is printed there.
 - ``combiner_load_ratio``: at ff_cold, with low MIM capacitors, the
   network's back-off load turns inductive.
+- ``model_agreement``: the model reads 0.65 dB below the transistors at
+  back-off at ff_cold, and 0.4 dB above them at the slow corners.
 
 The stretch rows gate nothing. ``ampm`` is missed at ff_cold (vpa 2.5 V),
 and ``drive_ratio`` at every corner. The crossed corners, run by hand outside CI
 (``doc/crossed_corners.rst``), hold misses of their own, which stand on the
-pending list too.
+pending list too: psat 11.60 dBm and de_backoff 19.0% at ff, 1.62 V and
+105 C with low resistors and capacitors, the combiner's load ratio at every
+low-passive corner, and 26.6 mA of quiescent current at tt with low
+passives.
 
-The real-number model (rows ``model_agreement`` and ``qam_de``), the
-sequencer's self-checking bench around the model, its reset test and its
-OpenROAD flow are not built yet, so their rows are pending and not yet run.
+
+The sequencer's rows (self-checking bench, reset test, and routed flow with
+1.40 ns of slack at the slow corner and 0.27 ns at the fast one, no
+violations) are met (``doc/sequencer.rst``).

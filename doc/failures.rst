@@ -369,14 +369,15 @@ macro's at both back-off drives. Each attempt below was run with
    0.64 dB at ff_cold, where the model reads low.
 
 Attempt 4 is kept, because its saturation and small-signal figures agree at
-every corner. The back-off error is +0.4 dB at the slow corners and -0.6 dB
+every corner. With the 1.40 pF splitter the CI run of commit c596726 read
+0.03, 0.41, 0.40 and 0.65 dB. The back-off error is +0.4 dB at the slow corners and -0.6 dB
 at ff_cold, so no single scale closes both. At back-off the class-AB main
 is in its expansion and the aux is turning on. The model takes the combiner
 as its impedance matrix with both stages at rest and the aux's conduction as
 a quasi-static law, and the largest expansion (ff_cold, 4 dB) shows the
 largest error. A combiner matrix taken with the aux conducting, or a stage
 fitted under a swinging drain without the dc law's knee, are the next steps.
-The row stays on ``signoff/pending`` with 0.64 dB at ff_cold.
+The row stays on ``signoff/pending`` with 0.65 dB at ff_cold.
 
 
 Crossed corners with low resistors and capacitors

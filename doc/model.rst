@@ -179,7 +179,8 @@ The main gate overshoots by about 7% before it settles, so TAU_GM_NS is set
 by the 2% point rather than the rise, to keep the time to settle right.
 
 The defaults of ``angdor_model`` and ``angdor_wake`` are the tt fit of the
-run below (``model``, tt, the files of commit 6742bb9). The stage law's
+hand run ``signoff sim signoff/angdor.toml model --corner tt`` on the files
+of commit 6742bb9, before the splitter's capacitors grew to 1.40 pF. The stage law's
 relative rms error was 2.8%.
 
 .. list-table:: Fitted parameters at tt
@@ -229,7 +230,7 @@ model's, and prints ``model.error_db``, the larger of the two differences of
 output power. The row model_agreement holds it to 0.5 dB. The macro runs at
 each corner's own vpa, so psat here is not the psat row's figure at 1.6 V.
 
-.. list-table:: ``signoff sim signoff/angdor.toml model --corner C``, files of commit 6742bb9
+.. list-table:: ``signoff run signoff/angdor.toml`` in the ``.ci/run`` of commit c596726
    :header-rows: 1
 
    * - Corner
@@ -238,41 +239,37 @@ each corner's own vpa, so psat here is not the psat row's figure at 1.6 V.
      - small-signal gain, model and macro
      - model de at back-off
      - qam_de_pct
-     - wall time
    * - tt
-     - 0.06 dB
-     - 16.45, 16.56 dBm
-     - 9.79, 9.59 dB
-     - 31.3%
+     - 0.03 dB
+     - 16.48, 16.58 dBm
+     - 9.62, 9.41 dB
+     - 31.1%
      - 31.2%
-     - 3 min 17 s
    * - ss_hot
-     - 0.43 dB
-     - 14.20, 14.19 dBm
-     - 5.74, 5.53 dB
-     - 25.4%
-     - 26.7%
-     - 3 min 8 s
+     - 0.41 dB
+     - 14.22, 14.21 dBm
+     - 5.55, 5.33 dB
+     - 25.1%
+     - 26.6%
    * - ss_cold
-     - 0.42 dB
-     - 15.73, 15.76 dBm
-     - 6.52, 6.19 dB
-     - 29.5%
-     - 31.3%
-     - 3 min 1 s
+     - 0.40 dB
+     - 15.74, 15.76 dBm
+     - 6.33, 6.00 dB
+     - 29.0%
+     - 31.1%
    * - ff_cold
-     - 0.64 dB (missed)
-     - 19.47, 19.64 dBm
-     - 14.96, 14.89 dB
+     - 0.65 dB (missed)
+     - 19.52, 19.68 dBm
+     - 14.82, 14.74 dB
      - 31.2%
-     - 30.8%
-     - 3 min 38 s
+     - 30.9%
 
-Each run was one of two at a time on the design machine. The model meets
-psat within 0.2 dB and the small-signal gain within 0.33 dB at every corner.
-At back-off it reads 0.4 dB high at the slow corners and 0.6 dB low at
-ff_cold, where the class-AB main expands most. The miss and the attempts
-before it are kept in ``signoff/pending`` and ``doc/failures.rst``.
+The model meets psat within 0.2 dB and the small-signal gain within
+0.34 dB at every corner. At back-off it reads 0.4 dB high at the slow
+corners and 0.6 dB low at ff_cold, where the class-AB main expands most.
+The miss and the attempts before it are kept in ``signoff/pending`` and
+``doc/failures.rst``. One corner of the bench takes 3 to 3.6 minutes of one
+core (hand runs on the files of commit 6742bb9, two at a time).
 
 QAM drive
 ---------
@@ -337,7 +334,7 @@ still passes. Its [[fault]] entry expects the row combiner_eff_peak to fail.
 On a patched copy at tt, ``combiner_ac`` read 47.8% peak and 40.1% back-off
 passive efficiency, against 58% and 43% minimum (commit a240ba1 with the
 patch). The model bench on a patched copy of commit 6742bb9 at tt moved
-these figures:
+these figures, against the same hand run unpatched:
 
 .. list-table::
    :header-rows: 1

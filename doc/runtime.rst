@@ -12,18 +12,20 @@ time.
      - Wall
      - CPU
    * - Whole CI (``.ci/run`` in a fresh clone with an empty HOME, commit
-       50b55cc, nothing else running)
-     - 15 min 27 s
-     - 101 min
+       c596726, nothing else running), with the model and the sequencer's
+       benches
+     - 12 min 50 s
+     - 79 min
    * - of which ``signoff run signoff/angdor.toml``, rows
-     - 12 min 22 s
+     - 10 min 34 s
      -
    * - of which the same, planted faults
      - 25 s
      -
-   * - of which ``signoff run signoff/stage.toml``
-     - about 2 min 30 s
-     -
+   * - Whole CI, commit 50b55cc, before the model and the sequencer's
+       benches
+     - 15 min 27 s
+     - 101 min
    * - Whole CI, earlier (commit 2ae5f8d, before the drivers' and replicas'
        junction perimeters were corrected and the stress read at each
        device's terminals)
@@ -45,6 +47,10 @@ time.
        commit e9a4071)
      - 1 min 21 s
      - 1 min 36 s
+   * - Model bench at one corner (``signoff sim signoff/angdor.toml model
+       --corner C``, files of commit 6742bb9, two runs at a time)
+     - 3 min 1 s to 3 min 38 s
+     - about the same, one core
 
 The sweep dominates. Each of its 28 levels is a transient of 250 ns at a
 20 ps step: 150 ns to settle and a second window 100 ns later for the
@@ -61,7 +67,7 @@ Magic's own netlist of the same extraction, with every finger as a device and
 42,422 wiring resistors, did not finish the quiescent bench in 30 minutes
 (``doc/layout.rst``).
 
-The CI run above (``/usr/bin/time -v bash .ci/run``) also installed its Debian
+The CI run above (``/usr/bin/time -v bash .ci/run``) also checked its Debian
 packages, built the sequencer, the layout and the lumped netlist, and passed
-``make test``. The figures of ``README.md`` are from the last run, of
-commit 50b55cc.
+``make test``. The figures of ``README.md`` and of the datasheet are from the
+last run, of commit c596726.

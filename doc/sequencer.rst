@@ -40,6 +40,13 @@ the synchroniser's first stage can be upset by it, because on a rising en
 every other flop has D equal to its reset value and on a falling en every
 flop is held in reset.
 
+In power-down the sequencer's share of the current is taken by the
+``powerdown`` bench from the synthesised netlist of
+``scripts/synth_sequencer.tcl`` (``build/sequencer_cells.spice``, kit cells
+at transistor level with the clock running), not from the routed one. The
+cells that the flow adds for the clock tree and for timing repair are therefore
+left out of the row powerdown_logic.
+
 Testbenches
 -----------
 

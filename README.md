@@ -55,7 +55,7 @@ table and plots from a sign-off run's folder (`build/signoff/angdor` unless
 `DATASHEET_RUN` names another).
 
 The figures below were printed by `signoff run signoff/angdor.toml` in the
-`.ci/run` of commit 50b55cc recorded in `doc/runtime.rst`, and the table was
+`.ci/run` of commit c596726 recorded in `doc/runtime.rst`, and the table was
 written from that run's `spec/values.csv` by `make results`. The output stage
 in every row is the drawn one, simulated from the lumped netlist of its RC
 extraction (`doc/layout.rst`); signoff labels the rows "schematic" because
@@ -64,34 +64,38 @@ the splitter, drivers, combiner and bias are not drawn. psat is taken at vpa
 ss_hot and ss_cold are the same run there); the other rows are at each
 corner's own supplies. Limits are the specification's, and ampm is a stretch
 row that gates nothing. In the ten mismatch samples at tt the worst
-de_backoff is 27.2% and the worst gain_backoff 13.3 dB.
+de_backoff is 27.1% and the worst gain_backoff 13.3 dB.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 12 | dBm | 16.47 |  |  |  | schematic |
 | function | at least 12 | dBm | 16.47 | 13.68 | 15.22 | 19.88 | schematic |
-| psat | at least 12 | dBm | 15.62 | 14.19 | 15.76 | 15.73 | schematic |
-| de_backoff | at least 20 | % | 27.34 | 21.12 | 25.4 | 30.89 | schematic |
-| gain_backoff | at least 10 | dB | 13.64 | 10.31 | 13.36 | 18.73 | schematic |
-| ampm | at most 10 (stretch) | deg | 2.22 | 4.951 | 8.446 | 13.66 | schematic |
-| stress_core | at most 1.98 | V | 1.688 | 1.657 | 1.849 | 1.878 | schematic |
-| stress_cascode | at most 5.5 | V | 5.153 | 4.706 | 4.858 | 5.288 | schematic |
+| psat | at least 12 | dBm | 15.64 | 14.21 | 15.76 | 15.8 | schematic |
+| de_backoff | at least 20 | % | 27.2 | 20.9 | 25.1 | 30.91 | schematic |
+| gain_backoff | at least 10 | dB | 13.59 | 10.2 | 13.26 | 18.73 | schematic |
+| ampm | at most 10 (stretch) | deg | 2.534 | 4.799 | 8.542 | 14.34 | schematic |
+| stress_core | at most 1.98 | V | 1.692 | 1.668 | 1.835 | 1.877 | schematic |
+| stress_cascode | at most 5.5 | V | 5.163 | 4.704 | 4.859 | 5.288 | schematic |
 | quiescent | at most 25 | mA | 23.26 |  |  |  | schematic |
-| powerdown | at most 10 | uA | 0.4828 | 0.3713 | 0.3713 | 0.6952 | schematic |
+| powerdown | at most 10 | uA | 0.7124 | 0.5589 | 0.5589 | 0.9512 | schematic |
 | wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | schematic |
-| wake_bias | at most 2 | % | 0.01373 | 0.01921 | 0.03774 | 0.001954 | schematic |
+| wake_bias | at most 2 | % | 0.01368 | 0.02042 | 0.03617 | 0.001999 | schematic |
 | startup | at least 0.9 |  | 1 | 1 | 1 | 1 | schematic |
 | stability | at least 1 |  | 1.026 | 1.026 | 1.026 | 1.026 | schematic |
 
-The drawn stage passes its own sign-off (`signoff/stage.toml`: DRC, LVS and
-a knee of 0.27 V at ss_hot against 0.4 V). The project's rows for load
-modulation, driver linearity, the auxiliary's cost at ss_hot and the
-combiner's load ratio at the low MIM corner are unmet and stand on
-`signoff/pending` with their figures. The real-number model is not
-built yet and stands there too. The sequencer's own rows (self-checking
-bench, reset test, OpenROAD flow) are held by three command benches
-(`doc/sequencer.rst`). `doc/crossed_corners.rst` holds the blocks'
-runs at the crossed corners, made by hand outside CI.
+The same run held the model and the sequencer. model_agreement read 0.03,
+0.41, 0.40 and 0.65 dB at tt, ss_hot, ss_cold and ff_cold against 0.5 dB,
+so it is missed at ff_cold, and the stretch row qam_de read 26.6 to 31.2%
+for 64-QAM at 5.8 dB PAPR (`doc/model.rst`). The sequencer's self-checking
+bench and reset test found no failure and no unknown output, and the routed
+sequencer has no violation and 1.40 ns and 0.27 ns of slack at the slow and
+fast corners (`doc/sequencer.rst`). The drawn stage passes its own sign-off
+(`signoff/stage.toml`: DRC, LVS and a knee of 0.27 V at ss_hot against
+0.4 V). The project's rows for load modulation, driver linearity, the
+auxiliary's cost at ss_hot and the combiner's load ratio at the low MIM
+corner are unmet and stand on `signoff/pending` with their figures, with
+model_agreement. `doc/crossed_corners.rst` holds the blocks' runs at the
+crossed corners, made by hand outside CI.
 
 ## Use
 
