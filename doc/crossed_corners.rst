@@ -949,8 +949,9 @@ and bias_sag. The margins of stability (mu_min 1.026) and combiner_eff_backoff
 Later runs
 ----------
 
-The figures above predate the junction perimeters of commit 50b55cc and the
-splitter's 1.40 pF capacitors. Only these were run again, by the same
+The figures above were made on the schematic stage, before the drawn
+stage's extraction entered the macro (eded811), the junction perimeters were
+corrected (50b55cc) and the splitter's capacitors grew to 1.40 pF. Only these were run again, by the same
 command in clones of commit 58172f7 (``doc/failures.rst``, Crossed corners
 with low resistors and capacitors):
 

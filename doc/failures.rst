@@ -383,8 +383,10 @@ The row stays on ``signoff/pending`` with 0.65 dB at ff_cold.
 Crossed corners with low resistors and capacitors
 -------------------------------------------------
 
-The junction perimeters corrected in commit 50b55cc moved the crossed
-figures of ``doc/crossed_corners.rst``. On the circuits of commit 58172f7
+The crossed figures of ``doc/crossed_corners.rst`` were made on the
+schematic stage at commit 020a1f6. Since then the macro simulates the drawn
+stage's extraction with the combiner absorbing its capacitance (eded811),
+and the junction perimeters were corrected (50b55cc). On the circuits of commit 58172f7
 the sweep read psat 11.31 dBm and de_backoff 18.46% at ff_hot_rc_low, and
 psat 11.94 dBm (a new miss) with de_backoff 20.18% at ss_hot_rc_low, and
 the quiescent bench read 26.56 mA at tt_rc_low (``signoff sim
