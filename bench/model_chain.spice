@@ -1,10 +1,12 @@
 drive chain under drive: splitter, drivers and stages into tuned resistive drain loads, one settled transient a level
 .include bench/supplies.spice
 .include bench/source.spice
-.param pav_dbm=0 tone_delay=0 tsettle=150n tcheck=20n
+.param pav_dbm=0 tone_delay=0 tsettle=250n tcheck=100n
 .param held=0
+* The class-C aux current follows vga, which still moves by 0.7 mV between 150 and 250 ns of drive
+* at ss_cold, so the chain settles 250 ns, 100 ns longer than the macro.
 .csparam tstop={tsettle + tcheck}
-.csparam tkeep={tsettle}
+.csparam tkeep={tsettle - 6n}
 
 * static enable behind 100 ohm
 ven en_s 0 {vdd}

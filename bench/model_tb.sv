@@ -59,6 +59,24 @@ module model_tb;
     $fclose(results);
   endtask
 
+  // static response of the qam drive, 0 to the clipped peak
+  real table_amplitude [0:TABLE], table_re [0:TABLE], table_im [0:TABLE], table_current [0:TABLE];
+
+  // response at a position on the table, linear between its points
+  task automatic interpolate(input real position, output real gain_re, output real gain_im,
+                             output real current);
+    integer index;
+    real weight;
+
+    index = $rtoi(position);
+    if (index >= TABLE)
+      index = TABLE - 1;
+    weight = position - index;
+    gain_re = table_re[index] + weight * (table_re[index + 1] - table_re[index]);
+    gain_im = table_im[index] + weight * (table_im[index + 1] - table_im[index]);
+    current = table_current[index] + weight * (table_current[index + 1] - table_current[index]);
+  endtask
+
   // root-raised-cosine tap at t symbols
   function automatic real rrc(input real t);
     real b;
@@ -76,11 +94,10 @@ module model_tb;
                      input string figures_path, input string envelope_path);
     real symbol_re [], symbol_im [];
     real signal_re [], signal_im [], magnitude [];
-    real table_amplitude [0:TABLE], table_re [0:TABLE], table_im [0:TABLE], table_current [0:TABLE];
-    real tap, mean, peak, low, high, clip, papr, top, scale, average, position;
-    real output_re, output_im, current, pout_sum, supply_sum, amplitude, weight, gain_re, gain_im;
+    real tap, mean, peak, low, high, clip, papr, top, scale, average;
+    real output_re, output_im, current, pout_sum, supply_sum, amplitude, gain_re, gain_im;
     real lower, upper, papr_measured;
-    integer samples, first, last, n, k, pass, state, figures, envelope, index;
+    integer samples, first, last, n, k, pass, state, figures, envelope;
 
     state = seed;
     symbol_re = new[symbols];
@@ -158,13 +175,7 @@ module model_tb;
       scale = $pow(10.0, (lower + upper) / 40.0);
       pout_sum = 0.0;
       for (n = first; n < last; n = n + 1) begin
-        position = scale * magnitude[n] / top * TABLE;
-        index = $rtoi(position);
-        if (index >= TABLE)
-          index = TABLE - 1;
-        weight = position - index;
-        gain_re = table_re[index] + weight * (table_re[index + 1] - table_re[index]);
-        gain_im = table_im[index] + weight * (table_im[index + 1] - table_im[index]);
+        interpolate(scale * magnitude[n] / top * TABLE, gain_re, gain_im, current);
         pout_sum = pout_sum + (gain_re * gain_re + gain_im * gain_im) / 100.0;
       end
       average = pout_sum / (last - first);
@@ -188,14 +199,7 @@ module model_tb;
     supply_sum = 0.0;
     mean = 0.0;
     for (n = first; n < last; n = n + 1) begin
-      position = scale * magnitude[n] / top * TABLE;
-      index = $rtoi(position);
-      if (index >= TABLE)
-        index = TABLE - 1;
-      weight = position - index;
-      gain_re = table_re[index] + weight * (table_re[index + 1] - table_re[index]);
-      gain_im = table_im[index] + weight * (table_im[index + 1] - table_im[index]);
-      current = table_current[index] + weight * (table_current[index + 1] - table_current[index]);
+      interpolate(scale * magnitude[n] / top * TABLE, gain_re, gain_im, current);
       pout_sum = pout_sum + (gain_re * gain_re + gain_im * gain_im) / 100.0;
       supply_sum = supply_sum + vpa * current;
       mean = mean + (scale * magnitude[n]) ** 2 / (8.0 * SOURCE_OHM);

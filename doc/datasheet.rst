@@ -272,9 +272,11 @@ drv_en only steers the driver current from the dummy pairs to the input
 pairs on the same loads, so the stage gates see almost no step when it
 rises. When en falls, the sequencer clears bias_en, drv_en and ready at
 once, without a clock edge. The bias generator's switch on vcas is 25 times
-the gate switches, so vcas falls within about 1 ns, well ahead of the stage
-gates behind their feeds. The vpa current peaks at 12.1 mA as en falls, against
-3.4 mA settled (same run).
+the gate switches, so vcas falls to 10% within 1.5 ns of en, while the main
+gates take 58 ns behind their feeds (a hand run of the wake deck with added
+measures, tt, commit 58172f7). The vpa current peaks at 12.1 mA as en falls,
+against 3.4 mA settled (wake bench at tt in the ``.ci/run`` of commit
+c596726).
 
 .. figure:: wake.png
 
@@ -343,14 +345,17 @@ psat.
      - 0.65 dB, missed
      - 30.9%
 
-A longer QAM run of the model at tt (20000 symbols, ``make model-acpr``)
-gives -32.2 dBc of adjacent-channel power at the output.
+A longer QAM run of the model at tt (20000 symbols, ``make model-acpr`` on
+the model of a hand run of the bench at tt, files of commit 6742bb9) gives
+-32.2 dBc of adjacent-channel power at the output.
 
 Open items
 ----------
 
 The rows below stand on the pending list with their best figures and the
-attempts made. They are printed as unmet.
+attempts made. They are printed as unmet. The figures in this section are
+from the ``.ci/run`` of commit c596726, except those of the crossed corners,
+which are hand runs named in ``doc/crossed_corners.rst``.
 
 - ``load_ratio``: the main stage's large-signal load changes by 1.14 at tt
   against at least 1.5, because the auxiliary stage already carries current

@@ -149,7 +149,7 @@ the drawn stage included. ``meas/model_fit.tcl`` holds the fits, tested by
    * - MAIN_SWING_V, MAIN_SMOOTHNESS, MAIN_CLIP_DEG, AUX_SWING_V,
        AUX_SMOOTHNESS, AUX_CLIP_DEG
      - bench/model_chain.spice: splitter, drivers and stages from the 50 ohm
-       source at eight levels (-26 to 14 dBm), settled as in the sweep, each
+       source at eight levels (-26 to 14 dBm), read after 250 ns, each
        drain side into a tank tuned with the stage's own capacitance and a
        resistor near its load in the macro (main 90 ohm, aux 60 ohm)
      - limiter R fitted to the gate amplitudes with the ac gain held, and
@@ -174,6 +174,16 @@ the drawn stage included. ``meas/model_fit.tcl`` holds the fits, tested by
      - mean gate level before drv_en, and a first-order rise through its 50%
        point and the time it stays within 2%; the driver from its input pair
        current
+
+The drive chain repeats the macro's wiring of the splitter, drivers and
+stages, so the bench fails when its gate gain at the smallest level differs
+from the macro's ac gain by more than 0.5 dB (``model.chain_match_db``).
+Every macro and chain run is also read again 100 ns earlier, and
+``model.settle_db`` gives the largest change of output power, gate amplitude
+or stage current (above 1 mA) in dB, held to 0.05 dB by the project's row
+model_settled. The chain needs 250 ns, because the class-C aux current
+follows vga, which moves by 0.7 mV between 150 and 250 ns of drive at
+ss_cold (0.066 dB of aux current at 150 ns).
 
 The main gate overshoots by about 7% before it settles, so TAU_GM_NS is set
 by the 2% point rather than the rise, to keep the time to settle right.
@@ -288,7 +298,8 @@ Records
 ``make model-amam`` and ``make model-acpr`` (``mk/model.mk``) use the model
 that the bench fitted at MODEL_CORNER (tt by default), running the bench
 first when its run folder holds none. Both were run once at tt on the model
-of the tt run above, with MODEL_DIR pointed at that run's folder.
+of the hand run at tt on the files of commit 6742bb9 (the run whose fit gives
+the defaults), with MODEL_DIR pointed at that run's folder.
 
 .. list-table:: ``make model-amam``, tt, 0.1 dB steps from -38 to 20 dBm
    :header-rows: 1

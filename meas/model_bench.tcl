@@ -86,6 +86,16 @@ proc simulate {name {levels {}} {run {}} {overrides {}}} {
     return $log
 }
 
+# change in dB of a fundamental between its window and the same window 100 ns earlier
+proc settle_db {data name} {
+    lassign [meas::fundamental $data $name] late
+    lassign [meas::fundamental [meas::earlier $data 100e-9] $name] early
+    if {$early <= 0} {
+        model::fail "[dict get $data file]: no $name 100 ns before the end"
+    }
+    expr {20 * log10($late / $early)}
+}
+
 # output power, supply current and phase of each macro level
 proc macro_levels {levels} {
     global directory
@@ -99,7 +109,7 @@ proc macro_levels {levels} {
         lassign [meas::fundamental $data vin] input_amplitude input_phase
         set pout [meas::dbm [meas::power $amplitude 50.0]]
         lappend rows [dict create pav $level pout $pout ipa [meas::mean $data ipa] \
-            phase [meas::wrap [expr {$phase - $input_phase}]]]
+            phase [meas::wrap [expr {$phase - $input_phase}]] settle [settle_db $data vout]]
         file rename -force [file join $directory macro_$index.txt] [file join $directory macro_[format %.3f $level].txt]
         incr index
     }
@@ -121,7 +131,9 @@ proc chain_levels {levels output_capacitance held} {
         set data [meas::read_data $path]
         lassign [meas::fundamental $data vin] source source_phase
         set row [dict create pav $level source $source]
+        set settle {}
         foreach side {main aux} {
+            lappend settle [settle_db $data gate_$side]
             lassign [meas::fundamental $data gate_$side] gate gate_phase
             lassign [meas::fundamental $data drain_$side] drain drain_phase
             lassign [meas::fundamental $data ${side}_p] pin pin_phase
@@ -137,7 +149,11 @@ proc chain_levels {levels output_capacitance held} {
             dict set row ${side}_drain [list $drain [meas::wrap [expr {$drain_phase - $gate_phase}]]]
             dict set row ${side}_drain_dc [meas::mean $data drain_$side]
             dict set row ${side}_bias [meas::mean $data bias_$side]
+            if {[dict get $row ${side}_current] >= 1e-3} {
+                lappend settle [settle_db $data ${side}_p]
+            }
         }
+        dict set row settle [tcl::mathfunc::max {*}[lmap value $settle {expr {abs($value)}}]]
         lappend rows $row
         file rename -force $path [file join $directory ${run}_[format %.3f $level].txt]
         incr index
@@ -218,6 +234,21 @@ proc main {} {
     set output_capacitance [dict create main [dict get $bias cout_main_side_f] aux [dict get $bias cout_aux_side_f]]
     set chain [chain_levels $chain_levels $output_capacitance 0]
     set held [chain_levels $chain_levels $output_capacitance 1]
+    # The drive chain repeats the macro's wiring of its blocks, so its gate gain at the smallest level
+    # must agree with the macro's own ac gain, or the chain no longer stands for the macro.
+    set chain_match 0.0
+    foreach side {main aux} {
+        set gain [expr {[dict get $drive split_${side}_mag] * [dict get $drive driver_${side}_mag]}]
+        foreach rows [list $chain $held] {
+            set first [lindex [lsort -command by_drive $rows] 0]
+            set match [expr {20 * log10([dict get $first ${side}_gate] / [dict get $first source] / $gain)}]
+            set chain_match [expr {max($chain_match, abs($match))}]
+        }
+    }
+    if {$chain_match > 0.5} {
+        model::fail "the drive chain's small-signal gate gain differs from the macro's by [format %.2f $chain_match] dB"
+    }
+
     set branch [dict create]
     foreach side {main aux} {
         set gain [expr {[dict get $drive split_${side}_mag] * [dict get $drive driver_${side}_mag]}]
@@ -407,7 +438,9 @@ proc main {} {
         fit_tau_gm_ns [dict get $parameters TAU_GM_NS] \
         fit_tau_ga_ns [dict get $parameters TAU_GA_NS] \
         fit_tau_drv_ns [dict get $parameters TAU_DRV_NS] \
-        fit_stage_rms [dict get $law rms]]
+        fit_stage_rms [dict get $law rms] \
+        chain_match_db $chain_match \
+        settle_db [tcl::mathfunc::max {*}[lmap row [concat $macro $exact $chain $held] {expr {abs([dict get $row settle])}}]]]
     dict for {name value} $figures {
         puts "$name = [format %.6g $value]"
     }

@@ -337,11 +337,9 @@ proc model::quadratic {x y} {
 # Scale and turn of a stage's gate drive under drive. At each level the gate amplitude is scaled until the
 # dc law's fundamental, with the drain swinging as measured, equals the side current measured at 900 MHz,
 # and the turn is what the measured current leads the law's. Levels whose current is below least are left
-# out, because a class-C stage at rest gives a ratio of two small numbers, and so are levels whose drain
-# swings below floor, where the dc law's knee stands in for the cascode and the scale reads the knee's error.
-# vds is one drain voltage or one a level, and drains holds each level's drain amplitude and its phase
-# against the gate, or is empty.
-proc model::stage_drive {law bias vds amplitudes currents turns {least 1e-3} {drains {}} {floor 0.0}} {
+# out, because a class-C stage at rest gives a ratio of two small numbers. vds is one drain voltage or one
+# a level, and drains holds each level's drain amplitude and its phase against the gate, or is empty.
+proc model::stage_drive {law bias vds amplitudes currents turns {least 1e-3} {drains {}}} {
     set count [llength $amplitudes]
     if {[llength $currents] != $count || [llength $turns] != $count} {
         fail "stage drive: $count amplitudes, [llength $currents] currents, [llength $turns] turns"
@@ -366,7 +364,7 @@ proc model::stage_drive {law bias vds amplitudes currents turns {least 1e-3} {dr
             fail "stage drive: drain swing '$drain' is not an amplitude and a phase"
         }
         lassign $drain swing drain_deg
-        if {$current < $least || $supply - $swing < $floor} continue
+        if {$current < $least} continue
         set low 0.0
         set high [expr {4.0 * $amplitude}]
         if {[quasi_static $law $bias $high $supply $swing $drain_deg] < $current} {

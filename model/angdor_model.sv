@@ -262,7 +262,6 @@ module angdor_model #(
   // output phasor and vpa current for one source phasor at the present bias and drive
   task automatic respond(input real supply, input real drive_re, input real drive_im,
                          output real output_re, output real output_im, output real current);
-    real norm;
     logic converged;
 
     main_branch.gate(drive_re, drive_im, drive, gate_main_re, gate_main_im);
@@ -287,7 +286,6 @@ module angdor_model #(
       state[i] = point[i];
 
     scale = 1.0;
-    evaluate_point(supply, norm);
     residual(supply, point[0], point[1], point[2], point[3], point[4], point[5],
              error[0], error[1], error[2], error[3], error[4], error[5], output_re, output_im);
     current = 2.0 * (point[4] + point[5]);
