@@ -150,3 +150,10 @@ compression from the small-signal gain, and the class-AB main expands by
 about 5 dB before it compresses (gain 5.1 dB at -32 dBm, 10.5 dB near the
 back-off point at ss_hot), so the psat drive lies 8 dB into the drivers'
 compression. ``doc/failures.rst`` records the attempts.
+
+After the stage was drawn, the splitter's capacitors went from 1.35 to
+1.40 pF to hold psat at ss with low resistors and capacitors. The whole
+sign-off run of commit c596726 read 10.20 dB of gain_backoff, 20.90%
+de_backoff and 14.21 dBm psat at ss_hot with them; the table above was made
+with 1.35 pF (``doc/failures.rst``, Crossed corners with low resistors and
+capacitors).
