@@ -197,7 +197,7 @@ The Source column says which netlist a figure comes from:
 - *RTL* and *routed layout*: the sequencer in Icarus and after the OpenROAD
   flow.
 
-The present tables come from the ``.ci/run`` of commit c596726, which ran
+The present tables come from the ``.ci/run`` of commit 4c9f805, which ran
 ``signoff run signoff/angdor.toml`` whole, with ten mismatch samples at tt.
 
 .. include:: datasheet_table.rst
@@ -214,13 +214,13 @@ reference.
 
    Output power, power gain and drain efficiency against available input
    power at tt (vpa 1.8 V), with the aux-off reference. Run: the sweep at
-   tt in the ``.ci/run`` of commit c596726.
+   tt in the ``.ci/run`` of commit 4c9f805.
 
 .. figure:: sweep_ss_hot.png
 
    The same at ss_hot (vpa 1.6 V, vdd 1.62 V, 105 C), the corner with the
    least back-off efficiency and gain. Run: the sweep at ss_hot in the
-   ``.ci/run`` of commit c596726.
+   ``.ci/run`` of commit 4c9f805.
 
 The main stage's load is the real part of its differential drain voltage
 over its drain current at 900 MHz. With the auxiliary stage off it stays
@@ -247,7 +247,7 @@ Wake-up and power-down
 The sequencer synchronises en to clk and counts clk from there. At tt with
 the kit's buffers at transistor level, the wake bench gives the times below,
 counted from en rising at 101 ns (wake bench at tt in the ``.ci/run`` of
-commit c596726).
+commit 4c9f805).
 
 .. list-table::
    :header-rows: 1
@@ -276,14 +276,14 @@ the gate switches, so vcas falls to 10% within 1.5 ns of en, while the main
 gates take 58 ns behind their feeds (a hand run of the wake deck with added
 measures, tt, commit 58172f7). The vpa current peaks at 12.1 mA as en falls,
 against 3.4 mA settled (wake bench at tt in the ``.ci/run`` of commit
-c596726).
+4c9f805).
 
 .. figure:: wake.png
 
    en, bias_en, drv_en and ready (top) and the gate biases vgm and vga
    (bottom) from power-down to ready and back, at tt. en rises at 100 ns and
    falls at 3 us. Run: the wake bench at tt in the ``.ci/run`` of commit
-   c596726.
+   4c9f805.
 
 In this run vgm settles at 0.641 V and vga at 0.519 V. Note that vga
 overshoots to about 1.27 V some 110 ns after bias_en while the bias starts
@@ -301,7 +301,7 @@ The output stage is drawn once, in Magic, and placed twice (main and
 auxiliary). Its GDS bounding box is 106.98 um by 61.0 um (6525.8 um²), read
 with KLayout from ``build/layout/stage.gds`` as built by ``make all`` on
 commit 3045edb, and signoff printed the same 6525.8 um² in the ``.ci/run``
-of commit c596726. The coils of the combiner stay lumped models outside the
+of commit 4c9f805. The coils of the combiner stay lumped models outside the
 drawn core, and the splitter, drivers, bias, decoupling capacitors and the
 combiner's capacitors are not drawn yet, so the macro has no area figure.
 The stage has a sign-off of its own (``signoff/stage.toml``, with DRC, LVS
@@ -326,7 +326,7 @@ saturation with the macro's at the same corner, and drives it with a seeded
 10 MSym/s 64-QAM signal of 5.8 dB PAPR at an average output 5.8 dB below its
 psat.
 
-.. list-table:: Model rows, ``.ci/run`` of commit c596726
+.. list-table:: Model rows, ``.ci/run`` of commit 4c9f805
    :header-rows: 1
 
    * - Corner
@@ -354,7 +354,7 @@ Open items
 
 The rows below stand on the pending list with their best figures and the
 attempts made. They are printed as unmet. The figures in this section are
-from the ``.ci/run`` of commit c596726, except those of the crossed corners,
+from the ``.ci/run`` of commit 4c9f805, except those of the crossed corners,
 which are hand runs named in ``doc/crossed_corners.rst``.
 
 - ``load_ratio``: the main stage's large-signal load changes by 1.14 at tt

@@ -463,7 +463,7 @@ Drive chain read before the aux bias settled
 With the model bench's runs read again 100 ns earlier, the drive chain's aux
 current at ss_cold moved by 0.066 dB between 150 and 250 ns of drive (row
 model_settled, at most 0.05 dB; hand run ``signoff sim signoff/angdor.toml
-model --corner ss_cold`` on the files that brought the row). The class-C
-aux current follows vga, which rose by 0.7 mV over those 100 ns. The chain
-now settles for 250 ns, and the same run reads 0.020 dB at ss_cold and
-0.031 dB at ss_hot.
+model --corner ss_cold`` on the files of commit 040fbcf with the chain
+settled 150 ns). The class-C aux current follows vga, which rose by 0.7 mV
+over those 100 ns. The chain now settles for 250 ns, and the ``.ci/run`` of
+commit 4c9f805 reads 0.020 dB at ss_cold and 0.031 dB at ss_hot.

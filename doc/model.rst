@@ -240,7 +240,7 @@ model's, and prints ``model.error_db``, the larger of the two differences of
 output power. The row model_agreement holds it to 0.5 dB. The macro runs at
 each corner's own vpa, so psat here is not the psat row's figure at 1.6 V.
 
-.. list-table:: ``signoff run signoff/angdor.toml`` in the ``.ci/run`` of commit c596726
+.. list-table:: ``signoff run signoff/angdor.toml`` in the ``.ci/run`` of commit 4c9f805
    :header-rows: 1
 
    * - Corner
@@ -249,30 +249,35 @@ each corner's own vpa, so psat here is not the psat row's figure at 1.6 V.
      - small-signal gain, model and macro
      - model de at back-off
      - qam_de_pct
+     - chain_match_db, settle_db
    * - tt
      - 0.03 dB
-     - 16.48, 16.58 dBm
+     - 16.49, 16.58 dBm
      - 9.62, 9.41 dB
      - 31.1%
      - 31.2%
+     - 0.13, 0.007 dB
    * - ss_hot
      - 0.41 dB
-     - 14.22, 14.21 dBm
-     - 5.55, 5.33 dB
+     - 14.24, 14.21 dBm
+     - 5.54, 5.33 dB
      - 25.1%
      - 26.6%
+     - 0.15, 0.031 dB
    * - ss_cold
      - 0.40 dB
-     - 15.74, 15.76 dBm
+     - 15.75, 15.76 dBm
      - 6.33, 6.00 dB
-     - 29.0%
+     - 29.1%
      - 31.1%
+     - 0.12, 0.020 dB
    * - ff_cold
      - 0.65 dB (missed)
      - 19.52, 19.68 dBm
      - 14.82, 14.74 dB
      - 31.2%
      - 30.9%
+     - 0.03, 0.002 dB
 
 The model meets psat within 0.2 dB and the small-signal gain within
 0.34 dB at every corner. At back-off it reads 0.4 dB high at the slow

@@ -12,7 +12,14 @@ time.
      - Wall
      - CPU
    * - Whole CI (``.ci/run`` in a fresh clone with an empty HOME, commit
-       c596726, nothing else running), with the model and the sequencer's
+       4c9f805, nothing else running), with the model bench's settling
+       check and its drive chain settled 250 ns
+     - 13 min 53 s
+     - 81 min
+   * - of which ``signoff run signoff/angdor.toml``, rows
+     - 11 min 39 s
+     -
+   * - Whole CI, commit c596726, with the model and the sequencer's
        benches
      - 12 min 50 s
      - 79 min
@@ -70,4 +77,4 @@ Magic's own netlist of the same extraction, with every finger as a device and
 The CI run above (``/usr/bin/time -v bash .ci/run``) also checked its Debian
 packages, built the sequencer, the layout and the lumped netlist, and passed
 ``make test``. The figures of ``README.md`` and of the datasheet are from the
-last run, of commit c596726.
+last run, of commit 4c9f805.

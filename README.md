@@ -55,7 +55,7 @@ table and plots from a sign-off run's folder (`build/signoff/angdor` unless
 `DATASHEET_RUN` names another).
 
 The figures below were printed by `signoff run signoff/angdor.toml` in the
-`.ci/run` of commit c596726 recorded in `doc/runtime.rst`, and the table was
+`.ci/run` of commit 4c9f805 recorded in `doc/runtime.rst`, and the table was
 written from that run's `spec/values.csv` by `make results`. The output stage
 in every row is the drawn one, simulated from the lumped netlist of its RC
 extraction (`doc/layout.rst`); signoff labels the rows "schematic" because
