@@ -25,6 +25,7 @@ xdut rfip rfin rfout vpa vdd 0 en en angdor
 + @c.xdut.xcomb.xce1.c1[i] @c.xdut.xcomb.xce2.c1[i]
 + @m.xdut.xdrvm.xmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[id]
++ xdut.xdrvm.dp xdut.xdrvm.dn xdut.xdrva.dp xdut.xdrva.dn
 
 .control
 set num_threads=1
@@ -67,8 +68,12 @@ while index < length(levels)
   let idrv_main_n = @m.xdut.xdrvm.xmn.msky130_fd_pr__nfet_01v8[id]
   let idrv_aux_p = @m.xdut.xdrva.xmp.msky130_fd_pr__nfet_01v8[id]
   let idrv_aux_n = @m.xdut.xdrva.xmn.msky130_fd_pr__nfet_01v8[id]
-  linearize vin vout ipa vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
-  wrdata {$kind}_{$&index}.txt vin vout ipa vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n
+  let vdrv_main_dp = v(xdut.xdrvm.dp)
+  let vdrv_main_dn = v(xdut.xdrvm.dn)
+  let vdrv_aux_dp = v(xdut.xdrva.dp)
+  let vdrv_aux_dn = v(xdut.xdrva.dn)
+  linearize vin vout ipa vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n vdrv_main_dp vdrv_main_dn vdrv_aux_dp vdrv_aux_dn
+  wrdata {$kind}_{$&index}.txt vin vout ipa vgm_d vga_d vdm_d vda_d idm_d ida_d bias_vgm bias_vga bias_vcas bias_gm bias_ga idrv_main_p idrv_main_n idrv_aux_p idrv_aux_n vdrv_main_dp vdrv_main_dn vdrv_aux_dp vdrv_aux_dn
   echo "$kind $&index $&level $&vpa_supply $&check_ns" >> levels.txt
   setplot const
   let index = index + 1

@@ -6,6 +6,7 @@ set cycles 5
 set load 50.0
 set backoff 6.0
 set ampm_span 10.0
+set drain_columns {vdrv_main_dp vdrv_main_dn vdrv_aux_dp vdrv_aux_dn}
 
 proc note {message} {
     puts stderr "sweep: $message"
@@ -66,7 +67,7 @@ proc window_power {data cycles vpa} {
 }
 
 proc level_figures {path pav vpa check_ns} {
-    global cycles load
+    global cycles load drain_columns
     set data [meas::read_data $path]
     set figures [dict create pav $pav vpa $vpa]
 
@@ -105,7 +106,7 @@ proc level_figures {path pav vpa check_ns} {
         : ""}]
     dict set figures lag_deg [meas::wrap [expr {[dict get $figures idm_d phase] - [dict get $figures ida_d phase]}]]
 
-    # bias levels and driver currents
+    # bias levels, driver currents and driver drains
     set bias [dict create]
     foreach name [meas::columns_like $data bias_*] {
         dict set bias $name [meas::mean $data $name $cycles]
@@ -113,10 +114,19 @@ proc level_figures {path pav vpa check_ns} {
     dict set figures bias $bias
     set drivers [dict create]
     foreach name [meas::columns_like $data idrv_*] {
-        dict set drivers $name [dict create \
-            least [meas::minimum $data $name $cycles] mean [meas::mean $data $name $cycles]]
+        dict set drivers $name [dict create least [meas::minimum $data $name $cycles] \
+            most [meas::maximum $data $name $cycles] mean [meas::mean $data $name $cycles]]
     }
     dict set figures drivers $drivers
+    set drains [dict create]
+    foreach name [meas::columns_like $data vdrv_*] {
+        if {$name ni $drain_columns} {
+            meas::fail "$path: column $name is none of $drain_columns"
+        }
+        dict set drains $name [dict create \
+            least [meas::minimum $data $name $cycles] mean [meas::mean $data $name $cycles]]
+    }
+    dict set figures drains $drains
     return $figures
 }
 
@@ -176,7 +186,7 @@ proc table_lines {rows} {
 }
 
 proc main {} {
-    global backoff ampm_span
+    global backoff ampm_span drain_columns
     set directory [meas::run_folder]
     set levels [read_levels [file join $directory levels.txt]]
 
@@ -233,6 +243,14 @@ proc main {} {
             ? [dict get $figures rload_main_backoff_ohm] / [dict get $figures rload_main_sat_ohm] : ""}
     }
 
+    # Gain expansion over the small-signal gain. The lowest level counts too, so a gain
+    # that only falls reads exactly 0 and noise never prints a negative expansion.
+    set expansion 0.0
+    foreach gain $gains {
+        set expansion [expr {max($expansion, $gain - [dict get $figures gain_ss_db])}]
+    }
+    dict set figures gain_expansion_db $expansion
+
     # bias sag at the psat drive against the lowest level
     set quiet [dict get [lindex $dut 0] bias]
     set worst 0.0
@@ -247,7 +265,7 @@ proc main {} {
         note "bias_sag_mv not printed: no bias_* columns"
     }
 
-    # least driver current at the level nearest the psat drive, against its quiescent mean
+    # driver currents at the level nearest the psat drive, against their quiescent means
     set nearest 0
     set drive [dict get $sat pin_dbm]
     for {set k 1} {$k < [llength $pav]} {incr k} {
@@ -258,20 +276,51 @@ proc main {} {
     set quiet [dict get [lindex $dut 0] drivers]
     set loud [dict get [lindex $dut $nearest] drivers]
     if {[dict size $quiet] == 0} {
-        note "idrv_min_sat_ma not printed: no idrv_* columns"
+        note "idrv_min_sat_ma, idrv_min_ratio and idrv_max_ratio not printed: no idrv_* columns"
     } else {
         set least {}
         set ratios {}
+        set peaks {}
         dict for {name quiescent} $quiet {
             set mean [dict get $quiescent mean]
             if {$mean <= 0} {
                 meas::fail "driver $name carries no quiescent current"
             }
+            if {![dict exists $loud $name]} {
+                meas::fail "dut level [dict get [lindex $dut $nearest] index] near the psat drive has no column $name"
+            }
             lappend least [dict get $loud $name least]
             lappend ratios [expr {[dict get $loud $name least] / $mean}]
+            lappend peaks [expr {[dict get $loud $name most] / $mean}]
         }
         dict set figures idrv_min_sat_ma [expr {1e3 * [tcl::mathfunc::min {*}$least]}]
         dict set figures idrv_min_ratio [tcl::mathfunc::min {*}$ratios]
+        dict set figures idrv_max_ratio [tcl::mathfunc::max {*}$peaks]
+    }
+
+    # Driver drains at the same level and at the lowest. A run without drain columns still
+    # prints the other figures, but a partial set fails, because one drain alone would
+    # misstate its driver's level.
+    set quiet [dict get [lindex $dut 0] drains]
+    set loud [dict get [lindex $dut $nearest] drains]
+    if {[dict size $quiet] == 0 && [dict size $loud] == 0} {
+        note "vdrv_* figures not printed: no vdrv_* columns"
+    } else {
+        foreach row [list [lindex $dut 0] [lindex $dut $nearest]] {
+            set names [dict keys [dict get $row drains]]
+            if {[lsort $names] ne [lsort $drain_columns]} {
+                meas::fail "dut level [dict get $row index] has drain columns {$names}, not {$drain_columns}"
+            }
+        }
+        foreach driver {main aux} {
+            set names [list vdrv_${driver}_dp vdrv_${driver}_dn]
+            set dc [lmap name $names {dict get $loud $name mean}]
+            set dc_quiet [lmap name $names {dict get $quiet $name mean}]
+            set least [lmap name $names {dict get $loud $name least}]
+            dict set figures vdrv_dc_${driver}_v [expr {([lindex $dc 0] + [lindex $dc 1]) / 2}]
+            dict set figures vdrv_dc_${driver}_quiet_v [expr {([lindex $dc_quiet 0] + [lindex $dc_quiet 1]) / 2}]
+            dict set figures vdrv_min_${driver}_v [tcl::mathfunc::min {*}$least]
+        }
     }
 
     # aux-off reference

@@ -286,6 +286,15 @@ proc meas::minimum {data name {cycles 5} {frequency {}}} {
     return [tcl::mathfunc::min {*}$values]
 }
 
+proc meas::maximum {data name {cycles 5} {frequency {}}} {
+    variable f0
+    if {$frequency eq ""} {
+        set frequency $f0
+    }
+    lassign [window $data $name $cycles $frequency] time values
+    return [tcl::mathfunc::max {*}$values]
+}
+
 # the same data cut off the given time before its last sample, for a settling check
 proc meas::earlier {data seconds} {
     if {![string is double -strict $seconds] || $seconds <= 0} {

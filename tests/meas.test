@@ -141,6 +141,11 @@ test minimum-1 {least value over the window} -body {
     meas::minimum $data idrv 2
 } -match near -result 0.002
 
+test maximum-1 {largest value over the window} -body {
+    set data [meas::read_data [tone_file max1.txt {idrv {0.006 0.004 0.0}} 4 [expr {1 / (900e6 * 100)}]]]
+    meas::maximum $data idrv 2
+} -match near -result 0.010
+
 # power and gain
 
 test power-1 {amplitude into a resistance} -body {

@@ -20,17 +20,21 @@ set ref_table {
 }
 
 # Indices run against the drive so that sorting by index would be caught. The
-# level nearest the psat drive (0 dBm) has the idrv minimum of 2.5 mA against a
-# 6 mA mean at the lowest level. vcas sags 7 mV and vgm rises 4 mV at psat,
-# interpolated two thirds of the way from -2 to 0 dBm.
+# level nearest the psat drive (0 dBm) has the idrv minimum of 2.5 mA and peak of
+# 9.5 mA against a 6 mA mean at the lowest level. vcas sags 7 mV and vgm rises
+# 4 mV at psat, interpolated two thirds of the way from -2 to 0 dBm. At that level
+# the main driver's drains average 1.35 V and its dn side dips lowest (0.6 V),
+# and the aux driver's average 1.25 V with its dp side lowest (0.4 V).
 set idrv {
     1 {idrv {idrv_main_p 0.0004 idrv_aux_n 0.0003}}
-    2 {idrv {idrv_main_p 0.004 idrv_aux_n 0.0025} bias {bias_vcas 1.491 bias_vgm 0.654}}
+    2 {idrv {idrv_main_p 0.004 idrv_aux_n 0.0025} bias {bias_vcas 1.491 bias_vgm 0.654}
+       vdrv {vdrv_main_dp {1.40 0.50} vdrv_main_dn {1.30 0.70} vdrv_aux_dp {1.20 0.80} vdrv_aux_dn {1.30 0.60}}}
     3 {idrv {idrv_main_p 0.001 idrv_aux_n 0.0045} bias {bias_vcas 1.497 bias_vgm 0.654}}
     4 {idrv {idrv_main_p 0.005 idrv_aux_n 0.005}}
     5 {idrv {idrv_main_p 0.005 idrv_aux_n 0.005}}
     6 {idrv {idrv_main_p 0.005 idrv_aux_n 0.005}}
-    7 {idrv {idrv_main_p 0.0059 idrv_aux_n 0.0058}}
+    7 {idrv {idrv_main_p 0.0059 idrv_aux_n 0.0058}
+       vdrv {vdrv_main_dp {1.26 0.02} vdrv_main_dn {1.22 0.02} vdrv_aux_dp {1.08 0.02} vdrv_aux_dn {1.14 0.02}}}
 }
 set dut_levels [synthetic::levels dut 1 [lreverse $dut_table] $idrv]
 set ref_levels [synthetic::levels ref 11 $ref_table]
@@ -78,8 +82,10 @@ set expected [dict create \
     rload_main_sat_ohm [between [rload $dut_table 4] [rload $dut_table 5] $sat_fraction] \
     device_eff_backoff_pct [between $device_1 $device_2 $backoff_fraction] \
     passive_eff_backoff_pct [between $passive_1 $passive_2 $backoff_fraction] \
-    idrv_min_sat_ma 2.5 idrv_min_ratio [expr {2.5 / 6.0}] \
-    gain_step_db 0.2 \
+    idrv_min_sat_ma 2.5 idrv_min_ratio [expr {2.5 / 6.0}] idrv_max_ratio [expr {9.5 / 6.0}] \
+    vdrv_dc_main_v 1.35 vdrv_dc_aux_v 1.25 vdrv_dc_main_quiet_v 1.24 vdrv_dc_aux_quiet_v 1.11 \
+    vdrv_min_main_v 0.6 vdrv_min_aux_v 0.4 \
+    gain_step_db 0.2 gain_expansion_db 0.2 \
     load_ratio [expr {[between [rload $dut_table 1] [rload $dut_table 2] $backoff_fraction] / [between [rload $dut_table 4] [rload $dut_table 5] $sat_fraction]}] \
     sag_vcas_mv -7.0 sag_vgm_mv 4.0 bias_sag_mv 7.0 \
     de_backoff_ref_pct $de_ref \
@@ -175,6 +181,29 @@ proc rewrite {path map} {
     close $channel
 }
 
+proc drop_columns {path pattern} {
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    set keep [lsearch -all -not -glob [lindex $lines 0] $pattern]
+    set channel [open $path w]
+    foreach line $lines {
+        puts $channel [join [lmap column $keep {lindex $line $column}]]
+    }
+    close $channel
+}
+
+proc replace_field {path name row text} {
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    set column [lsearch -exact [lindex $lines 0] $name]
+    lset lines $row [lreplace [lindex $lines $row] $column $column $text]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 proc truncate_rows {path keep} {
     set channel [open $path r]
     set lines [split [read -nonewline $channel] \n]
@@ -200,6 +229,11 @@ foreach {name change pattern} {
     bad_supply      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600" "dut 4 -4.000000 0"}} {*not positive}
     bad_check       {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600 6.000" "dut 4 -4.000000 1.600 0"}} {*settling check of 0 ns is not positive}
     long_check      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600 6.000" "dut 4 -4.000000 1.600 20"}} {*nothing 20 ns before the last sample}
+    idrv_one_device {drop_columns [file join $directory dut_2.txt] idrv_aux_n}    {*dut level 2 near the psat drive has no column idrv_aux_n}
+    vdrv_one_drain  {drop_columns [file join $directory dut_2.txt] vdrv_aux_dn}   {*dut level 2 has drain columns*}
+    vdrv_quiet_drain {drop_columns [file join $directory dut_7.txt] vdrv_main_dp} {*dut level 7 has drain columns*}
+    vdrv_bad_name   {rewrite [file join $directory dut_5.txt] {vdrv_main_dn vdrv_mian_dn}} {*column vdrv_mian_dn is none of*}
+    vdrv_garbled    {replace_field [file join $directory dut_2.txt] vdrv_main_dp 3 1.2.5} {*is not a number}
 } {
     test sweep-fault-$name "sweep fails on $name" -body {
         sweep_fault $name $change
@@ -235,6 +269,63 @@ test sweep-8 {an unsettled reference level counts in the settling figure} -body 
     lassign [run_post sweep.tcl $directory] status output errors
     list $status [dict get [figures $output] settle_db]
 } -match close -result {0 0.2}
+
+test sweep-9 {gain expansion is the largest rise over the small-signal gain, and 0 when the gain only falls} -body {
+    set rising [lmap row $dut_table output {4.0 9.2 15.5 18.0 18.0 17.5 18.5} {lreplace $row 1 1 $output}]
+    set falling [lreplace $dut_table 1 1 [lreplace [lindex $dut_table 1] 1 1 8.9]]
+    set result {}
+    foreach name {rising falling} {
+        set directory [file join $scratch sweep_$name]
+        synthetic::sweep_run $directory [synthetic::levels dut 1 [lreverse [set $name]] $idrv]
+        lassign [run_post sweep.tcl $directory] status output errors
+        lappend result $status [dict get [figures $output] gain_expansion_db]
+    }
+    return $result
+} -match close -result {0 2.0 0 0}
+
+test sweep-10 {driver current ratios take each device against its own quiescent mean, in either order} -body {
+    set result {}
+    foreach {quiet loud} {
+        {idrv_main_p {0.0079 0.008} idrv_aux_n {0.0049 0.005}} {idrv_main_p {0.002 0.006} idrv_aux_n {0.003 0.006}}
+        {idrv_main_p {0.0049 0.005} idrv_aux_n {0.0079 0.008}} {idrv_main_p {0.001 0.006} idrv_aux_n {0.002 0.006}}
+    } {
+        set extra $idrv
+        dict set extra 7 idrv $quiet
+        dict set extra 2 idrv $loud
+        set directory [file join $scratch sweep_idrv_[llength $result]]
+        synthetic::sweep_run $directory [synthetic::levels dut 1 [lreverse $dut_table] $extra]
+        lassign [run_post sweep.tcl $directory] status output errors
+        set printed [figures $output]
+        lappend result $status [dict get $printed idrv_max_ratio] [dict get $printed idrv_min_ratio]
+    }
+    return $result
+} -match close -result {0 1.8 0.25 0 2.2 0.2}
+
+test sweep-11 {driver drain figures follow the values when the low sides swap} -body {
+    set extra $idrv
+    dict set extra 2 vdrv {vdrv_main_dp {1.30 0.75} vdrv_main_dn {1.42 0.40} vdrv_aux_dp {1.24 0.30} vdrv_aux_dn {1.18 0.83}}
+    set directory [file join $scratch sweep_vdrv]
+    synthetic::sweep_run $directory [synthetic::levels dut 1 [lreverse $dut_table] $extra]
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status {*}[lmap name {vdrv_min_main_v vdrv_min_aux_v vdrv_dc_main_v vdrv_dc_aux_v} {dict get $printed $name}]
+} -match close -result {0 0.55 0.35 1.36 1.21}
+
+test sweep-12 {a run without driver columns notes the figures it leaves out and prints the rest} -body {
+    set result {}
+    foreach pattern {vdrv_* idrv_*} {
+        set directory [file join $scratch sweep_no_[string range $pattern 0 3]]
+        synthetic::sweep_run $directory [concat $dut_levels $ref_levels]
+        foreach path [glob -directory $directory dut_*.txt ref_*.txt] {
+            drop_columns $path $pattern
+        }
+        lassign [run_post sweep.tcl $directory] status output errors
+        set printed [figures $output]
+        lappend result $status [dict exists $printed psat_dbm] [dict exists $printed idrv_max_ratio] \
+            [dict exists $printed vdrv_min_main_v] [regexp -all {not printed: no [iv]drv_\* columns} $errors]
+    }
+    return $result
+} -result {0 1 1 0 1 0 1 0 1 1}
 
 test sweep-fault-no_compression {sweep that never compresses fails} -body {
     set directory [file join $scratch fault_no_compression]

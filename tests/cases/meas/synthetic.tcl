@@ -87,16 +87,30 @@ proc synthetic::sweep_level {path level {cycles 12} {step 10e-12}} {
         lappend columns [tone $time $value 0.002 45.0]
     }
     if {[dict exists $level idrv]} {
-        foreach {name least} [dict get $level idrv] {
+        foreach {name current} [dict get $level idrv] {
+            lassign $current least mean
+            if {$mean eq ""} {
+                set mean 6e-3
+            }
             lappend names $name
-            lappend columns [tone $time 6e-3 [expr {6e-3 - $least}] 0.0]
+            lappend columns [tone $time $mean [expr {$mean - $least}] 0.0]
         }
+    }
+    set drains [dict create vdrv_main_dp {1.26 0.05} vdrv_main_dn {1.26 0.05} \
+        vdrv_aux_dp {1.12 0.05} vdrv_aux_dn {1.12 0.05}]
+    if {[dict exists $level vdrv]} {
+        set drains [dict merge $drains [dict get $level vdrv]]
+    }
+    dict for {name wave} $drains {
+        lappend names $name
+        lappend columns [tone $time {*}$wave 120.0]
     }
     write_table $path $names $columns
 }
 
 # levels is a list of dicts: kind index pav vpa check pout phase de idm ida lag vgm vga vdm vda theta
-# ?idrv? ?bias? ?early_pout?
+# ?idrv? ?bias? ?vdrv? ?early_pout?; an idrv value is its least current or {least mean},
+# and a vdrv value is {mean amplitude}
 proc synthetic::sweep_run {directory levels} {
     file mkdir $directory
     set channel [open [file join $directory levels.txt] w]
