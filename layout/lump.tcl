@@ -85,6 +85,22 @@ proc group_fingers {devices} {
     return $groups
 }
 
+# Magic joins each finger's gate at the centre of its channel, with half the
+# channel's poly between that node and each contacted end. The gate current is drawn
+# all along the finger, which then acts as R/3 of its channel when fed at one end and
+# R/12 when fed at both, so the centre node reads R/6 high either way and that is
+# taken off. 48.2 ohm a square is the poly sheet resistance of the kit's Magic
+# extraction.
+set poly_sheet 48.2
+
+proc channel_excess {fingers} {
+    set sum 0.0
+    foreach finger $fingers {
+        set sum [expr {$sum + [dict get $finger w] / [dict get $finger l]}]
+    }
+    expr {$::poly_sheet * $sum / 6.0 / [llength $fingers] ** 2}
+}
+
 proc mean_of {voltages fingers terminal} {
     set sum 0.0
     foreach finger $fingers {
@@ -155,8 +171,8 @@ proc solve_wiring {resistors groups half} {
     # a unit current into a net at 0 V: each ohm reads as a volt below the port
     set result [dict create]
     dict set result drain [expr {-[mean_of $voltages $casc drain]}]
-    dict set result gate [expr {-[mean_of $voltages $cs gate]}]
-    dict set result cascode [expr {-[mean_of $voltages $casc gate]}]
+    dict set result gate [expr {-[mean_of $voltages $cs gate] - [channel_excess $cs]}]
+    dict set result cascode [expr {-[mean_of $voltages $casc gate] - [channel_excess $casc]}]
     dict set result ground [expr {-[mean_of $voltages $cs source]}]
     dict set result source [expr {[mean_of $voltages $casc source] - [mean_of $voltages $cs drain]}]
     dict for {name value} $result {
