@@ -40,20 +40,78 @@ proc guard_metal {xc yc half_width half_height} {
         [expr {$xc + $half_width + $w}] [expr {$yc + $half_height + $w}]
 }
 
-# floorplan of one half, the centre line at x = 0
-set xh -28.0
+# sizes from the schematic, so that the drawing follows its width
+proc device_sizes {path name} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] ne $name} continue
+        set sizes [dict create]
+        foreach word [lrange $words 6 end] {
+            lassign [split $word =] key value
+            dict set sizes $key $value
+        }
+        foreach key {nf w l} {
+            if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
+                error "stage: $name in $path has no numeric $key"
+            }
+        }
+        return $sizes
+    }
+    error "stage: no $name in $path"
+}
+
+set cs_sizes [device_sizes circuit/stage.spice xcsp]
+set cas_sizes [device_sizes circuit/stage.spice xcap]
+set cs_nf [dict get $cs_sizes nf]
+if {![string is integer -strict $cs_nf] || $cs_nf < 65 || $cs_nf > 90} {
+    error "stage: xcsp has nf=$cs_nf, and the floorplan is drawn for 65 to 90 fingers"
+}
+if {[dict get $cs_sizes w] != 10 * $cs_nf || [dict get $cs_sizes l] != 0.15} {
+    error "stage: xcsp is not $cs_nf fingers of 10 um by 0.15 um"
+}
+if {[dict get $cas_sizes nf] != 2 * $cs_nf || [dict get $cas_sizes w] != 20 * $cs_nf || [dict get $cas_sizes l] != 0.5} {
+    error "stage: xcap is not [expr {2 * $cs_nf}] fingers of 10 um by 0.5 um"
+}
+
+# cascode in three rows of even finger counts, the spare pairs in the middle row or the outer two
+# A shorter row is drawn in the same generated cell as the longest, with one more
+# dummy at each end, since cells of two lengths give Magic's GDS writer parent and
+# child disagreeing on the thick-oxide marker where their rings meet.
+set share [expr {$cs_nf / 3}]
+set cas_rows [lrepeat 3 [expr {2 * $share}]]
+switch [expr {$cs_nf % 3}] {
+    1 { lset cas_rows 1 [expr {2 * $share + 2}] }
+    2 { lset cas_rows 0 [expr {2 * $share + 2}]; lset cas_rows 2 [expr {2 * $share + 2}] }
+}
+
+# finger pitches and ring offsets as the kit's generator draws them, one dummy at each end of a row
+set cs_pitch 0.48
+set cs_fingers [expr {$cs_nf + 2}]
+set cas_pitch 0.79
+set cas_fingers [expr {[tcl::mathfunc::max {*}$cas_rows] + 2}]
+
+# Three rows of poly contacts at each end of the common-source fingers need the ring
+# 0.72 um further out than the generator puts it.
+set gate_contact_rows 3
+set gate_contact_pitch 0.36
+set gate_contact_span [expr {0.17 + ($gate_contact_rows - 1) * $gate_contact_pitch}]
+set cs_guard_y [expr {0.175 + $gate_contact_span}]
+set cs_ring_x [expr {($cs_fingers - 1) * $cs_pitch / 2.0 + 0.77 / 2.0 + 0.425}]
+set cs_ring_y [expr {5.44 + $cs_guard_y}]
+set cas_ring_x [expr {($cas_fingers - 1) * $cas_pitch / 2.0 + 1.08 / 2.0 + 0.525}]
+set cas_ring_y [expr {5.44 + 0.525}]
+
+# floorplan of one half, the centre line at x = 0 and 2.7 um from the cascode rings
+set xh [expr {-($cas_ring_x + 2.84)}]
 set ycs 0.0
 set ycas 26.41
 set row_pitch 11.93
 set rows [list [expr {$ycas - $row_pitch}] $ycas [expr {$ycas + $row_pitch}]]
 set bottom -10.5
 set top 50.5
-
-# finger pitches and ring offsets as the kit's generator draws them
-set cs_pitch 0.48
-set cs_fingers 92
-set cas_pitch 0.79
-set cas_fingers 62
 
 proc finger {pitch count index} {
     global xh
@@ -66,9 +124,11 @@ proc column {pitch count index} {
 }
 
 # m3 stripes over both devices, even ones carry the cascode source node
+set cs_strap [expr {$cs_ring_x - 0.35}]
+set cas_strap [expr {$cas_ring_x - 0.46}]
 set stripe_width 1.6
 set stripe_pitch 2.1
-set stripe_count 21
+set stripe_count [expr {2 * int((min($cs_strap, $cas_strap) - 1.2) / $stripe_pitch) + 1}]
 proc stripe {k} {
     global xh stripe_pitch stripe_count
     return [expr {$xh + ($k - ($stripe_count - 1) / 2.0) * $stripe_pitch}]
@@ -79,7 +139,43 @@ proc stripe {k} {
 load stage_cs -silent
 snap internal
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    [dict create w 10 l 0.15 nf $cs_fingers m 1 guard 1]]
+    [dict create w 10 l 0.15 nf $cs_fingers m 1 guard 1 set_y_to_guard [format %.3f $cs_guard_y]]]
+
+# common-source gate contacts: a poly bar over each end of the fingers, three
+# contacts on every finger, li and m1
+# They are drawn in the device's cell, because Magic's GDS writer finds parent and
+# child disagreeing on the npc layer when the bar is drawn in the parent. The
+# generator contacts the 0.15 um gates on alternate ends, even fingers below and odd
+# ones above. A finger beside a dummy's contact gets none at that end, where the two
+# would break the poly spacing, and is fed through the bar from its neighbour.
+proc device_x {index} {
+    global cs_fingers cs_pitch
+    return [expr {($index - ($cs_fingers - 1) / 2.0) * $cs_pitch}]
+}
+
+set last_dummy [expr {$cs_fingers - 1}]
+set last_side [expr {$last_dummy % 2 ? 1 : -1}]
+set gate_contacts [dict create]
+foreach side {1 -1} {
+    set left_dummy [expr {$side == -1}]
+    set right_dummy [expr {$side == $last_side}]
+    set first [expr {$left_dummy ? 2 : 1}]
+    set last [expr {$right_dummy ? $cs_nf - 1 : $cs_nf}]
+    set y0 [expr {$side * 5.145}]
+    set y1 [expr {$side * (5.235 + $gate_contact_span)}]
+    dict set gate_contacts $side [list $first $last $y0 $y1]
+
+    rect poly [expr {[device_x 1] - ($left_dummy ? 0.075 : 0.165)}] [expr {$side * 5.11}] \
+        [expr {[device_x $cs_nf] + ($right_dummy ? 0.075 : 0.165)}] [expr {$side * (5.27 + $gate_contact_span)}]
+    for {set index $first} {$index <= $last} {incr index} {
+        place [expr {[device_x $index] - 0.085}] [expr {$side * 5.19}] [expr {[device_x $index] + 0.085}] [expr {$side * (5.19 + $gate_contact_span)}]
+        paint pc
+        paint mcon
+    }
+    rect li [expr {[device_x $first] - 0.165}] [expr {$side * 5.19}] [expr {[device_x $last] + 0.165}] [expr {$side * (5.19 + $gate_contact_span)}]
+    rect m1 [expr {[device_x $first] - 0.145}] $y0 [expr {[device_x $last] + 0.145}] $y1
+}
+
 load stage_cascode -silent
 snap internal
 sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] \
@@ -95,10 +191,6 @@ foreach y $rows {
 }
 
 # guard rings in metal, tied together on the outer side
-set cs_ring_x [expr {($cs_fingers - 1) * $cs_pitch / 2.0 + 0.77 / 2.0 + 0.425}]
-set cs_ring_y 5.785
-set cas_ring_x [expr {($cas_fingers - 1) * $cas_pitch / 2.0 + 1.08 / 2.0 + 0.525}]
-set cas_ring_y [expr {5.44 + 0.525}]
 guard_metal $xh $ycs $cs_ring_x $cs_ring_y
 foreach y $rows {
     guard_metal $xh $y $cas_ring_x $cas_ring_y
@@ -117,16 +209,15 @@ for {set c 0} {$c <= $cs_fingers} {incr c} {
         via via1 [expr {$x - 0.13}] [expr {$ycs - 4.7}] [expr {$x + 0.13}] [expr {$ycs - 0.35}]
     }
 }
-set cs_strap [expr {$cs_ring_x - 0.35}]
 rect m2 [expr {$xh - $cs_strap}] [expr {$ycs + 0.25}] [expr {$xh + $cs_strap}] [expr {$ycs + 4.8}]
 rect m2 [expr {$xh - $cs_strap}] [expr {$ycs - 4.8}] [expr {$xh + $cs_strap}] [expr {$ycs - 0.25}]
 
-# cascode: drains (dp) on even columns, sources and dummy ends (sp) on odd ones
-set cas_strap [expr {$cas_ring_x - 0.46}]
-foreach y $rows {
+# cascode: drains (dp) and sources (sp) alternate from the first real finger, dummy ends on sp
+foreach y $rows count $cas_rows {
+    set dummies [expr {($cas_fingers - $count) / 2}]
     for {set c 0} {$c <= $cas_fingers} {incr c} {
         set x [column $cas_pitch $cas_fingers $c]
-        if {$c % 2 == 0 && $c > 0 && $c < $cas_fingers} {
+        if {($c - $dummies) % 2 == 1 && $c > $dummies && $c < $cas_fingers - $dummies} {
             via via1 [expr {$x - 0.13}] [expr {$y + 0.35}] [expr {$x + 0.13}] [expr {$y + 4.7}]
         } else {
             via via1 [expr {$x - 0.13}] [expr {$y - 4.7}] [expr {$x + 0.13}] [expr {$y - 0.35}]
@@ -137,45 +228,50 @@ foreach y $rows {
 }
 
 # dummy gates
-# The 0.15 um gates take their poly contacts on alternate sides, so the first
-# dummy is contacted below and the last one above.
+# With an odd finger count the last common-source dummy sits on a drain column and
+# is tied to sp.
 set x [finger $cs_pitch $cs_fingers 0]
 rect m1 [expr {$x - 0.355}] [expr {$ycs - 5.39}] [expr {$x + 0.355}] [expr {$ycs - 4.95}]
-set x [finger $cs_pitch $cs_fingers [expr {$cs_fingers - 1}]]
-rect m1 [expr {$x - 0.355}] [expr {$ycs + 4.95}] [expr {$x + 0.355}] [expr {$ycs + 5.39}]
-foreach y $rows {
+set x [finger $cs_pitch $cs_fingers $last_dummy]
+rect m1 [expr {$x - 0.355}] [expr {$ycs + $last_side * 4.95}] [expr {$x + 0.355}] [expr {$ycs + $last_side * 5.39}]
+foreach y $rows count $cas_rows {
+    set dummies [expr {($cas_fingers - $count) / 2}]
+    set left [finger $cas_pitch $cas_fingers 0]
+    set right [finger $cas_pitch $cas_fingers [expr {$cas_fingers - 1}]]
+    set dummy_span [expr {($dummies - 1) * $cas_pitch}]
     foreach side {-1 1} {
-        set x [finger $cas_pitch $cas_fingers 0]
-        rect m1 [expr {$x - 0.51}] [expr {$y + $side * 4.95}] $x [expr {$y + $side * 5.39}]
-        set x [finger $cas_pitch $cas_fingers [expr {$cas_fingers - 1}]]
-        rect m1 $x [expr {$y + $side * 4.95}] [expr {$x + 0.51}] [expr {$y + $side * 5.39}]
+        rect m1 [expr {$left - 0.51}] [expr {$y + $side * 4.95}] [expr {$left + $dummy_span}] [expr {$y + $side * 5.39}]
+        rect m1 [expr {$right - $dummy_span}] [expr {$y + $side * 4.95}] [expr {$right + 0.51}] [expr {$y + $side * 5.39}]
     }
 }
 
-# common source gates: m1 over the poly contacts, m2 out to the gate bus on the outer side
-set gate_bus [expr {$xh - $cas_ring_x + 0.9}]
-foreach {side first last} [list 1 1 [expr {$cs_fingers - 3}] -1 2 [expr {$cs_fingers - 2}]] {
-    set x0 [finger $cs_pitch $cs_fingers $first]
-    set x1 [finger $cs_pitch $cs_fingers $last]
-    rect m1 [expr {$x0 - 0.145}] [expr {$ycs + $side * 5.145}] [expr {$x1 + 0.145}] [expr {$ycs + $side * 5.405}]
-    via via1 [expr {$x0 - 0.1}] [expr {$ycs + $side * 5.145}] [expr {$x1 + 0.1}] [expr {$ycs + $side * 5.405}]
-    rect m2 $gate_bus [expr {$ycs + $side * 5.095}] [expr {$x1 + 0.1}] [expr {$ycs + $side * 5.455}]
+# common-source gates: via1 on every contacted finger, m2 straps on both sides of the
+# row joined by a bus on the outer side
+foreach side {1 -1} {
+    lassign [dict get $gate_contacts $side] first last y0 y1
+    for {set index $first} {$index <= $last} {incr index} {
+        set x [finger $cs_pitch $cs_fingers $index]
+        via via1 [expr {$x - 0.13}] [expr {$ycs + $y0}] [expr {$x + 0.13}] [expr {$ycs + $y1}]
+    }
 }
-rect m2 $gate_bus $bottom [expr {$gate_bus + 1.2}] [expr {$ycs + 5.455}]
+set bus_outer [expr {$xh - $cas_ring_x - 0.115}]
+set bus_inner [expr {$xh - $cs_ring_x + 0.05}]
+set strap_inner [expr {$xh + $cs_ring_x - 0.5}]
+set strap_outer [expr {5.285 + $gate_contact_span}]
+rect m2 $bus_outer [expr {$ycs + 5.095}] $strap_inner [expr {$ycs + $strap_outer}]
+rect m2 $bus_outer [expr {$ycs - $strap_outer}] $strap_inner [expr {$ycs - 5.095}]
+rect m2 $bus_outer $bottom $bus_inner [expr {$ycs + $strap_outer}]
 
 # cascode gates: m1 over each row of poly contacts, m2 in to the vcas trunk on the centre line
-set x0 [finger $cas_pitch $cas_fingers 1]
-set x1 [finger $cas_pitch $cas_fingers [expr {$cas_fingers - 2}]]
-set gate_rows {}
-foreach y $rows {
-    lappend gate_rows [list [expr {$y - 5.405}] [expr {$y - 5.145}]] [list [expr {$y + 5.145}] [expr {$y + 5.405}]]
-}
-foreach span $gate_rows {
-    lassign $span y0 y1
-    set yc [expr {($y0 + $y1) / 2.0}]
-    rect m1 [expr {$x0 - 0.23}] $y0 [expr {$x1 + 0.23}] $y1
-    via via1 [expr {$x0 - 0.1}] [expr {$yc - 0.13}] [expr {$x1 + 0.1}] [expr {$yc + 0.13}]
-    rect m2 [expr {$x0 - 0.1}] [expr {$yc - 0.18}] 0 [expr {$yc + 0.18}]
+foreach y $rows count $cas_rows {
+    set dummies [expr {($cas_fingers - $count) / 2}]
+    set x0 [finger $cas_pitch $cas_fingers $dummies]
+    set x1 [finger $cas_pitch $cas_fingers [expr {$cas_fingers - 1 - $dummies}]]
+    foreach yc [list [expr {$y - 5.275}] [expr {$y + 5.275}]] {
+        rect m1 [expr {$x0 - 0.23}] [expr {$yc - 0.13}] [expr {$x1 + 0.23}] [expr {$yc + 0.13}]
+        via via1 [expr {$x0 - 0.1}] [expr {$yc - 0.13}] [expr {$x1 + 0.1}] [expr {$yc + 0.13}]
+        rect m2 [expr {$x0 - 0.1}] [expr {$yc - 0.18}] 0 [expr {$yc + 0.18}]
+    }
 }
 rect m2 -1.0 $bottom 0 [expr {[lindex $rows 2] + 5.455}]
 
@@ -240,8 +336,8 @@ getcell stage_half h child 0 0 parent 0 0
 # ports, each on a piece of metal of its own in the top cell
 set port_index 0
 foreach {name layer x y} [list \
-        gp m2 [expr {$gate_bus + 0.6}] [expr {$bottom + 0.5}] \
-        gn m2 [expr {-$gate_bus - 0.6}] [expr {$bottom + 0.5}] \
+        gp m2 [expr {($bus_outer + $bus_inner) / 2.0}] [expr {$bottom + 0.5}] \
+        gn m2 [expr {-($bus_outer + $bus_inner) / 2.0}] [expr {$bottom + 0.5}] \
         dp m5 $xh [expr {$top - 1.0}] \
         dn m5 [expr {-$xh}] [expr {$top - 1.0}] \
         vcas m2 0 [expr {$bottom + 0.5}] \
@@ -254,7 +350,7 @@ foreach {name layer x y} [list \
 # the GDS is kept only when Magic reported nothing while writing it
 file mkdir build/layout
 select top cell
-puts "stage: [expr {[box width] * 0.005}] um x [expr {[box height] * 0.005}] um"
+puts "stage: [format %.2f [expr {[box width] * 0.005}]] um x [format %.2f [expr {[box height] * 0.005}]] um"
 gds write build/layout/stage_new.gds
 if {[feedback count] > 0} {
     puts stderr "stage: [feedback count] feedback entries while writing the GDS"
