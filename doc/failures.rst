@@ -467,3 +467,19 @@ model --corner ss_cold`` on the files of commit 040fbcf with the chain
 settled 150 ns). The class-C aux current follows vga, which rose by 0.7 mV
 over those 100 ns. The chain now settles for 250 ns, and the ``.ci/run`` of
 commit 4c9f805 reads 0.020 dB at ss_cold and 0.031 dB at ss_hot.
+
+Gate plates of the drawn stage
+------------------------------
+
+The first redraw of the common-source gate wiring covered both contact bars
+with metal-2 plates, 3.7 um tall above the row and 5.4 um below it, joined
+by the outer bus. The lumped gate came to 3.81 ohm a half, against 4.37 ohm
+with the 1.08 um straps now drawn, but the plates added 56 fF to vss and
+11 fF to sp a half, where the straps add 22 fF and 4 fF. The drivers' load
+resistors see that capacitance, so the drive at the common-source gates
+fell. ``drive_ac`` at ss_hot, run from a copy of the bench outside the
+repository that also prints the lumped stage's inner gate nodes, read
+1.31 dB across the main gates with plates and 1.44 dB with straps, against
+1.16 dB with the earlier 22.9 ohm wiring. The straps were kept. The channel
+poly alone is 2.98 ohm at 90 fingers fed at both ends, so a gate near 3 ohm
+would need shorter fingers.

@@ -14,16 +14,22 @@ instantiate it. The coils stay lumped models outside the drawn core.
 Devices
 -------
 
-The schematic's sizes are kept exactly. One finger at each end of every row
-is a dummy whose gate is tied to its own diffusion, so LVS drops it as a
-shorted device and the extracted netlist keeps it as an off transistor.
+The schematic's sizes are kept exactly. ``layout/stage.tcl`` reads the
+common-source finger count from ``circuit/stage.spice`` (``nf`` of
+``xcsp``) and stops with an error unless ``xcap`` has twice as many
+fingers, the finger sizes are the ones below and the count lies between 65
+and 90. The floorplan is drawn for that range. One finger at each end of
+every row is a dummy whose gate is tied to its own diffusion, so LVS drops
+it as a shorted device and the extracted netlist keeps it as an off
+transistor. With an odd common-source count the last dummy sits on a drain
+column and is tied to sp.
 
 .. list-table::
    :header-rows: 1
 
    * - Device, each half
      - Generator
-     - Rows and fingers
+     - Rows and fingers at 90
      - Finger
      - Dummy gate tied to
    * - Common source
@@ -37,6 +43,14 @@ shorted device and the extracted netlist keeps it as an off transistor.
      - 10 um by 0.5 um, pitch 0.79 um
      - cascode source node
 
+The cascode always takes three rows of even finger counts. When the
+common-source count does not divide by three, the spare pairs go to the
+middle row or to the two outer rows (70 fingers give 46, 48 and 46). A
+shorter row is placed as the same generated cell as the longest, with two
+dummies at each end in place of one. Cells of two lengths would meet at
+their shared ring sides, where Magic's GDS writer finds parent and child
+disagreeing on the thick-oxide marker.
+
 Floorplan
 ---------
 
@@ -45,16 +59,19 @@ line. The cell ``stage_half`` is placed once as drawn (gp, dp, on the left)
 and once flipped (gn, dn, on the right). In each half the common-source row
 sits at the bottom and the three cascode rows above it. The halves are
 mirrored, not interdigitated, so each half's drain, source and ground straps
-stay in one piece.
+stay in one piece. Each half is as wide as its cascode rows, and the
+cascode rings end 2.7 um from the centre line.
 
 Every row has its own p+ guard ring from the generator, with contacts and
 metal 1 along its sides. The three cascode rings share their inner sides,
 and metal 1 on the outer side ties the cascode rings to the common-source
 ring. A single ring around all three cascode rows fails rule LU.2 (n-diffusion
-within 15 um of a p-tap) in the middle row.
+within 15 um of a p-tap) in the middle row. The common-source ring lies
+0.72 um further from the fingers at top and bottom than the generator puts
+it, to make room for the gate contacts.
 
-The stage measures 107.0 um by 61.0 um (GDS bounding box), and signoff's LVS
-figure ``stage.area_um2`` is 6525.8 um².
+At 90 fingers the stage measures 107.0 um by 61.0 um (GDS bounding box), and
+signoff's LVS figure ``stage.area_um2`` is 6525.8 um².
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +84,7 @@ figure ``stage.area_um2`` is 6525.8 um².
      - top edge, a bar over each half's cascode
    * - gp, gn
      - met2
-     - bottom edge, a bus on each half's outer side
+     - bottom edge, a 2.7 um bus on each half's outer side
    * - vcas
      - met2
      - bottom edge, a trunk on the centre line
@@ -90,18 +107,50 @@ the sources down into the vss bar on metal 3 and the metal-4 and metal-5
 plates. Via stacks under these stripes tie the common-source ring's bottom
 side.
 
-The poly contacts of each row are strapped in metal 1 with metal 2 on top.
-The common-source gates run out to a 1.2 um metal-2 bus on the half's outer
-side. The cascode gates run in to the 2 um metal-2 vcas trunk on the centre
-line.
+The number of stripes follows the width. It is the largest odd number whose
+outer stripes stay 0.4 um inside the narrower of the two straps, so 21 at 90
+fingers and 15 at 70.
+
+Gate wiring
+-----------
+
+The kit's generator contacts 0.15 um gates on alternate ends only (even
+fingers below, odd ones above), because a contact head on every finger
+would break the poly spacing at the 0.48 um pitch. The script therefore
+draws a poly bar 1.05 um tall across each end of the common-source row,
+joining the finger ends, with three poly contacts at a 0.36 um pitch on
+every finger. Local interconnect, mcon and a metal-1 strip cover each bar,
+and one via1 of three cuts on every finger lifts it to a 1.08 um metal-2
+strap. Both straps end in a 2.7 um metal-2 bus on the half's outer side,
+which runs down to the gp or gn port at the bottom edge. A finger beside a
+dummy's generated contact gets none at that end, since the two would be
+closer than the poly spacing, and is fed through the bar from its
+neighbour. This leaves 88 of the 90 fingers contacted at both ends and
+the other two at one end and through 0.48 um of bar. The bar and its
+contacts are drawn inside the device's cell, because Magic's GDS writer
+reports parent and child disagreeing on the npc layer when they are drawn
+in the parent.
+
+The cascode gates, 0.5 um long, carry the generator's contacts at both
+ends. Each contact row is strapped in metal 1 with metal 2 on top and runs
+in to the 2 um metal-2 vcas trunk on the centre line.
+
+The poly of a 10 um finger is 3.2 kohm (48.2 ohm a square), and fed at both
+ends it acts as a twelfth of that, 268 ohm, or 2.98 ohm for 90 fingers in
+parallel. That is most of the lumped 4.37 ohm below, against about 0.3 ohm
+in the contacts and the poly between channel and bar and 1.1 ohm in the
+straps and the bus. Wide metal-2 plates over both bars took the figure to
+3.81 ohm but added more gate capacitance than they were worth
+(``doc/failures.rst``, Gate plates of the drawn stage).
 
 Sign-off
 --------
 
-The figures below come from ``signoff run signoff/stage.toml`` at commit
-d9827e1, which passed (``SIGNOFF PASS stage``) in 2 min 6 s of wall time. The configuration has the
-corners tt, ss_hot (ss, 1.62 V, 105 °C, res and cap high) and ff_cold (ff,
-1.98 V, −40 °C, res and cap low).
+The figures below come from ``signoff run signoff/stage.toml --out
+build/signoff/stage_run`` at commit 4c1b050, which passed (``SIGNOFF PASS
+stage``) in 3 min 29 s of wall time on two cores of a shared machine. The
+configuration has the corners tt, ss_hot (ss, 1.62 V, 105 °C, res and cap
+high) and ff_cold (ff, 1.98 V, −40 °C, res and cap low).
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +163,7 @@ corners tt, ss_hot (ss, 1.62 V, 105 °C, res and cap high) and ff_cold (ff,
    * - lvs
      - 4 devices and 6 ports match
    * - pex
-     - 2025 fF and 42422 resistors of wiring (``parasitics = "rc"``)
+     - 2074 fF and 47648 resistors of wiring (``parasitics = "rc"``)
    * - faults
      - ``tests/faults/stage_drain_via_row.patch`` (no via2 row on the top
        cascode row's drain strap) caught by lvs
@@ -164,6 +213,49 @@ On the schematic (``signoff sim signoff/stage.toml stage_knee --corner tt
 --schematic``, same bench) the knee is 0.161 V at tt, against 0.191 V
 extracted.
 
+Other widths
+------------
+
+A copy of commit 4c1b050 outside the repository, with ``circuit/stage.spice``
+changed there to 70 common-source fingers (700 um) over 140 cascode fingers
+(1400 um), was drawn with ``make layout lumped`` and signed off with
+``signoff run signoff/stage.toml --out build/signoff/stage_run`` on one
+core. It measures 88.0 um by 61.0 um (``stage.area_um2`` 5369.2 um²). DRC,
+LVS, pex (1614 fF and 36033 resistors) and the planted fault passed, and the
+knee row failed at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 70 fingers
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - ``knee_v`` (V)
+     - 0.267
+     - 0.405
+     - 0.174
+     - at most 0.4
+   * - wiring a side (ohm)
+     - 0.911
+     - 0.911
+     - 0.911
+     - about 1 (stretch)
+
+The knee bench forces the same 32 mA into the narrower device, whose knee at
+ss_hot is already 0.342 V on the schematic, against 0.234 V at 90 fingers
+(``signoff sim signoff/stage.toml stage_knee --corner ss_hot --schematic``
+in each tree). The drawing adds 63 mV to it there, against 35 mV at 90
+fingers, because the device sits deeper in its knee. The lumped wiring
+of that copy is 0.157 ohm drain, 0.438 ohm source, 0.303 ohm ground,
+5.26 ohm gate and 3.80 ohm cascode gate, with 314 fF of drain-to-source strap
+overlap a half. A narrower stage has proportionally fewer fingers in
+parallel, so its gate resistance rises as its gate capacitance falls. Widths
+of 65, 66, 67, 68, 81 and 89 fingers were drawn the same way and passed DRC
+and LVS (``signoff run signoff/stage.toml --only drc,lvs``), and the knee was
+not run at those widths.
+
 Extracted stage in the macro
 ----------------------------
 
@@ -187,26 +279,111 @@ stage's ``extracted`` netlist, so signoff matches it against the schematic
 and its capacitance against Magic's before any bench uses it, and every
 transistor bench of the macro, main and auxiliary stage alike, runs on it.
 
+Magic joins each finger's gate at the centre of its channel, with half the
+channel's poly between that node and each contacted end, while the gate
+current is drawn all along the finger. A finger fed at one end therefore
+acts as a third of its channel resistance, not the half that the centre node
+reads, and a finger fed at both ends as a twelfth, not a quarter. In both
+cases the centre node reads a sixth of the channel too high, which
+``lump.tcl`` takes off each gate, using the poly sheet resistance of the
+kit's Magic extraction (48.2 ohm a square). This correction applies to the
+common-source and the cascode gates alike.
+
 .. list-table::
    :header-rows: 1
 
    * - Net, each half
-     - Lumped resistance (ohm)
+     - Before (ohm)
+     - Before, corrected lumping (ohm)
+     - Now (ohm)
    * - drain (dp, dn)
+     - 0.122
+     - 0.122
      - 0.122
    * - source, cascode to common source (sp, sn)
      - 0.338
+     - 0.338
+     - 0.338
    * - ground
+     - 0.249
+     - 0.249
      - 0.249
    * - gate (gp, gn)
      - 22.9
+     - 17.0
+     - 4.37
    * - cascode gate
      - 4.50
+     - 3.60
+     - 3.60
 
-The resistances are from ``make lumped`` on commit eded811, and 2025 fF of
-wiring capacitance is kept. The drain-to-source strap overlap (409 fF a
-half) raises the output capacitance that ``stage_cout`` reads from 0.50 to
-0.52 pF (main) and from 0.48 to 0.64 pF (auxiliary, biased off), which
+The first column is the layout and ``lump.tcl`` of commit 010a424, the
+second the same layout lumped by ``lump.tcl`` of commit 2e6e349, and the
+third commit 4c1b050, each from ``make lumped``. The wiring capacitance kept is 2074 fF
+(2025 fF before). The drain-to-source strap overlap stays 409 fF a half.
+The gate gains 22 fF to vss and 4 fF to sp a half, to 75 fF and 28 fF, from
+the bars, the straps and the wider bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``stage_cout`` and ``quiescent`` at tt
+     - Before (010a424)
+     - Now (4c1b050)
+     - Limit
+   * - ``cdev_diff_pf`` (pF)
+     - 0.521
+     - 0.517
+     - 0.416 to 0.624
+   * - ``cdev_aux_diff_pf`` (pF)
+     - 0.642
+     - 0.642
+     - 0.512 to 0.768
+   * - ``cgate_diff_pf`` (pF)
+     - 0.595
+     - 0.630
+     -
+   * - ``iq_ma`` (mA)
+     - 23.26
+     - 23.26
+     - at most 25
+
+These come from ``signoff sim signoff/angdor.toml stage_cout --corner tt``
+and ``signoff sim signoff/angdor.toml quiescent --corner tt`` with the
+lumped netlist of each commit. Part of the rise in ``cgate_diff_pf`` is the
+lower gate resistance itself, since the bench reads the imaginary part of
+the gate admittance, which a series resistance lowers.
+
+At ss_hot the sweep (``signoff sim signoff/angdor.toml sweep --corner ss_hot
+--samples 0``) moved as below from commit 010a424 to commit 4c1b050.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``sweep`` at ss_hot
+     - Before (010a424)
+     - Now (4c1b050)
+     - Limit
+   * - ``gain_backoff_db`` (dB)
+     - 10.20
+     - 10.54
+     - at least 10
+   * - ``de_backoff_pct`` (%)
+     - 20.9
+     - 21.2
+     - at least 20
+   * - ``psat_dbm`` at vpa 1.6 V (dBm)
+     - 14.21
+     - 14.31
+     - at least 12
+   * - ``ampm_deg`` (deg)
+     - 4.80
+     - 5.07
+     - at most 10 (stretch)
+
+Earlier, with the gate at 22.9 ohm, the drain-to-source strap overlap raised
+the output capacitance that ``stage_cout`` reads from 0.50 to 0.52 pF (main)
+and from 0.48 to 0.64 pF (auxiliary, biased off), which
 ``design/combiner.tcl`` now absorbs. At ss_hot de_backoff and gain_backoff
 moved from 21.2% and 11.1 dB on the schematic (whole sign-off run of commit
 cf6986d) to 21.2% and 10.3 dB on the lumped stage with the combiner

@@ -42,6 +42,10 @@ time.
        d9827e1)
      - 2 min 6 s
      - 4 min 47 s
+   * - Stage sign-off alone (``signoff run -j 2 signoff/stage.toml``,
+       commit 4c1b050, machine shared with other runs)
+     - 3 min 29 s
+     - 5 min 47 s
    * - Sequencer wake-up bench (``signoff sim signoff/angdor.toml seq_test``,
        commit e9a4071)
      - 2.5 s
