@@ -10,6 +10,14 @@ xbias vdd vdd 0 vgm vga vcas vbd bias
 xmain vgm vgm mps mns vcas 0 stage
 xaux vga vga aps ans vcas 0 stage
 
+* output admittance a side: a copy of each stage with its drains driven in antiphase
+vomp omp 0 dc {vpa} ac 1
+vomn omn 0 dc {vpa} ac -1
+xomain vgm vgm omp omn vcas 0 stage
+voap oap 0 dc {vpa} ac 1
+voan oan 0 dc {vpa} ac -1
+xoaux vga vga oap oan vcas 0 stage
+
 * one differential test current at a time: main (inject 0) or aux (inject 1)
 im mns mps dc 0 ac {1 - inject}
 ia ans aps dc 0 ac {inject}
@@ -39,6 +47,17 @@ echo "aux_idle_a = $&iaux"
 echo "rdc_main_ohm = $&rdc_main"
 echo "rdc_aux_ohm = $&rdc_aux"
 
+* output admittance a side, per volt on that side
+ac lin 1 900meg 900meg
+let yout_main_re = real(-i(vomp))
+let yout_main_im = imag(-i(vomp))
+let yout_aux_re = real(-i(voap))
+let yout_aux_im = imag(-i(voap))
+echo "yout_main_re_s = $&yout_main_re"
+echo "yout_main_im_s = $&yout_main_im"
+echo "yout_aux_re_s = $&yout_aux_re"
+echo "yout_aux_im_s = $&yout_aux_im"
+
 * port impedances and transfer to the output, per ampere of test current
 foreach port main aux
   ac lin 1 900meg 900meg
@@ -56,6 +75,37 @@ foreach port main aux
   echo "z_out_{$port}_im = $&zo_im"
   alterparam inject = 1
   reset
+end
+
+* output capacitance a side against the drain voltage, each stage at its own bias
+setplot const
+let count = 55
+let vds = vector(count) / 10
+let cout_main = vector(count)
+let cout_aux = vector(count)
+let index = 0
+while index < count
+  let vdrain = vds[index]
+  alter vomp dc = $&vdrain
+  alter vomn dc = $&vdrain
+  alter voap dc = $&vdrain
+  alter voan dc = $&vdrain
+  ac lin 1 900meg 900meg
+  let const.cout_main[const.index] = imag(-i(vomp)) / (2 * pi * 900e6)
+  let const.cout_aux[const.index] = imag(-i(voap)) / (2 * pi * 900e6)
+  destroy
+  setplot const
+  let index = index + 1
+end
+
+* printed once every run is done, so that no simulator note lands inside a row
+let index = 0
+while index < count
+  let vdrain = vds[index]
+  let main = cout_main[index]
+  let aux = cout_aux[index]
+  echo "output_capacitance $&vdrain $&main $&aux"
+  let index = index + 1
 end
 .endc
 .end

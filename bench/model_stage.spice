@@ -10,7 +10,7 @@ xbias en vdd 0 vgm vga vcas vbd bias
 vg g 0 0.6
 rgp g gp 50
 rgn g gn 50
-vd d 0 {vpa} ac 1
+vd d 0 {vpa}
 xs gp gn d d vcas 0 stage
 
 .control
@@ -31,18 +31,6 @@ echo "vgm_v = $&vgm_op"
 echo "vga_v = $&vga_op"
 echo "vcas_v = $&vcas_op"
 echo "vbd_v = $&vbd_op"
-set gate_main = $&vgm_op
-set gate_aux = $&vga_op
-
-* output capacitance a side at 900 MHz, gates at the main and then the aux bias
-alter vg dc = $gate_main
-ac lin 1 900meg 900meg
-let cout_main_side_f = -imag(vd#branch) / (2 * pi * 900e6) / 2
-echo "cout_main_side_f = $&cout_main_side_f"
-alter vg dc = $gate_aux
-ac lin 1 900meg 900meg
-let cout_aux_side_f = -imag(vd#branch) / (2 * pi * 900e6) / 2
-echo "cout_aux_side_f = $&cout_aux_side_f"
 
 * drain current a side, one gate voltage a block
 dc vd 0 5.4 0.1 vg 0 1.8 0.05

@@ -14,6 +14,7 @@ for {set level -38.0} {$level <= 20.0} {set level [expr {$level + 0.5}]} {
 }
 set small_signal_dbm -38.0
 set chain_levels {-26.0 -14.0 -8.0 -4.0 0.0 4.0 8.0 14.0}
+set rf_knots 8
 
 proc note {message} {
     puts stderr "model: $message"
@@ -117,13 +118,14 @@ proc macro_levels {levels} {
 }
 
 # Source, gate phasors, drain swing and one side's channel current of each stage at each level of the
-# drive chain. The channel current is the drain pin's less the output capacitance's own.
-proc chain_levels {levels output_capacitance held} {
+# drive chain. The channel current is the drain pin's less what the stage's own output admittance at its
+# quiescent point carries, because the combiner's matrix holds that admittance.
+proc chain_levels {levels admittance held} {
     global directory
     cd $directory
     set run [expr {$held ? "chain_held" : "chain_loaded"}]
     simulate chain $levels $run [dict create held $held]
-    set omega [expr {2 * acos(-1) * $meas::f0}]
+    set degree [expr {acos(-1) / 180}]
     set rows {}
     set index 0
     foreach level $levels {
@@ -137,11 +139,12 @@ proc chain_levels {levels output_capacitance held} {
             lassign [meas::fundamental $data gate_$side] gate gate_phase
             lassign [meas::fundamental $data drain_$side] drain drain_phase
             lassign [meas::fundamental $data ${side}_p] pin pin_phase
-            set turn [expr {$drain_phase * acos(-1) / 180}]
-            set capacitance [dict get $output_capacitance $side]
-            set channel_re [expr {$pin * cos($pin_phase * acos(-1) / 180) + $omega * $capacitance * $drain * sin($turn)}]
-            set channel_im [expr {$pin * sin($pin_phase * acos(-1) / 180) - $omega * $capacitance * $drain * cos($turn)}]
-            set channel_phase [expr {atan2($channel_im, $channel_re) * 180 / acos(-1)}]
+            lassign [dict get $admittance $side] conductance susceptance
+            set drain_re [expr {$drain * cos($drain_phase * $degree)}]
+            set drain_im [expr {$drain * sin($drain_phase * $degree)}]
+            set channel_re [expr {$pin * cos($pin_phase * $degree) - $conductance * $drain_re + $susceptance * $drain_im}]
+            set channel_im [expr {$pin * sin($pin_phase * $degree) - $conductance * $drain_im - $susceptance * $drain_re}]
+            set channel_phase [expr {atan2($channel_im, $channel_re) / $degree}]
             dict set row ${side}_gate $gate
             dict set row ${side}_phase [meas::wrap [expr {$gate_phase - $source_phase}]]
             dict set row ${side}_current [expr {hypot($channel_re, $channel_im)}]
@@ -167,6 +170,26 @@ proc by_drive {a b} {
 
 proc column_of {rows key} {
     lmap row $rows {dict get $row $key}
+}
+
+proc mean_of {rows key} {
+    expr {[tcl::mathop::+ {*}[column_of $rows $key]] / [llength $rows]}
+}
+
+proc phasor {amplitude degrees} {
+    set angle [expr {$degrees * acos(-1) / 180}]
+    list [expr {$amplitude * cos($angle)}] [expr {$amplitude * sin($angle)}]
+}
+
+# gate drive of both stages from the held chain, each at its mean bias
+proc stage_drives {law held least} {
+    set drives [dict create]
+    foreach side {main aux} {
+        dict set drives $side [model::stage_drive $law [mean_of $held ${side}_bias] [column_of $held ${side}_drain_dc] \
+            [column_of $held ${side}_gate] [column_of $held ${side}_current] [column_of $held ${side}_turn] \
+            $least [column_of $held ${side}_drain]]
+    }
+    return $drives
 }
 
 proc run_model {name arguments} {
@@ -205,14 +228,14 @@ proc write_levels {path levels} {
 }
 
 proc main {} {
-    global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm chain_levels
+    global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm chain_levels rf_knots
     set directory [meas::run_folder]
     set vpa [model::number [environment SIGNOFF_VPA] SIGNOFF_VPA]
     cd $directory
 
     # stage, bias and cascode
     set log [simulate stage]
-    set bias [model::read_figures $log {vgm_v vga_v vcas_v vbd_v cout_main_side_f cout_aux_side_f}]
+    model::read_figures $log {vgm_v vga_v vcas_v vbd_v}
     set table [model::read_columns [file join $directory stage_iv.txt] {vgs vds id_side}]
     set vgs {}
     set vds {}
@@ -226,21 +249,35 @@ proc main {} {
     }
     set law [model::fit_stage $vgs $vds $current [expr {min(5.2, 2 * $vpa + 0.4)}]]
 
-    # splitter and drivers
+    # combiner, and the output admittance a side that its matrix holds with the stages at rest
+    set names {rdc_main_ohm rdc_aux_ohm yout_main_re_s yout_main_im_s yout_aux_re_s yout_aux_im_s}
+    foreach port {main aux out} {
+        foreach from {main aux} {
+            lappend names z_${port}_${from}_re z_${port}_${from}_im
+        }
+    }
+    set log [simulate combiner]
+    set network [model::read_figures $log $names]
+    set admittance [dict create]
+    set output [dict create]
+    set rows [model::read_rows $log output_capacitance 3]
+    foreach side {main aux} column {1 2} {
+        dict set admittance $side [list [dict get $network yout_${side}_re_s] [dict get $network yout_${side}_im_s]]
+        dict set output $side [model::fit_output [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row $column}]]
+    }
+
+    # splitter, drivers and stages under drive
     set drive [model::read_figures [simulate drive] {split_main_mag split_main_deg split_aux_mag split_aux_deg
         driver_main_mag driver_main_deg driver_aux_mag driver_aux_deg}]
-    # The branches are fitted with the drains swinging into tuned loads, because the drain swing loads the
-    # gates. The stages are fitted with their drains held at vpa, where the dc law needs no knee.
-    set output_capacitance [dict create main [dict get $bias cout_main_side_f] aux [dict get $bias cout_aux_side_f]]
-    set chain [chain_levels $chain_levels $output_capacitance 0]
-    set held [chain_levels $chain_levels $output_capacitance 1]
+    set chain [lsort -command by_drive [chain_levels $chain_levels $admittance 0]]
+    set held [lsort -command by_drive [chain_levels $chain_levels $admittance 1]]
     # The drive chain repeats the macro's wiring of its blocks, so its gate gain at the smallest level
     # must agree with the macro's own ac gain, or the chain no longer stands for the macro.
     set chain_match 0.0
     foreach side {main aux} {
         set gain [expr {[dict get $drive split_${side}_mag] * [dict get $drive driver_${side}_mag]}]
         foreach rows [list $chain $held] {
-            set first [lindex [lsort -command by_drive $rows] 0]
+            set first [lindex $rows 0]
             set match [expr {20 * log10([dict get $first ${side}_gate] / [dict get $first source] / $gain)}]
             set chain_match [expr {max($chain_match, abs($match))}]
         }
@@ -249,30 +286,34 @@ proc main {} {
         model::fail "the drive chain's small-signal gate gain differs from the macro's by [format %.2f $chain_match] dB"
     }
 
+    # The branches are fitted with the drains held. The part of the drain swing that reaches the gates
+    # comes from the two chains' gates at the same source.
     set branch [dict create]
+    set feedback [dict create]
     foreach side {main aux} {
-        set gain [expr {[dict get $drive split_${side}_mag] * [dict get $drive driver_${side}_mag]}]
-        dict set branch $side [model::fit_branch [column_of $chain source] [column_of $chain ${side}_gate] \
-            [column_of $chain ${side}_phase] $gain]
-    }
-    # The class-C aux at rest carries less than the law's subthreshold fit can resolve, so its small levels
-    # are left out and its scale holds below the first level that carries 1 mA.
-    set stage_drive [dict create]
-    foreach side {main aux} least {1e-4 1e-3} {
-        set bias_level [expr {[tcl::mathop::+ {*}[column_of $held ${side}_bias]] / [llength $held]}]
-        dict set stage_drive $side [model::stage_drive $law $bias_level [column_of $held ${side}_drain_dc] \
-            [column_of $held ${side}_gate] [column_of $held ${side}_current] [column_of $held ${side}_turn] $least \
-            [column_of $held ${side}_drain]]
+        set first [lindex $held 0]
+        set gain [expr {[dict get $first ${side}_gate] / [dict get $first source]}]
+        dict set branch $side [model::fit_branch [column_of $held source] [column_of $held ${side}_gate] \
+            [column_of $held ${side}_phase] $gain]
+        dict set branch $side gain $gain
+        dict set branch $side deg [dict get $first ${side}_phase]
+        set forward {}
+        set loaded {}
+        set drains {}
+        foreach still $held swinging $chain {
+            if {[dict get $still pav] != [dict get $swinging pav]} {
+                model::fail "the chains were run at different levels"
+            }
+            lassign [dict get $swinging ${side}_drain] drain drain_deg
+            lappend forward [phasor [dict get $still ${side}_gate] [dict get $still ${side}_phase]]
+            lappend loaded [phasor [dict get $swinging ${side}_gate] [dict get $swinging ${side}_phase]]
+            lappend drains [phasor [expr {2 * $drain}] [expr {$drain_deg + [dict get $swinging ${side}_phase]}]]
+        }
+        dict set feedback $side [model::fit_feedback $forward $loaded $drains]
     }
 
-    # combiner
-    set names {rdc_main_ohm rdc_aux_ohm}
-    foreach port {main aux out} {
-        foreach from {main aux} {
-            lappend names z_${port}_${from}_re z_${port}_${from}_im
-        }
-    }
-    set network [model::read_figures [simulate combiner] $names]
+    # The stages' gate drive is fitted with the drains held, where the knee plays no part.
+    set stage_drive [stage_drives $law $held 1e-6]
 
     # wake-up from the enables
     simulate wake
@@ -304,13 +345,28 @@ proc main {} {
     foreach side {main aux} prefix {MAIN AUX} {
         dict set parameters ${prefix}_SPLIT_GAIN [dict get $drive split_${side}_mag]
         dict set parameters ${prefix}_SPLIT_DEG [dict get $drive split_${side}_deg]
-        dict set parameters ${prefix}_DRIVER_GAIN [dict get $drive driver_${side}_mag]
-        dict set parameters ${prefix}_DRIVER_DEG [dict get $drive driver_${side}_deg]
+        dict set parameters ${prefix}_DRIVER_GAIN [expr {[dict get $branch $side gain] / [dict get $drive split_${side}_mag]}]
+        dict set parameters ${prefix}_DRIVER_DEG [meas::wrap [expr {[dict get $branch $side deg] - [dict get $drive split_${side}_deg]}]]
         dict set parameters ${prefix}_SWING_V [dict get $branch $side swing_v]
         dict set parameters ${prefix}_SMOOTHNESS [dict get $branch $side smoothness]
         dict set parameters ${prefix}_CLIP_DEG [dict get $branch $side clip_deg]
-        foreach key {gain_0 gain_1 gain_2 deg_0 deg_1 deg_2 low_v high_v} {
-            dict set parameters ${prefix}_RF_[string toupper $key] [dict get $stage_drive $side $key]
+        # the model's table has eight knots, so a shorter one repeats its last
+        set table [dict get $stage_drive $side]
+        set count [llength [dict get $table amplitudes]]
+        if {$count > $rf_knots} {
+            model::fail "$side gate drive: $count levels for a table of $rf_knots knots"
+        }
+        for {set k 0} {$k < $rf_knots} {incr k} {
+            set index [expr {min($k, $count - 1)}]
+            foreach key {amplitudes gains degrees} name {AMPLITUDE GAIN DEG} {
+                dict set parameters ${prefix}_RF_${name}_$k [lindex [dict get $table $key] $index]
+            }
+        }
+        foreach key {re_0 re_1 re_2 im_0 im_1 im_2 low_v high_v} {
+            dict set parameters ${prefix}_FEEDBACK_[string toupper $key] [dict get $feedback $side $key]
+        }
+        foreach key {saturated_f junction_v grading triode_f edge_v width_v} {
+            dict set parameters ${prefix}_CAP_[string toupper $key] [dict get $output $side $key]
         }
     }
     foreach {key name} {vt_v VT_V slope_v SLOPE_V exponent EXPONENT gain GAIN imax_a IMAX_A sharpness SHARPNESS
@@ -409,6 +465,9 @@ proc main {} {
         puts $channel [format "%-22s %.6g" $name $value]
     }
     puts $channel [format "%-22s %.4g" stage_fit_rms [dict get $law rms]]
+    foreach side {main aux} {
+        puts $channel [format "%-22s %.4g" ${side}_output_fit_rms [dict get $output $side rms]]
+    }
     puts $channel [format "%-22s %.4g" driver_main_fit_rms [dict get $branch main rms]]
     puts $channel [format "%-22s %.4g" driver_aux_fit_rms [dict get $branch aux rms]]
     close $channel

@@ -77,6 +77,29 @@ proc model::read_figures {path names} {
     return $result
 }
 
+# rows of numbers that a simulator log prints behind a tag, each of a given count
+proc model::read_rows {path tag count} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    set rows {}
+    foreach line $lines {
+        if {[lindex [split [string trim $line]] 0] ne $tag} continue
+        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $fields] != $count} {
+            fail "$path: '$line' holds [llength $fields] numbers, $count expected"
+        }
+        lappend rows [lmap field $fields {number $field "$path: $tag"}]
+    }
+    if {[llength $rows] == 0} {
+        fail "$path: no $tag rows"
+    }
+    return $rows
+}
+
 # downhill simplex over a list of parameters
 proc model::minimise {cost start steps {evaluations 3000}} {
     set count [llength $start]
@@ -297,7 +320,7 @@ proc model::quasi_phasor {law bias amplitude vds {drain 0.0} {drain_deg 0.0} {po
         set current [stage_current $law [expr {$bias + 0.5 * $amplitude * cos($angle)}] \
             [expr {$vds + $drain * cos($angle + $turn)}]]
         set sum_re [expr {$sum_re + 2 * $current * cos($angle) / $points}]
-        set sum_im [expr {$sum_im + 2 * $current * sin($angle) / $points}]
+        set sum_im [expr {$sum_im - 2 * $current * sin($angle) / $points}]
     }
     list $sum_re $sum_im
 }
@@ -307,38 +330,11 @@ proc model::quasi_static {law bias amplitude vds {drain 0.0} {drain_deg 0.0}} {
     expr {hypot($re, $im)}
 }
 
-# least-squares c0 + c1 x + c2 x^2
-proc model::quadratic {x y} {
-    if {[llength $x] != [llength $y] || [llength $x] < 3} {
-        fail "a quadratic needs three points or more, [llength $x] given against [llength $y]"
-    }
-    set s [lrepeat 5 0.0]
-    set t [lrepeat 3 0.0]
-    foreach u $x v $y {
-        for {set k 0} {$k < 5} {incr k} {
-            lset s $k [expr {[lindex $s $k] + $u ** $k}]
-        }
-        for {set k 0} {$k < 3} {incr k} {
-            lset t $k [expr {[lindex $t $k] + $v * $u ** $k}]
-        }
-    }
-    lassign $s s0 s1 s2 s3 s4
-    lassign $t t0 t1 t2
-    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
-    if {abs($det) < 1e-18} {
-        fail "a quadratic through [llength $x] points at [join $x {, }] is not determined"
-    }
-    set c0 [expr {($t0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($t1 * $s4 - $s3 * $t2) + $s2 * ($t1 * $s3 - $s2 * $t2)) / $det}]
-    set c1 [expr {($s0 * ($t1 * $s4 - $t2 * $s3) - $t0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $t2 - $t1 * $s2)) / $det}]
-    set c2 [expr {($s0 * ($s2 * $t2 - $s3 * $t1) - $s1 * ($s1 * $t2 - $t1 * $s2) + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
-    list $c0 $c1 $c2
-}
-
 # Scale and turn of a stage's gate drive under drive. At each level the gate amplitude is scaled until the
-# dc law's fundamental, with the drain swinging as measured, equals the side current measured at 900 MHz,
-# and the turn is what the measured current leads the law's. Levels whose current is below least are left
-# out, because a class-C stage at rest gives a ratio of two small numbers. vds is one drain voltage or one
-# a level, and drains holds each level's drain amplitude and its phase against the gate, or is empty.
+# law's fundamental, with the drain swinging as measured, equals the side current measured at 900 MHz, and
+# the turn is what the measured current leads the law's. The result is a table in the gate amplitude.
+# Levels whose current is below least are left out. vds is one drain voltage or one a level, and drains
+# holds each level's drain amplitude and its phase against the gate, or is empty.
 proc model::stage_drive {law bias vds amplitudes currents turns {least 1e-3} {drains {}}} {
     set count [llength $amplitudes]
     if {[llength $currents] != $count || [llength $turns] != $count} {
@@ -385,13 +381,204 @@ proc model::stage_drive {law bias vds amplitudes currents turns {least 1e-3} {dr
         lappend scales $scale
         lappend degrees [expr {fmod($turn - $law_deg + 540.0, 360.0) - 180.0}]
     }
-    if {[llength $used] < 3} {
-        fail "stage drive: [llength $used] levels carry [format %.3g $least] A or more, three are needed"
+    if {[llength $used] < 2} {
+        fail "stage drive: [llength $used] levels carry [format %.3g $least] A or more, two are needed"
     }
-    lassign [quadratic $used $scales] gain_0 gain_1 gain_2
-    lassign [quadratic $used $degrees] deg_0 deg_1 deg_2
-    dict create gain_0 $gain_0 gain_1 $gain_1 gain_2 $gain_2 deg_0 $deg_0 deg_1 $deg_1 deg_2 $deg_2 \
-        low_v [tcl::mathfunc::min {*}$used] high_v [tcl::mathfunc::max {*}$used] scales $scales
+
+    # by amplitude, each turn unwrapped against the one before
+    set order [lsort -real -indices $used]
+    set amplitudes {}
+    set gains {}
+    set turns {}
+    foreach k $order {
+        set degree [lindex $degrees $k]
+        if {[llength $turns] > 0} {
+            set degree [expr {$degree - 360.0 * round(($degree - [lindex $turns end]) / 360.0)}]
+        }
+        lappend amplitudes [lindex $used $k]
+        lappend gains [lindex $scales $k]
+        lappend turns $degree
+    }
+    dict create amplitudes $amplitudes gains $gains degrees $turns scales $scales
+}
+
+# scale and turn in degrees of a stage's gate drive at a gate amplitude, linear between the table's
+# amplitudes and held beyond its ends
+proc model::rf_scale {drive amplitude} {
+    set amplitudes [dict get $drive amplitudes]
+    set gains [dict get $drive gains]
+    set degrees [dict get $drive degrees]
+    if {$amplitude <= [lindex $amplitudes 0]} {
+        return [list [lindex $gains 0] [lindex $degrees 0]]
+    }
+    for {set k 1} {$k < [llength $amplitudes]} {incr k} {
+        set upper [lindex $amplitudes $k]
+        if {$amplitude <= $upper} {
+            set lower [lindex $amplitudes [expr {$k - 1}]]
+            set weight [expr {($amplitude - $lower) / ($upper - $lower)}]
+            set previous [expr {$k - 1}]
+            return [list [expr {[lindex $gains $previous] + $weight * ([lindex $gains $k] - [lindex $gains $previous])}] \
+                [expr {[lindex $degrees $previous] + $weight * ([lindex $degrees $k] - [lindex $degrees $previous])}]]
+        }
+    }
+    list [lindex $gains end] [lindex $degrees end]
+}
+
+# Output capacitance of one side against its drain voltage: the cascode's junctions, and the internal
+# node's capacitance that joins the drain once the cascode leaves saturation near edge_v.
+proc model::output_capacitance {output vds} {
+    dict with output {}
+    set edge [expr {($vds - $edge_v) / $width_v}]
+    set step [expr {$edge > 40 ? 0.0 : 1.0 / (1 + exp($edge))}]
+    expr {$saturated_f * (1 + max($vds, 0.0) / $junction_v) ** (-$grading) + $triode_f * $step}
+}
+
+proc model::output_from {point} {
+    lassign $point saturated junction grading triode edge width
+    dict create saturated_f [expr {1e-12 * exp($saturated)}] junction_v [expr {exp($junction)}] grading $grading \
+        triode_f [expr {1e-12 * exp($triode)}] edge_v $edge width_v [expr {exp($width)}]
+}
+
+proc model::output_cost {vds capacitance point} {
+    if {[lindex $point 2] < 0 || [lindex $point 2] > 2} {
+        return 1e30
+    }
+    set output [output_from $point]
+    set sum 0.0
+    foreach v $vds c $capacitance {
+        set sum [expr {$sum + ([output_capacitance $output $v] / $c - 1) ** 2}]
+    }
+    expr {$sum / [llength $vds]}
+}
+
+# output capacitance of one side fitted to its values against the drain voltage
+proc model::fit_output {vds capacitance} {
+    if {[llength $vds] != [llength $capacitance] || [llength $vds] < 12} {
+        fail "output capacitance: [llength $vds] voltages and [llength $capacitance] values, twelve or more needed"
+    }
+    foreach v $vds c $capacitance {
+        if {![string is double -strict $v] || ![string is double -strict $c] || $c <= 0} {
+            fail "output capacitance: '$c' at '$v' V is not a positive capacitance"
+        }
+    }
+    set order [lsort -real -indices $vds]
+    set low [lindex $capacitance [lindex $order 0]]
+    set high [lindex $capacitance [lindex $order end]]
+    if {$low <= $high} {
+        fail "output capacitance: [format %.3g $low] F at the lowest drain voltage is no more than [format %.3g $high] F at the highest"
+    }
+    set start [list [expr {log(1.3e12 * $high)}] [expr {log(0.7)}] 0.3 [expr {log(1e12 * ($low - $high))}] \
+        [expr {0.15 * [lindex $vds [lindex $order end]]}] [expr {log(0.1)}]]
+    set steps {0.2 0.5 0.1 0.2 0.1 0.5}
+    set cost [list model::output_cost $vds $capacitance]
+    lassign [minimise $cost $start $steps] point value
+    lassign [minimise $cost $point [lmap step $steps {expr {$step / 5}}]] point value
+    set output [output_from $point]
+    dict set output rms [expr {sqrt($value)}]
+    return $output
+}
+
+# least squares by the normal equations, rows of the design matrix against the right-hand side
+proc model::least_squares {rows rhs} {
+    set count [llength [lindex $rows 0]]
+    if {[llength $rows] != [llength $rhs] || [llength $rows] < $count} {
+        fail "least squares: [llength $rows] rows and [llength $rhs] values for $count unknowns"
+    }
+    set matrix {}
+    for {set i 0} {$i < $count} {incr i} {
+        set line {}
+        for {set j 0} {$j < $count} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows value $rhs {
+            set sum [expr {$sum + [lindex $row $i] * $value}]
+        }
+        lappend line $sum
+        lappend matrix $line
+    }
+    set scale 0.0
+    foreach line $matrix {
+        foreach value [lrange $line 0 end-1] {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set best $k
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $best $k])} {
+                set best $i
+            }
+        }
+        set line [lindex $matrix $k]
+        lset matrix $k [lindex $matrix $best]
+        lset matrix $best $line
+        set pivot [lindex $matrix $k $k]
+        if {abs($pivot) <= 1e-12 * $scale} {
+            fail "least squares: $count unknowns are not determined by [llength $rows] rows"
+        }
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / $pivot}]
+            for {set j $k} {$j <= $count} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+        }
+    }
+    set solution [lrepeat $count 0.0]
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $matrix $k $count]
+        for {set j [expr {$k + 1}]} {$j < $count} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $k $j] * [lindex $solution $j]}]
+        }
+        lset solution $k [expr {$sum / [lindex $matrix $k $k]}]
+    }
+    return $solution
+}
+
+# Part of the differential drain phasor that reaches a stage's gate, as a complex quadratic in the gate
+# amplitude with the drain held. At each level the gate with the drain held (forward) and with it swinging
+# (loaded) are taken at the same source, and the difference is fitted against the loaded drain phasor,
+# each level weighted by its gate amplitude. Phasors are {re im} pairs.
+proc model::fit_feedback {forward loaded drains} {
+    set count [llength $forward]
+    if {[llength $loaded] != $count || [llength $drains] != $count || $count < 3} {
+        fail "feedback: $count forward gates, [llength $loaded] loaded gates, [llength $drains] drains, three or more needed"
+    }
+    set rows {}
+    set rhs {}
+    set amplitudes {}
+    foreach held $forward swinging $loaded drain $drains {
+        foreach phasor [list $held $swinging $drain] {
+            if {[llength $phasor] != 2 || ![string is double -strict [lindex $phasor 0]] || ![string is double -strict [lindex $phasor 1]]} {
+                fail "feedback: '$phasor' is not a phasor"
+            }
+        }
+        lassign $held held_re held_im
+        lassign $swinging loaded_re loaded_im
+        lassign $drain drain_re drain_im
+        set amplitude [expr {hypot($held_re, $held_im)}]
+        if {$amplitude <= 0} {
+            fail "feedback: a forward gate of zero"
+        }
+        set weight [expr {1.0 / $amplitude}]
+        set row_re {}
+        set row_im {}
+        foreach power {0 1 2} {
+            set term [expr {$weight * $amplitude ** $power}]
+            lappend row_re [expr {$term * $drain_re}] [expr {-$term * $drain_im}]
+            lappend row_im [expr {$term * $drain_im}] [expr {$term * $drain_re}]
+        }
+        lappend rows $row_re $row_im
+        lappend rhs [expr {$weight * ($loaded_re - $held_re)}] [expr {$weight * ($loaded_im - $held_im)}]
+        lappend amplitudes $amplitude
+    }
+    lassign [least_squares $rows $rhs] re_0 im_0 re_1 im_1 re_2 im_2
+    dict create re_0 $re_0 re_1 $re_1 re_2 $re_2 im_0 $im_0 im_1 $im_1 im_2 $im_2 \
+        low_v [tcl::mathfunc::min {*}$amplitudes] high_v [tcl::mathfunc::max {*}$amplitudes]
 }
 
 # swing limit, smoothness and turn at full compression of a branch, from its gate amplitudes and phases

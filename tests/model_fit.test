@@ -88,28 +88,30 @@ test model-branch-3 {a gate of zero or a short table fails} -body {
         [error_code {model::fit_branch [lrange $sources 0 2] [lrange $gates 0 2] [lrange $phases 0 2] 1.5}]
 } -result {MODEL MODEL}
 
-test model-quadratic-1 {a quadratic through exact points, in any order} -body {
-    set x {0.1 0.5 0.9 1.3}
-    set y [lmap u $x {expr {0.8 + 0.2 * $u - 0.05 * $u * $u}}]
-    set forward [model::quadratic $x $y]
-    set backward [model::quadratic [lreverse $x] [lreverse $y]]
-    lmap c [concat $forward $backward] {format %.6f $c}
-} -result {0.800000 0.200000 -0.050000 0.800000 0.200000 -0.050000}
+test model-phasor-1 {a current cut where the drain dips after the gate's peak leads the gate} -body {
+    # the drain's trough falls 60 degrees after the gate's crest and reaches into the knee
+    lassign [model::quasi_phasor $known 0.64 1.0 1.0 0.95 120.0] re im
+    lassign [model::quasi_phasor $known 0.64 1.0 1.0 0.95 -120.0] late_re late_im
+    list [expr {atan2($im, $re) > 0.05}] [expr {atan2($late_im, $late_re) < -0.05}]
+} -result {1 1}
 
-test model-quadratic-2 {two points fail} -body {
-    error_code {model::quadratic {0.1 0.5} {1.0 2.0}}
-} -result MODEL
+test model-phasor-2 {with the drain held, the phasor is the law's fundamental in phase with the gate} -body {
+    # a small drive on the law's square-law part: fundamental = gm amplitude / 2
+    set step 1e-4
+    set gm [expr {([model::stage_current $known [expr {0.64 + $step}] 1.8] - [model::stage_current $known [expr {0.64 - $step}] 1.8]) / (2 * $step)}]
+    lassign [model::quasi_phasor $known 0.64 0.002 1.8] re im
+    list [expr {abs($re / ($gm * 0.001) - 1) < 1e-3}] [expr {abs($im) < 1e-12}]
+} -result {1 1}
 
 # stage drive: currents made by the law itself at a known scale of the gate
-test model-drive-1 {currents made at 0.9 of the gate amplitude fit a scale of 0.9 and keep their turn} -body {
-    set amplitudes {0.1 0.4 0.8 1.2}
+test model-drive-1 {currents made at 0.9 of the gate amplitude fit a scale of 0.9 at each level and keep their turn} -body {
+    set amplitudes {0.8 0.1 1.2 0.4}
     set currents [lmap a $amplitudes {model::quasi_static $known 0.64 [expr {0.9 * $a}] 1.8}]
     set turns [lmap a $amplitudes {expr {-40.0 + 12.5 * $a}}]
     set fit [model::stage_drive $known 0.64 1.8 $amplitudes $currents $turns]
-    set want {gain_0 0.9 gain_1 0.0 gain_2 0.0 deg_0 -40.0 deg_1 12.5 deg_2 0.0}
-    list [lmap {key value} $want {expr {abs([dict get $fit $key] - $value) < 1e-3}}] \
-        [dict get $fit low_v] [dict get $fit high_v]
-} -result {{1 1 1 1 1 1} 0.1 1.2}
+    list [dict get $fit amplitudes] [lmap gain [dict get $fit gains] {expr {abs($gain - 0.9) < 1e-3}}] \
+        [lmap degree [dict get $fit degrees] {format %.3f $degree}]
+} -result {{0.1 0.4 0.8 1.2} {1 1 1 1} {-38.750 -35.000 -30.000 -25.000}}
 
 test model-drive-2 {twice the measured current fits a larger scale than the same current} -body {
     set amplitudes {0.05 0.1 0.15 0.2}
@@ -132,16 +134,141 @@ test model-drive-4 {with the drain swinging into the knee, the same swing gives 
     set fit [model::stage_drive $known 0.64 1.6 $amplitudes $currents $turns 1e-3 $drains]
     set flat [model::stage_drive $known 0.64 1.6 $amplitudes $currents $turns 1e-3]
     list [lmap scale [dict get $fit scales] {expr {abs($scale - 0.95) < 1e-3}}] \
-        [expr {abs([dict get $fit deg_0] + 30.0) < 0.01}] [expr {[lindex [dict get $flat scales] end] < 0.94}]
-} -result {{1 1 1 1} 1 1}
+        [lmap degree [dict get $fit degrees] {expr {abs($degree + 30.0) < 0.01}}] \
+        [expr {[lindex [dict get $flat scales] end] < 0.94}]
+} -result {{1 1 1 1} {1 1 1 1} 1}
 
-test model-drive-3 {levels below the least current are left out, and fewer than three left fail} -body {
+test model-drive-3 {levels below the least current are left out, and fewer than two left fail} -body {
     set amplitudes {0.1 0.4 0.8 1.2}
     set currents [lmap a $amplitudes {model::quasi_static $known 0.64 $a 1.8}]
     set fit [model::stage_drive $known 0.64 1.8 $amplitudes $currents {0 0 0 0} [expr {0.5 * [lindex $currents 1]}]]
-    list [dict get $fit low_v] \
-        [error_code {model::stage_drive $known 0.64 1.8 $amplitudes $currents {0 0 0 0} [lindex $currents 2]}]
-} -result {0.4 MODEL}
+    list [dict get $fit amplitudes] \
+        [error_code {model::stage_drive $known 0.64 1.8 $amplitudes $currents {0 0 0 0} [lindex $currents 3]}]
+} -result {{0.4 0.8 1.2} MODEL}
+
+test model-drive-5 {turns are unwrapped across the table} -body {
+    set amplitudes {0.2 0.4 0.6}
+    set currents [lmap a $amplitudes {model::quasi_static $known 0.64 $a 1.8}]
+    set fit [model::stage_drive $known 0.64 1.8 $amplitudes $currents {170.0 -175.0 -160.0}]
+    lmap degree [dict get $fit degrees] {format %.1f $degree}
+} -result {170.0 185.0 200.0}
+
+test model-scale-1 {the table is linear between knots and held beyond its ends} -body {
+    set table [dict create amplitudes {0.1 0.5 1.0} gains {0.5 0.9 1.0} degrees {-60.0 -40.0 -20.0}]
+    concat [model::rf_scale $table 0.3] [model::rf_scale $table 0.75] [model::rf_scale $table 0.01] \
+        [model::rf_scale $table 2.0]
+} -match close -result {0.7 -50.0 0.95 -30.0 0.5 -60.0 1.0 -20.0}
+
+# output capacitance: a junction and an internal node that joins below 0.6 V
+set capacitance_known [dict create saturated_f 1.5e-12 junction_v 0.2 grading 0.15 triode_f 3.8e-12 \
+    edge_v 0.6 width_v 0.08]
+
+test model-output-0 {the curve holds half the internal node at its edge and none well above, in pF} -body {
+    list [expr {1e12 * [model::output_capacitance $capacitance_known 0.6]}] \
+        [expr {1e12 * [model::output_capacitance $capacitance_known 5.0]}]
+} -match close -result [list [expr {1.5 * 4.0 ** -0.15 + 1.9}] [expr {1.5 * 26.0 ** -0.15}]]
+
+proc capacitance_table {output {scale 1.0}} {
+    set vds {}
+    set values {}
+    for {set k 0} {$k <= 54} {incr k} {
+        lappend vds [expr {$k / 10.0}]
+        lappend values [expr {$scale * [model::output_capacitance $output [expr {$k / 10.0}]]}]
+    }
+    list $vds $values
+}
+
+test model-output-1 {a known curve gives back its capacitance within 2% from 0 to 5.4 V} -body {
+    lassign [capacitance_table $capacitance_known] vds values
+    set fit [model::fit_output $vds $values]
+    set worst 0.0
+    foreach v {0.0 0.3 0.55 0.6 0.65 0.8 1.5 2.5 5.0} {
+        set want [model::output_capacitance $capacitance_known $v]
+        set worst [expr {max($worst, abs([model::output_capacitance $fit $v] / $want - 1))}]
+    }
+    list [expr {$worst < 0.02}] [expr {abs([dict get $fit edge_v] - 0.6) < 0.02}]
+} -result {1 1}
+
+test model-output-2 {twice the capacitance fits twice the capacitance} -body {
+    lassign [capacitance_table $capacitance_known 2.0] vds values
+    set fit [model::fit_output $vds $values]
+    expr {abs([model::output_capacitance $fit 2.0] / [model::output_capacitance $capacitance_known 2.0] - 2) < 0.04}
+} -result 1
+
+test model-output-3 {a short table, a capacitance of zero and one that rises with the drain fail} -body {
+    lassign [capacitance_table $capacitance_known] vds values
+    list [error_code {model::fit_output [lrange $vds 0 5] [lrange $values 0 5]}] \
+        [error_code {model::fit_output $vds [lreplace $values 3 3 0.0]}] \
+        [error_code {model::fit_output $vds [lreverse $values]}]
+} -result {MODEL MODEL MODEL}
+
+test model-squares-1 {least squares gives back an exact line and fails when underdetermined} -body {
+    set rows {}
+    set rhs {}
+    foreach x {0.0 1.0 2.0 3.0} {
+        lappend rows [list 1.0 $x]
+        lappend rhs [expr {2.0 - 0.5 * $x}]
+    }
+    list [lmap value [model::least_squares $rows $rhs] {format %.6f $value}] \
+        [error_code {model::least_squares {{1.0 2.0} {2.0 4.0}} {1.0 2.0}}]
+} -result {{2.000000 -0.500000} MODEL}
+
+# feedback: loaded gates made from a known complex quadratic in the held gate's amplitude
+proc feedback_table {re_0 im_0 re_1 im_1} {
+    set forward {}
+    set loaded {}
+    set drains {}
+    foreach a {0.05 0.2 0.5 0.8 1.2} phase {-80 -78 -75 -72 -70} {
+        set angle [expr {$phase * acos(-1) / 180}]
+        set held [list [expr {$a * cos($angle)}] [expr {$a * sin($angle)}]]
+        set drain_angle [expr {$angle + 2.6}]
+        set drain [list [expr {8 * $a * cos($drain_angle)}] [expr {8 * $a * sin($drain_angle)}]]
+        set t_re [expr {$re_0 + $re_1 * $a}]
+        set t_im [expr {$im_0 + $im_1 * $a}]
+        lassign $drain d_re d_im
+        lappend forward $held
+        lappend loaded [list [expr {[lindex $held 0] + $t_re * $d_re - $t_im * $d_im}] \
+            [expr {[lindex $held 1] + $t_re * $d_im + $t_im * $d_re}]]
+        lappend drains $drain
+    }
+    list $forward $loaded $drains
+}
+
+test model-feedback-1 {a known reverse transfer is given back, its sign kept} -body {
+    lassign [feedback_table -0.004 0.003 0.012 0.006] forward loaded drains
+    set fit [model::fit_feedback $forward $loaded $drains]
+    list [lmap key {re_0 im_0 re_1 im_1} {format %.5f [dict get $fit $key]}] \
+        [expr {abs([dict get $fit re_2]) < 1e-6 && abs([dict get $fit im_2]) < 1e-6}] \
+        [dict get $fit low_v] [dict get $fit high_v]
+} -result {{-0.00400 0.00300 0.01200 0.00600} 1 0.05 1.2}
+
+test model-feedback-2 {twice the gate change fits twice the transfer} -body {
+    lassign [feedback_table -0.004 0.003 0.012 0.006] forward loaded drains
+    set doubled [lmap held $forward swinging $loaded {
+        list [expr {2 * [lindex $swinging 0] - [lindex $held 0]}] [expr {2 * [lindex $swinging 1] - [lindex $held 1]}]
+    }]
+    format %.5f [dict get [model::fit_feedback $forward $doubled $drains] re_1]
+} -result 0.02400
+
+test model-feedback-3 {two levels, a garbled phasor and a forward gate of zero fail} -body {
+    lassign [feedback_table -0.004 0.003 0.012 0.006] forward loaded drains
+    list [error_code {model::fit_feedback [lrange $forward 0 1] [lrange $loaded 0 1] [lrange $drains 0 1]}] \
+        [error_code {model::fit_feedback $forward [lreplace $loaded 2 2 {0.1 x}] $drains}] \
+        [error_code {model::fit_feedback [lreplace $forward 1 1 {0.0 0.0}] $loaded $drains}]
+} -result {MODEL MODEL MODEL}
+
+test model-rows-1 {rows behind a tag are read in order} -body {
+    lmap row [model::read_rows [file join $model_cases capacitance_rows.txt] output_capacitance 3] {
+        lassign $row vds main aux
+        list $vds [format %.2f [expr {1e12 * $main}]] [format %.2f [expr {1e12 * $aux}]]
+    }
+} -result {{0.0 5.30 5.40} {0.1 5.10 5.00} {0.2 4.90 4.90}}
+
+test model-rows-2 {a missing tag, a short row and a garbled number fail} -body {
+    set path [file join $model_cases capacitance_rows.txt]
+    list [error_code {model::read_rows $path no_such_tag 3}] [error_code {model::read_rows $path output_capacitance 4}] \
+        [error_code {model::read_rows [file join $model_cases capacitance_garbled.txt] output_capacitance 3}]
+} -result {MODEL MODEL MODEL}
 
 # first-order rise of 0.64 V, 40 ns delay, 50 ns time constant, from an enable at 100 ns
 proc rise {delay tau final} {
