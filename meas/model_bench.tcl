@@ -240,8 +240,10 @@ proc main {} {
     set vgs {}
     set vds {}
     set current {}
+    # every 0.1 V of drain below 1 V, where the main's drain dips at back-off, and every 0.2 V above
     foreach g [dict get $table vgs] d [dict get $table vds] i [dict get $table id_side] {
-        if {$g >= 0.3 - 1e-6 && abs($g * 10 - round($g * 10)) < 1e-3 && abs($d * 5 - round($d * 5)) < 1e-3} {
+        set step [expr {$d < 1.0 ? 10 : 5}]
+        if {$g >= 0.3 - 1e-6 && abs($g * 10 - round($g * 10)) < 1e-3 && abs($d * $step - round($d * $step)) < 1e-3} {
             lappend vgs $g
             lappend vds $d
             lappend current $i
