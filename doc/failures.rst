@@ -337,11 +337,11 @@ wake bench is unchanged at tt, with ready 811.8 ns after en and a bias error
 of 0.0137% (``signoff sim signoff/angdor.toml wake --corner tt``, commit
 e9a4071).
 
-Model against the transistors at back-off (unmet at ff_cold)
-------------------------------------------------------------
+Model against the transistors at back-off
+-----------------------------------------
 
 The row model_agreement holds the model's output power within 0.5 dB of the
-macro's at both back-off drives. Each attempt below was run with
+macro's at both back-off drives. Attempts 1 to 4, 8 and 11 were run with
 ``signoff sim signoff/angdor.toml model --corner C``.
 
 1. The stage's transconductance at 900 MHz over its dc value, from an ac run
@@ -368,16 +368,91 @@ macro's at both back-off drives. Each attempt below was run with
    error_db is 0.06 dB at tt, 0.43 dB at ss_hot, 0.42 dB at ss_cold and
    0.64 dB at ff_cold, where the model reads low.
 
-Attempt 4 is kept, because its saturation and small-signal figures agree at
-every corner. With the 1.40 pF splitter the CI run of commit c596726 read
-0.03, 0.41, 0.40 and 0.65 dB. The back-off error is +0.4 dB at the slow corners and -0.6 dB
-at ff_cold, so no single scale closes both. At back-off the class-AB main
-is in its expansion and the aux is turning on. The model takes the combiner
-as its impedance matrix with both stages at rest and the aux's conduction as
-a quasi-static law, and the largest expansion (ff_cold, 4 dB) shows the
-largest error. A combiner matrix taken with the aux conducting, or a stage
-fitted under a swinging drain without the dc law's knee, are the next steps.
-The row stays on ``signoff/pending`` with 0.65 dB at ff_cold.
+Attempt 4 stood until attempt 8. With the 1.40 pF splitter the CI run of
+commit c596726 read 0.03, 0.41, 0.40 and 0.65 dB at tt, ss_hot, ss_cold and
+ff_cold, +0.4 dB at the slow corners and -0.6 dB at ff_cold.
+
+The macro was then run at both back-off drives with its gate and drain
+phasors, the stages' drain currents (ammeters between stage and combiner)
+and the drains' harmonics saved, and set beside the model's figures at the
+same drives:
+
+- The combiner without its stages, given the macro's own drain currents,
+  gives the macro's drain and output voltages within 0.3% at ff_cold and
+  ss_hot, so the network is right and a matrix taken with the aux conducting
+  is not needed.
+- At ss_hot both of the model's gates read 0.18 dB high (main 0.550 V
+  against 0.538 V). The drain swing reaches back to the gates, and the
+  branches were fitted in the chain, whose drains swing less than the
+  macro's at the same source. Given the macro's own gates the model read
+  0.11 dB high instead of 0.39 dB.
+- At ff_cold the main's drain swings 2.48 V about 2.45 V, and its harmonics
+  hold it near 0.2 V for about 80 degrees of the cycle (the 4th is 0.46 V).
+  The stage's output capacitance is 5 pF there against 0.95 pF at vpa, and
+  the matrix held it at 0.95 pF. Given the macro's gate and drain phasors,
+  the model's main drain current read 3.5 dB low, and with the macro's own
+  gates its output stayed 0.66 dB low.
+- The dc law's subthreshold part gives the class-C aux at rest 2.5 to 4.6
+  times its current in the held chain, and the aux's gate scale was held
+  from its first level above 1 mA, so the small-signal gain read 0.08 to
+  0.33 dB high.
+- The law's fundamental in ``model::quasi_phasor`` had its phase reversed.
+  It did not matter with the drains held (attempt 4) but mirrored the
+  drain's phase in the fits of attempts 2 and 3. It is corrected.
+
+Attempts 5, 6, 7, 9 and 10 were refits of the block runs of the hand runs
+on commit 010a424 by a copy of the bench that reads its stored runs, and
+attempt 12 one of the runs of commit 8ee517c with the three chain levels
+added. Attempt 13 ran attempt 8's fits in a copy of the model with a fixed
+admittance added. Each was compared with the macro's output at the same drives interpolated from a
+0.5 dB sweep of the macro across the back-off drives (-9 to 0 dBm at ff_cold
+and ss_hot, -8 to 1 dBm at tt and ss_cold). Attempts 8 and 11 are
+``signoff sim`` runs on their commits. Figures are error_db at tt, ss_hot,
+ss_cold and ff_cold, and the worst psat and small-signal gain differences.
+
+5. The branches fitted with the drains held, and the drain's return to the
+   gates, T, fitted from the loaded and held chains' gates at the same
+   source: 0.57 dB at ff_cold (model 0.55 dB low at the macro's drive), psat
+   -0.13 dB, small-signal gain +0.16 dB. Only ff_cold was run.
+6. As 5, with each stage's output capacitance against its drain voltage:
+   0.07, 0.16, 0.20 and 0.49 dB, psat within 0.07 dB, small-signal gain
+   0.16 to 0.38 dB high.
+7. As 6, with the aux's small levels (down to 1 uA) in the quadratic gate
+   drive: small-signal gain within 0.03 dB at tt and ss_hot, but 0.12 and
+   0.26 dB at back-off there, because one quadratic cannot follow the aux's
+   scale from 0.19 at rest to 0.9 above 0.5 V. Not kept.
+8. As 6, with the gate drive a table over the chain's levels, linear
+   between them (commit 9636eff): 0.03, 0.21, 0.30 and 0.42 dB, psat within
+   0.11 dB, small-signal gain within 0.06 dB.
+9. As 8, with the knee seeing the drain through a soft floor fitted to the
+   loaded chain's currents (0.08 to 0.24 V): 0.06, 0.20, 0.29 and 0.06 dB,
+   but psat 0.19, 0.10, 0.20 and 0.27 dB high, because the floor keeps the
+   current flowing where the model's sinusoidal drain goes below zero at
+   psat too. Not kept.
+10. As 8, with knee voltage, exponent and floor fitted to the loaded chain:
+    0.12, 0.15, 0.03 and 0.73 dB (model high at ff_cold), with a knee of
+    1.15 V and a floor of 0.86 V at ff_cold. The loaded chain's drains carry
+    other harmonics than the macro's (2nd and 3rd against 4th), so a knee
+    fitted there does not carry over. Not kept.
+11. As 8, with the stage law fitted on every 0.1 V of drain below 1 V, where
+    the main's drain dips at back-off (commit 8ee517c): 0.03, 0.19, 0.27 and
+    0.40 dB, psat within 0.10 dB, small-signal gain within 0.08 dB. Kept.
+12. As 11, with three more chain levels (-11, -6 and -2 dBm) and an 11-knot
+    table: 0.23 dB at ss_cold and 0.39 dB at ff_cold, against 0.26 and
+    0.41 dB for the same refit with eight levels, for about 1.8 minutes more
+    of one core a corner. Not kept.
+13. As 8, with a fixed 1.3 mS at -120 degrees on the aux's drain, what the
+    loaded chain shows beyond the model while the aux turns on: the output
+    at the macro's back-off drive rose by 0.11, 0.13 and 0.05 dB at tt,
+    ss_cold and ff_cold and the small-signal gain by 0.14 to 0.26 dB, so it
+    helps ff_cold and harms the slow corners. Not fitted further, and not
+    run at ss_hot.
+
+Attempt 11 meets the row at every corner in hand runs. Its remaining error
+at ff_cold is the main's knee on a sinusoidal drain. A drain with its
+harmonics, which needs the combiner's common-mode impedance at 2 and 4 times
+900 MHz and the stages' capacitance there, is the next step if the margin
+is needed. The row stays on ``signoff/pending`` until a CI run reads it.
 
 
 Crossed corners with low resistors and capacitors

@@ -3,11 +3,11 @@
 module angdor_wake #(
   parameter real VGM_V = 0.641,
   parameter real VGA_V = 0.5192,
-  parameter real DELAY_NS = 92.08,
-  parameter real DELAY_GA_NS = 64.07,
-  parameter real TAU_GM_NS = 52.32,
-  parameter real TAU_GA_NS = 55.9,
-  parameter real TAU_DRV_NS = 0.07506,
+  parameter real DELAY_NS = 92.24,
+  parameter real DELAY_GA_NS = 63.93,
+  parameter real TAU_GM_NS = 52.15,
+  parameter real TAU_GA_NS = 56.06,
+  parameter real TAU_DRV_NS = 0.075,
   parameter real STEP_NS = 1.0
 ) (
   input  logic bias_en,
