@@ -3,11 +3,10 @@
 
 xsplit rfip rfin ip in qp qn vbd vss splitter
 
-* drivers: 5 load units (120 ohm) on the main, 4 (150 ohm) on the auxiliary, from the
-* same resistor unit and device; with the stage gates as load the auxiliary gate swings
-* only 1.03 to 1.10 times the main one at 900 MHz
+* drivers: 5 load units (120 ohm) on each, from the same resistor unit and device.
+* Four units on the auxiliary would leave its drains about 0.8 V above vss at ss_hot.
 xdrvm ip in gmp gmn vbd vgm drv_en vdd vss driver loads=5
-xdrva qp qn gap gan vbd vga drv_en vdd vss driver loads=4
+xdrva qp qn gap gan vbd vga drv_en vdd vss driver loads=5
 
 xmain gmp gmn mp mn vcas vss stage
 xaux gap gan ap an vcas vss stage

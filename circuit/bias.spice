@@ -50,9 +50,12 @@ xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 xcgm vgm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
 xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
 
-* driver bias: 9 units into one 5 um driver unit, 4.5 mA a driver side at tt
+* driver bias: 9 units into a 10.5 um diode, 4.5 mA a driver side at tt
+* The diode's source sits on a replica of the drivers' tail switch, scaled to its current.
+* Without it the switch degenerated the pairs at ss_hot to 3.8 mA a side.
 xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=9 mult=9 ad=5.8 as=5.8 pd=41 ps=41
-xbd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xbd vbd vbd sbd vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.52 as=3.05 pd=11.1 ps=22.2
+xbsw sbd en vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.76 as=0.76 pd=5.83 ps=5.83
 
 * power-down
 * The vcas switch is 25 times the gate switches, so vcas falls within 1 ns despite the cascode
@@ -74,5 +77,6 @@ cwvcas vcas vss 40f
 cwrta rta vss 30f
 cwcd cd vss 10f
 cwvbd vbd vss 30f
+cwsbd sbd vss 5f
 cwenb enb vss 15f
 .ends bias

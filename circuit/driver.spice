@@ -2,8 +2,8 @@
 * current into a dummy on the same loads, so the output dc level never moves
 .subckt driver inp inn outp outn vbias vgate en vdd vss loads=6
 
-* input pair: 40 units of the 5 um bias device. The tail switch degenerates it, so a
-* side carries about 4.5 mA at tt, not the 9 mA the mirror ratio alone would give.
+* input pair: 40 units of 5 um, 19 times the bias diode. The diode sits on a replica of
+* the tail switch, so the pair follows the reference (4.5 mA a side at tt, 4.3 at ss_hot).
 xmp dn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 
