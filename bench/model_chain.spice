@@ -14,7 +14,7 @@ ren en_s en 100
 
 xsplit rfip rfin ip in qp qn vbd 0 splitter
 xdrvm ip in gmp gmn vbd vgm en vdd 0 driver loads=5
-xdrva qp qn gap gan vbd vga en vdd 0 driver loads=4
+xdrva qp qn gap gan vbd vga en vdd 0 driver loads=5
 xmain gmp gmn mp mn vcas 0 stage
 xaux gap gan ap an vcas 0 stage
 xbias en vdd 0 vgm vga vcas vbd bias

@@ -9,21 +9,19 @@ xcin inn an sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 xrbp ap vbd vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 xrbn an vbd vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 
-* lag (rc) outputs to the main driver: 127 ohm into 0.95 pF and the driver gate.
-* The higher impedance than 100 ohm and 1.40 pF gives 0.6 dB more gate drive at ss_hot.
-xrgp ap ip vss sky130_fd_pr__res_high_po w=8 l=1.85
-xrgn an in vss sky130_fd_pr__res_high_po w=8 l=1.85
-xcgp ip vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 m=1
-xcgn in vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 m=1
-
-* lead (cr) outputs to the auxiliary driver, crossed so the auxiliary lags by 90 degrees.
-* A slow corner raises rc and so the auxiliary drive, where its stage is weakest. The rc of
-* 121 ps keeps the auxiliary's cost at back-off at ss_hot under the project's 2.6 points,
-* and leaves it short of drive at ff, 105 C with low resistors and capacitors.
-xcdp ap qn sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 m=1
-xcdn an qp sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 m=1
-xrdp qn vbd vss sky130_fd_pr__res_high_po w=8 l=1.85
-xrdn qp vbd vss sky130_fd_pr__res_high_po w=8 l=1.85
+* lead (cr) outputs to the main driver, and lag (rc) outputs to the auxiliary, which so
+* lags by 90 degrees. 127 ohm and 1.40 pF put the pole near 900 MHz. The auxiliary's
+* drive over the main's is 1/(2 pi f r c), so it falls at high resistors and capacitors, where
+* the slow corners gave the auxiliary too much at back-off, and rises at low, where the
+* fast and hot crossings were short of it.
+xcdp ap ip sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
+xcdn an in sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
+xrdp ip vbd vss sky130_fd_pr__res_high_po w=8 l=1.85
+xrdn in vbd vss sky130_fd_pr__res_high_po w=8 l=1.85
+xrgp ap qp vss sky130_fd_pr__res_high_po w=8 l=1.85
+xrgn an qn vss sky130_fd_pr__res_high_po w=8 l=1.85
+xcgp qp vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
+xcgn qn vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 
 * estimated wire loads
 cwap ap vss 20f
