@@ -32,7 +32,7 @@ xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=29.7 as=29.7 
 xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=370 ps=370
 
 * auxiliary gate bias: its own replica, so its mismatch is drawn apart from the main's.
-* 28 units: 12 for the replica, 16 across ra for the class-c depth (122 mV at tt, 144 at ss_hot)
+* 28 units: 12 for the replica, 16 across ra for the class-c depth (130 mV below the main at tt, 154 at ss_hot)
 xpra rta pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=28 mult=28 ad=5.8 as=5.8 pd=41 ps=41
 xrpa rpa rta vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=29.7 as=29.7 pd=186 ps=186
 xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=370 ps=370

@@ -973,6 +973,83 @@ with low resistors and capacitors):
 
 Every other bench above was not run again.
 
+Margin at the slow corner
+-------------------------
+
+The drivers' bias, the auxiliary driver's loads, the splitter and the main
+replica changed for the margin at ss_hot (``doc/drive_budget.rst``), and
+every crossing was run again on the drawn stage's lumped netlist, by
+``signoff sim crossed/crossed.toml sweep stress quiescent drive_ac --corner
+C --samples 0`` in a clone of commit b3d63b5 (11 min 48 s on 8 cores, 86
+minutes of CPU). psat is at vpa 1.6 V and stress at vpa 2.5 V, as in the
+rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - psat (dBm)
+     - de_backoff (%)
+     - gain_backoff (dB)
+     - quiescent, vpa 1.8 V (mA)
+     - stress, thin and thick (V)
+   * - ff_hot_rc_low
+     - 14.06
+     - 21.8
+     - 9.86
+     - 28.7
+     - 1.55, 5.13
+   * - ff_hot_rc_high
+     - 13.89
+     - 21.8
+     - 10.10
+     - 21.7
+     - 1.50, 4.94
+   * - ss_cold_rc_low
+     - 15.67
+     - 26.9
+     - 13.89
+     - 22.6
+     - 1.78, 5.21
+   * - ss_hot_rc_low
+     - 14.05
+     - 22.7
+     - 12.22
+     - 31.1
+     - 1.55, 5.08
+   * - ff_cold_rc_high
+     - 16.54
+     - 30.1
+     - 19.04
+     - 21.4
+     - 1.84, 5.18
+   * - tt_rc_high
+     - 15.82
+     - 26.8
+     - 13.52
+     - 20.8
+     - 1.69, 5.11
+   * - tt_rc_low
+     - 15.74
+     - 26.3
+     - 13.59
+     - 28.0
+     - 1.76, 5.25
+
+psat and de_backoff now meet their rows at every crossing, where commit
+58172f7 with the 1.40 pF splitter had missed both at ff_hot_rc_low. The
+gain at back-off misses its 10 dB at ff_hot_rc_low by 0.14 dB and holds
+0.10 dB at ff_hot_rc_high. The sweep alone at ff_hot_rc_high, on a copy
+of commit 82bf791 from before the margin work with the stage's lumped
+netlist given as its schematic, read 8.99 dB, so that corner had missed the
+row unseen since the drawn stage entered the macro. The quiescent current rises at low resistors, because the drivers
+now follow the constant-gm reference without the tail switch's
+degeneration (26.6 mA at tt_rc_low on commit 58172f7). The rows hold the
+quiescent current at tt alone. The intermediate circuit of commit 3db1b29,
+with the auxiliary still on the lead outputs, read psat 10.22 and 10.46 dBm
+and de_backoff 16.3% and 18.3% at ff_hot_rc_low and ss_hot_rc_low, and
+9.59 dB of gain at ff_hot_rc_high, by the same command.
+
 Not run
 -------
 

@@ -341,9 +341,9 @@ simulation was run for it.
        gave, and it degenerates the pair to 4.5 mA a side where the mirror
        ratio alone gives about 9 mA. No replica tracks that switch.
      - minor
-     - Comments corrected. The quiescent current at tt (23.3 mA) and the
-       driver currents at the corners come from simulation with the switch
-       in place.
+     - The bias diode now sits on a replica of the tail switch, so the
+       pairs follow the reference: 4.5 mA a side at tt and 4.3 mA at
+       ss_hot, where the unreplicated switch left 3.8 mA.
      - ``quiescent`` at tt; ``sweep`` prints the drivers' currents.
    * - N4
      - The aux current lags the main by 100 degrees at tt and ss_hot and by
@@ -360,3 +360,89 @@ simulation was run for it.
      - minor
      - None; CI holds its 30 minutes (18 min 42 s, ``doc/runtime.rst``).
      - The CI run time in ``doc/runtime.rst``.
+
+Review of the steps beyond the specification
+--------------------------------------------
+
+When every part of the specification had been built, the plan gained three
+further steps: margin at the slow corner, the splitter, drivers and bias
+drawn, and polar operation. One further reviewer who had no part in them
+tried to break them by reading and hand calculation on the landed circuits.
+No simulation was run for it. P1 and P6 bear on the margin step, which is
+built. The others bear on the later steps, which are not built yet, and
+their fixes are part of those steps' plans.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A narrower stage with a proportionally larger driver load does not
+       swing more. A resistor-loaded driver on 1.62 V swings linearly by at
+       most about 0.6 V, at IR near 0.65 V. At 450 um the knee reaches
+       about 0.52 V against 0.4 V.
+     - serious
+     - Widths of 650 to 900 um only, with the driver's drain level beside
+       every candidate. 750 and 800 um were worse than 900 um on the
+       back-off efficiency and psat at ss_hot, so 900 um stays.
+     - The trade table of ``doc/drive_budget.rst``, with
+       ``vdrv_dc_aux_quiet_v`` and ``vdrv_dc_aux_v`` from ``sweep``; the
+       knee of a 70-finger copy, 0.405 V at ss_hot (``doc/layout.rst``).
+   * - P2
+     - Switching cascode gates of the polar cells dips vcas by about
+       0.23 V, still 59 mV off after 30 ns.
+     - serious
+     - Later step: a vcas buffer of at most 300 ohm with its own
+       stability kick.
+     - Not built.
+   * - P3
+     - The code moves capacitance at the drain and at the gate, 10 to 16
+       degrees at main code 1 and 3 to 6 degrees at the driver pole.
+     - serious
+     - Later step: cells drawn with the strap overlap under 40 fF a half.
+     - Not built.
+   * - P4
+     - A code register on the free-running clock draws about 0.9 uA a flop
+       in power-down.
+     - serious
+     - Later step: the code logic on the sequencer's gated clock.
+     - Not built.
+   * - P5
+     - Drivers and bias extracted finger by finger would take the macro to
+       about 650 MOS devices and CI past 30 minutes.
+     - serious
+     - Later step: each drawn block lumped by the stage's method.
+     - Not built.
+   * - P6
+     - Doubling the main's current density takes the quiescent current at
+       tt to about 26.7 mA.
+     - moderate
+     - The main density was varied from 1 to 2 times (12 to 24 replica
+       units). 24 units took the quiescent current to 26.5 mA, and every
+       step cost psat at the fast corners. 14 units are built, 23.8 mA at
+       tt, for gain at the fast, hot crossings.
+     - ``quiescent`` at tt; the project's row gain_expansion, open on
+       ``signoff/pending``.
+   * - P7
+     - The coupling capacitor's bottom plate adds about 53 fF to the
+       stage-gate output.
+     - minor
+     - Later step: wiring budgets of 60, 100 and 40 fF.
+     - Not built.
+   * - P8
+     - A pmos pass from vcas strands the on cells' cascode gates at the
+       pmos threshold when vcas is pulled down.
+     - minor
+     - Later step: a transmission gate a cell.
+     - Not built.
+   * - P9
+     - The budget quoted a cascode drain peak of at most 5.2 V where
+       5.29 V is measured.
+     - minor
+     - The budget now gives the measured peak against 5.5 V.
+     - ``stress`` at every corner (row stress_cascode).

@@ -198,8 +198,20 @@ driven past cut-off there. Attempts, each a ``sweep`` at ss_hot
 4. Coupling 7 pF (candidate 9): 63 nA.
 
 A linear drive to the psat drive needs the expansion gone, which means a
-class-A main far beyond the 25 mA limit. The row stays on
-``signoff/pending``.
+class-A main far beyond the 25 mA limit. The margin work tried the levers
+again (``sweep`` at ss_hot, the slow-corner table of
+``doc/drive_budget.rst``):
+
+5. Main replica at 24 units (candidate 8): 4.6e-3, with psat 10.1 dBm at
+   ff_cold and vpa 1.6 V and 26.5 mA at tt.
+6. An 800 um stage with the main at 18 units and its drivers scaled
+   (candidate 5): 1.1e-3.
+7. Drivers biased from a replica of their tail switch (candidate 15):
+   1.5e-3.
+
+At ss_hot both gates clip near 1.1 V differential at the psat drive in every
+candidate, because the auxiliary reaches its share of the current only
+there. The row stays on ``signoff/pending``.
 
 Load ratio (unmet)
 ------------------
@@ -212,10 +224,43 @@ current at back-off, and at ff_cold (vpa 2.5 V) it carries 1.63 of the
 main's current at psat. Attempts at ss_hot, each a ``sweep`` on the
 schematic (``doc/drive_budget.rst``): the retuned combiner (candidate 4,
 1.21), more main current (candidate 5, 1.22), a deeper auxiliary (candidate
-7, 1.20). The row stays on ``signoff/pending``.
+7, 1.20). In the slow-corner table every candidate, over stage width, main
+density, auxiliary depth, driver bias and splitter, read 1.13 to 1.22 at
+ss_hot. The row stays on ``signoff/pending``.
 
-Auxiliary cost at ss_hot (unmet)
---------------------------------
+Gain expansion (unmet)
+----------------------
+
+The project's row gain_expansion holds the sweep's largest gain to within
+3 dB of its flat small-signal gain. The built circuit expands by 3.3 dB at
+ss_hot, 5.4 dB at ss_cold, 3.8 dB at tt and 6.5 dB at ff_cold (vpa 2.5 V),
+from the sweeps of candidate 27 of the slow-corner table in
+``doc/drive_budget.rst``. The class-AB main carries 3.1 mA in 1800 um of
+common source, so its small-signal transconductance is a fraction of the
+one it reaches under drive, and most at ss_cold, where its threshold is
+highest. Attempts, each a ``sweep`` at ss_hot with psat at ff_cold (vpa
+1.6 V) and at the crossed corner ff_hot_rc_low:
+
+1. Main replica at 14 units (candidate 6): 4.1 dB, psat 15.4 and 10.7 dBm.
+2. Main replica at 15 units with the auxiliary deeper (candidate 12):
+   3.5 dB, psat 14.8 and 10.0 dBm.
+3. Main replica at 18 units (candidate 7): 2.5 dB, psat 12.9 and 9.5 dBm.
+4. Main replica at 24 units (candidate 8): 1.1 dB, psat 10.1 and 8.7 dBm,
+   and 26.5 mA at tt.
+5. An 800 um stage with the main at 18 units (candidate 5): 2.9 dB, with
+   psat 13.75 dBm and de_backoff 20.7% at ss_hot.
+6. The main at 15 units with the drivers on the tail-switch replica
+   (candidate 19): 3.6 dB at ss_hot and 5.5 dB at ss_cold.
+7. The main at 16 units with the swapped splitter (candidate 28): 2.5 dB at
+   ss_hot, with de_backoff there down to 22.5% and psat to 13.9 dBm.
+
+A denser main raises the small-signal gain at the fast corners more than
+the auxiliary's share at psat, and psat is referred to that gain, so it
+falls there. At ss_cold, where the expansion is largest, no candidate came
+under 5 dB. The row stays on ``signoff/pending``.
+
+Auxiliary cost at ss_hot
+------------------------
 
 At ss_hot the amplifier is 3.56 points less efficient at back-off than with
 both auxiliary gates grounded, against a row of 2.6, and 2.13 points at
@@ -226,8 +271,27 @@ no figure is printed. The slow corner gives the auxiliary 1.19 of the main
 drive, which holds psat there. Attempts: a deeper auxiliary (candidate 7)
 reached 2.6 points but lost 0.7 dBm of psat, 0.4 points of de_backoff and
 0.6 dB of gain; the larger splitter capacitors of candidate 3 and the main
-current of candidate 5 left it above 3 points. The row stays on
-``signoff/pending``.
+current of candidate 5 left it above 3 points.
+
+The margin work met the row at ss_hot. With the drivers biased from a
+replica of their tail switch, and the splitter's outputs swapped so that
+the auxiliary takes the lag outputs, whose share falls as the resistors and
+capacitors rise, the cost at ss_hot fell to 1.51 points (candidate 27 of
+the slow-corner table in ``doc/drive_budget.rst``). The architecture's 1.5
+points was not reached, and the figure is not printed at ff_cold, where the
+aux-off reference stays below the back-off power of vpa 2.5 V. Attempts
+toward 1.5 points, each a ``sweep`` at ss_hot:
+
+1. A deeper auxiliary on the lead outputs (candidates 13 and 14): 2.2
+   points, with psat 0.5 dB lower.
+2. A splitter of 154 ohm and 0.71 pF on the lead outputs (candidate 23):
+   1.73 points, with psat at the crossed corner ff_hot_rc_low down to
+   9.8 dBm.
+3. The swapped splitter at 100 ohm with 1.25 times the capacitance
+   (candidate 25): 1.57 points.
+4. The swapped splitter at 127 ohm and 1.40 pF (candidate 26): 1.52 points.
+
+The row stays on ``signoff/pending`` for ff_cold.
 
 Combiner load ratio at the low MIM corner (unmet)
 -------------------------------------------------
@@ -531,6 +595,36 @@ tt_rc_low follows the constant-gm reference, which rises as the poly
 resistors fall, and 10% less driver current (4) already misses the gain row
 at ss_hot, so 26.56 mA stays. The specification holds the quiescent current
 at the typical corner alone, which 22.4 mA meets.
+
+The margin work at ss_hot first took psat at the low crossings down
+(10.22 dBm at ff_hot_rc_low and 10.46 dBm at ss_hot_rc_low with the
+auxiliary still on the splitter's lead outputs, commit 3db1b29), because
+the auxiliary's share from the lead outputs falls with the resistors and
+capacitors. With the outputs swapped (commit b3d63b5) psat is 13.9 dBm or
+more and de_backoff 21.8% or more at every crossing
+(``doc/crossed_corners.rst``).
+
+Gain at the fast, hot crossings (unmet)
+---------------------------------------
+
+gain_backoff reads 9.86 dB at ff_hot_rc_low and 10.10 dB at ff_hot_rc_high
+against 10 dB (``signoff sim crossed/crossed.toml sweep --corner C`` in a
+clone of commit b3d63b5). psat is highest there relative to the small-signal
+gain, so the back-off point sits far up a gain curve that has expanded by
+only 1.7 to 2.2 dB. Attempts at ff_hot_rc_low, each a sweep of the
+slow-corner table of ``doc/drive_budget.rst``:
+
+1. The swapped splitter at 100 ohm and 1.40 pF (candidate 24): 8.88 dB.
+2. The same at 127 ohm (candidate 26): 9.43 dB.
+3. The main replica at 14 units (candidate 27, built): 9.79 dB in the
+   table's run.
+4. The main replica at 16 units (candidate 28): 10.1 dB, with de_backoff at
+   ss_hot down from 23.0% to 22.5% and psat to 13.9 dBm.
+5. Coupling capacitors of 9.8 pF (candidate 29): 10.2 dB, with the sweep's
+   settling figure at ss_hot at 0.059 dB against the row's 0.05 dB.
+
+Before this work the drawn design read 8.99 dB at ff_hot_rc_high. The
+crossing stays on ``signoff/pending``.
 
 Drive chain read before the aux bias settled
 --------------------------------------------
