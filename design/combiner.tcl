@@ -178,6 +178,19 @@ proc corrected {ropt k1 n1 k2 n2 q ratio start} {
     dict create lp2 $lp2 ct2 $ct2 z4 $z4 ci2 $ci2 lp1 $lp1 cmain $cmain caux $caux net $net
 }
 
+# main node total at which the back-off and peak loads have equal and opposite
+# angles; the channel sees |Z|^2/Re(Z), so neither load is left far from real
+proc angle_sum {net caux ratio cmain} {
+    set back [main_load $net $cmain $caux 0]
+    set peak [main_load $net $cmain $caux $ratio]
+    expr {atan2([imag $back], [real $back]) + atan2([imag $peak], [real $peak])}
+}
+
+proc cmain_split {net caux ratio} {
+    set start [cmain_for $net $caux]
+    secant [list angle_sum $net $caux $ratio] $start [expr {0.99 * $start}]
+}
+
 # for comparison: the aux node total where the back-off efficiency peaks, which
 # leaves the peak load reactive but moves least with the mim corners
 proc efficiency_peak_aux {net ratio} {
@@ -209,7 +222,10 @@ proc summary {net cmain caux} {
     global aux_ratio
     set back [main_load $net $cmain $caux 0]
     set peak [main_load $net $cmain $caux $aux_ratio]
-    format "main load [ohms $back] at back-off, [ohms $peak] at the peak; passive efficiency %.1f%%, %.1f%%" \
+    set shunt_back [expr {[mod $back]**2 / [real $back]}]
+    set shunt_peak [expr {[mod $peak]**2 / [real $peak]}]
+    format "main load [ohms $back] at back-off, [ohms $peak] at the peak, %.1f and %.1f ohm as |z|^2/re(z), ratio %.2f; passive efficiency %.1f%%, %.1f%%" \
+        $shunt_back $shunt_peak [expr {$shunt_back / $shunt_peak}] \
         [expr {100 * [passive_efficiency $net $cmain $caux 0]}] \
         [expr {100 * [passive_efficiency $net $cmain $caux $aux_ratio]}]
 }
@@ -223,10 +239,12 @@ proc write_netlist {} {
     set ls2 [expr {$n2**2 * $lp2}]
 
     # The aux node is set where back-off efficiency peaks, not where the peak load is
-    # real: at 6.2 pF the high mim corner loses 5 points at back-off.
+    # real: at 6.2 pF the high mim corner loses 5 points at back-off. The main node
+    # then splits the reactance between back-off and the peak, about 0.1 pF below a
+    # real back-off load, which does not move the passive efficiency.
     set net [dict get $lossy net]
     set caux [efficiency_peak_aux $net $aux_ratio]
-    set cmain [cmain_for $net $caux]
+    set cmain [cmain_split $net $caux $aux_ratio]
     set ce1 [expr {$cmain - $cdev}]
     set ce2 [expr {$caux - $cdev_aux}]
     if {$ce1 <= 0 || $ce2 <= 0} {
@@ -253,7 +271,7 @@ proc write_netlist {} {
     }
     puts "* lossless values with q $q_coil coils: [summary $lossless_net [dict get $ideal cmain] [dict get $ideal caux]]"
     puts "* corrected values with q $q_coil coils, not used: [summary [dict get $lossy net] [dict get $lossy cmain] [dict get $lossy caux]]"
-    puts "* written: aux node [fmt $caux p 1e-12]f and main node [fmt $cmain p 1e-12]f at the back-off efficiency peak: [summary $net $cmain $caux]"
+    puts "* written: aux node [fmt $caux p 1e-12]f at the back-off efficiency peak, main node [fmt $cmain p 1e-12]f for equal and opposite load angles: [summary $net $cmain $caux]"
     puts ".subckt combiner mp mn ap an vpa out vss"
     puts ""
     puts "* tm1 primary across the aux node, secondary centre-tapped to the main stage"

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and hand
 calculation on the lumped network and the kit's device parameters. A second
-reading of the plan added the cases S1 to S4. Every finding is listed below
+reading of the plan added the cases R11 to R14. Every finding is listed below
 with the test or run that covers it in this project. A finding marked open
 has its row or part on ``signoff/pending``.
 
@@ -115,7 +115,7 @@ Findings
        At tt mu_min is 1.027 in all four cases and the worst quiet kick
        0.014 (``signoff sim signoff/angdor.toml stability --corner tt``,
        commit f64d6db).
-   * - S1
+   * - R11
      - The sequencer's running clock alone can exceed the power-down limit,
        and stopping clk instead would leave bias_en set.
      - serious
@@ -124,7 +124,7 @@ Findings
      - ``powerdown`` with the synthesised cells, clk toggling, after a real
        en pulse; the project's row ``powerdown_logic`` holds the logic's
        share to its 1 uA budget.
-   * - S2
+   * - R12
      - Capacitance-only extraction hides the wiring resistance of the core,
        worth about 1.3 points of back-off drain efficiency by hand estimate.
      - serious
@@ -136,7 +136,7 @@ Findings
        netlist of that extraction with one resistor a net and half
        (``doc/layout.rst``): 0.12 ohm drain, 0.34 ohm source and 0.25 ohm
        ground wiring a half.
-   * - S3
+   * - R13
      - The RF rows can pass on the schematic stage while the drawn core
        fails them.
      - serious
@@ -148,7 +148,7 @@ Findings
        deck and Magic's full rules and matches in LVS, and the cell
        ``stage`` of ``signoff/angdor.toml`` names the lumped extracted
        netlist, so every row of the macro runs on the drawn stage.
-   * - S4
+   * - R14
      - A start-up ratio taken against the end of the same run reads 1 when
        the reference never starts.
      - serious

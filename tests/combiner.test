@@ -92,4 +92,15 @@ test combiner-4 {stage capacitance rows bracket the generator's cdev and cdev_au
     set found
 } -result {stage_cdev 1 stage_cdev_aux 1}
 
+test combiner-5 {written main node: equal and opposite load angles, checked on the ladder} -body {
+    set net [dict get $lossy net]
+    set caux [efficiency_peak_aux $net $aux_ratio]
+    set cmain [cmain_split $net $caux $aux_ratio]
+    lassign [ladder_loads [dict create lp1 [dict get $lossy lp1] lp2 [dict get $lossy lp2] cmain $cmain caux $caux]] back peak
+    set angle_back [expr {atan2([lindex $back 1], [lindex $back 0]) * 180 / acos(-1)}]
+    set angle_peak [expr {atan2([lindex $peak 1], [lindex $peak 0]) * 180 / acos(-1)}]
+    list [expr {abs($angle_back + $angle_peak) < 0.01}] [expr {$angle_back > 5 && $angle_back < 20}] \
+        [expr {$cmain < [cmain_for $net $caux]}]
+} -result {1 1 1}
+
 cleanupTests
