@@ -390,3 +390,168 @@ cf6986d) to 21.2% and 10.3 dB on the lumped stage with the combiner
 regenerated for it (single sweep run at ss_hot on commit eded811). The
 shares of the gate wiring and of the drain capacitance in that loss were not
 separated.
+
+Lumped netlist at 900 MHz
+-------------------------
+
+``bench/stage_rf.spice`` runs the stage alone at 900 MHz, once on Magic's
+full RC extraction (``layout/stage_rf.toml``, ``parasitics = "rc"``) and
+once on the lumped netlist (``layout/stage_rf_lumped.toml``). Both
+configurations are run by hand and are not part of CI. The gates are driven
+in antiphase from a sine source behind the driver's output network (120 ohm,
+7 pF coupling and 2 kohm feeds from vgm), and the bias block supplies vgm
+and vcas. Each drain is fed from vpa through a lossless 7.34 nH coil, and
+150 ohm and a copy of the combiner's absorbed capacitor lie across the
+drains. The coils resonate 2.13 pF differential, the stage's 0.52 pF and
+the capacitor at cap high. One transient of 250 ns at 20 ps steps is run
+for each drive level, and every figure is read over the last five cycles
+and again over the five cycles ending 100 ns earlier. The drain currents
+are summed from the load's branches, and the output power is that of the
+drain voltage's fundamental in the 150 ohm. The stage's own fundamental
+power, from its drain voltage and currents, agrees with it within 0.01%.
+
+The figures come from the commands below at commit 9a95f6d, at ss_hot
+(process ss, vdd 1.62 V, vpa 1.6 V, 105 °C, res and cap high). The drive is the source's differential
+amplitude, 0.76 V near back-off and 1.7 V near psat.
+
+.. code-block:: sh
+
+   signoff sim layout/stage_rf.toml stage_rf --corner ss_hot --samples 0 -j 1 --at drive=0.76
+   signoff sim layout/stage_rf.toml stage_rf --corner ss_hot --samples 0 -j 1 --at drive=1.7
+   signoff sim layout/stage_rf_lumped.toml stage_rf --corner ss_hot --samples 0 -j 1 --at drive=0.76
+   signoff sim layout/stage_rf_lumped.toml stage_rf --corner ss_hot --samples 0 -j 1 --at drive=1.7
+
+Phases are taken against a cosine at the source's start, so the source
+itself reads −90°. Amplitudes are peak values. The bias block held vgm
+between 0.635 V and 0.636 V and vcas between 1.491 V and 1.508 V in every
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Near back-off (drive 0.76 V)
+     - Full
+     - Lumped
+     - Difference
+   * - gate amplitude, differential (V)
+     - 0.4923
+     - 0.4968
+     - +0.9%
+   * - gate phase (deg)
+     - −122.31
+     - −123.58
+     - −1.27
+   * - dp fundamental current (mA)
+     - 8.600
+     - 8.779
+     - +2.1%
+   * - dp current phase (deg)
+     - −172.91
+     - −170.87
+     - +2.04
+   * - dn fundamental current (mA)
+     - 8.602
+     - 8.787
+     - +2.1%
+   * - dn current phase (deg)
+     - 7.10
+     - 9.13
+     - +2.03
+   * - drain amplitude, differential (V)
+     - 1.1912
+     - 1.2164
+     - +2.1%
+   * - drain phase, differential (deg)
+     - 29.68
+     - 31.71
+     - +2.03
+   * - DC current from vpa (mA)
+     - 12.84
+     - 13.09
+     - +1.9%
+   * - fundamental output power (dBm)
+     - 6.75
+     - 6.93
+     - +0.18 dB
+   * - CPU time
+     - 20.0 min
+     - 10 s
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Near psat (drive 1.7 V)
+     - Full
+     - Lumped
+     - Difference
+   * - gate amplitude, differential (V)
+     - 1.1074
+     - 1.1217
+     - +1.3%
+   * - gate phase (deg)
+     - −122.29
+     - −123.37
+     - −1.08
+   * - dp fundamental current (mA)
+     - 17.90
+     - 18.00
+     - +0.6%
+   * - dp current phase (deg)
+     - −168.68
+     - −167.27
+     - +1.41
+   * - dn fundamental current (mA)
+     - 17.90
+     - 18.00
+     - +0.6%
+   * - dn current phase (deg)
+     - 11.31
+     - 12.73
+     - +1.42
+   * - drain amplitude, differential (V)
+     - 2.4792
+     - 2.4930
+     - +0.6%
+   * - drain phase, differential (deg)
+     - 33.90
+     - 35.32
+     - +1.42
+   * - DC current from vpa (mA)
+     - 25.81
+     - 26.00
+     - +0.7%
+   * - fundamental output power (dBm)
+     - 13.12
+     - 13.16
+     - +0.05 dB
+   * - CPU time
+     - 21.4 min
+     - 10 s
+     -
+
+CPU time is the user time of each ``signoff sim`` command, one ngspice
+thread with KLU, on a machine shared with other runs. A lumped run's
+folder was written over about 4 s of its 10 s. The full runs were not
+shortened. Between the window 100 ns earlier and the last, no amplitude,
+current or bias level in either netlist moved by more than 0.06%, and no
+phase by more than 0.01°, the resolution of the printed phases.
+
+Most of the difference is the gate correction that ``lump.tcl`` makes and
+the full extraction does not. A copy of ``lump.tcl`` outside the repository
+with the poly sheet resistance set to zero lumps the same extraction with
+10.32 ohm a gate and 4.50 ohm a cascode gate, in place of 4.37 and 3.60 ohm.
+Run with the same commands and ``-D lumped=`` naming that netlist, it
+differs from the full extraction by at most 0.92% in any amplitude or
+current and 0.50° in any phase, and its output power is 0.08 dB above the
+full one near back-off and 0.02 dB below it near psat. The lumping of the
+drain, source and ground wiring and of the wiring capacitance therefore
+moves these figures by under 1%. The higher gate resistance lowers the
+gate amplitude by about 1.1% at both levels, through the driver's source
+impedance, and near psat the drain swing follows the gate less. These runs
+cannot tell which of the two gate resistances is the physical one.
+
+On the schematic (``--schematic``, same bench) the differential drain
+amplitude is 1.352 V at 22.3° near back-off and 2.381 V at 41.2° near psat.
+The schematic stage has less output capacitance, so the same load is detuned
+for it.
