@@ -19,8 +19,8 @@ xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=16.5 as=16.5
 xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
-* loads: units of 600 ohm in parallel, so gain ratios between drivers track; dc drops of
-* 0.54 V (5 units) and 0.68 V (4 units). Under drive the pair's mean current rises, so a
+* loads: units of 600 ohm in parallel, so gain ratios between drivers track; a dc drop of
+* 0.54 V at 5 units. Under drive the pair's mean current rises, so a
 * gate can swing up by more than its drop (0.62 V on the main at tt, vpa 2.5 V).
 xrlp vdd dp vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}
 xrln vdd dn vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}

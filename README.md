@@ -12,9 +12,9 @@ synthesisable SystemVerilog, and the measurement scripts are Tcl.
 
 ```
                 RC-CR splitter      class-A drivers        cascode stages        PCT combiner (Q = 12 coils)
-rfip/rfin --+-- RC (lag) --> driver (main, 5 units) --C--> main, class AB ==> TM1 2:2, k1 0.5 ==+
+rfip/rfin --+-- CR (lead) -> driver (main, 5 units) --C--> main, class AB ==> TM1 2:2, k1 0.5 ==+
  50 ohm     |                                                                                     +==> TM2 1:1, k2 0.85 ==> rfout
-            +-- CR, crossed --> driver (aux, 5 units) --C--> aux, class C ======================+       50 ohm
+            +-- RC (lag) --> driver (aux, 5 units) ---C--> aux, class C ======================+       50 ohm
                              ^ vbd                  ^ vgm / vga, vcas
 en, clk, rst_n --> sequencer --> bias_en --> bias (constant gm, start-up, power-down)
                              --> drv_en --> drivers
