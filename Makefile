@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/angdor.toml
-SWEEP_DIR := build/signoff/angdor.sim.sweep/spec/sweep/tt
+SWEEP_RUNS := build/signoff/angdor.sim.sweep/spec/sweep
 
 .PHONY: all test test-meas test-seq test-combiner sweep signoff results clean layout lumped plot
 
@@ -22,8 +22,9 @@ test-combiner:
 	cmp build/combiner.spice circuit/combiner.spice
 
 sweep: all
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0
-	@cat $(SWEEP_DIR)/sweep_table.txt
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0 > build/sweep.log 2>&1; true
+	tclsh scripts/sweep_verdict.tcl build/sweep.log signoff/pending $(SWEEP_RUNS) tt
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

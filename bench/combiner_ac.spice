@@ -24,7 +24,7 @@ rl out 0 50
 
 .control
 set num_threads=1
-let rmain_backoff = 0
+let rpar_backoff = 0
 op
 let vcas_op = v(vcas)
 let imain_op = -1000 * (i(vimp) + i(vimn))
@@ -41,11 +41,21 @@ let pout = mag(v(out))^2 / 100
 let pmain = 0.5 * real(v(mp) * conj(i(vimp)) + v(mn) * conj(i(vimn)))
 let eff = 100 * pout / pmain
 let zmain = v(mps, mns)
-let const.rmain_backoff = real(zmain)
+let rmain_backoff = real(zmain)
 let xmain_backoff = imag(zmain)
+let angle_backoff = 180 / pi * cph(zmain)
 echo "eff_backoff_pct = $&eff"
-echo "main_r_backoff_ohm = $&const.rmain_backoff"
+echo "main_r_backoff_ohm = $&rmain_backoff"
 echo "main_x_backoff_ohm = $&xmain_backoff"
+echo "main_angle_backoff_deg = $&angle_backoff"
+
+* the load the main's channel sees is |Z|^2/Re(Z), undefined where Re(Z) is not positive
+if rmain_backoff > 0
+  let const.rpar_backoff = mag(zmain)^2 / rmain_backoff
+  echo "main_rpar_backoff_ohm = $&const.rpar_backoff"
+else
+  echo "main load at back-off has no positive real part, so main_rpar_backoff_ohm and load_ratio are not printed"
+end
 
 alterparam aux_ratio=1.1
 reset
@@ -57,13 +67,23 @@ let zmain = v(mps, mns)
 let zaux = v(aps, ans) * j(1) / 1.1
 let rmain_peak = real(zmain)
 let xmain_peak = imag(zmain)
+let angle_peak = 180 / pi * cph(zmain)
 let raux_peak = real(zaux)
 let xaux_peak = imag(zaux)
-let ratio = const.rmain_backoff / rmain_peak
 echo "eff_peak_pct = $&eff"
 echo "main_r_peak_ohm = $&rmain_peak"
 echo "main_x_peak_ohm = $&xmain_peak"
-echo "load_ratio = $&ratio"
+echo "main_angle_peak_deg = $&angle_peak"
+if rmain_peak > 0
+  let rpar_peak = mag(zmain)^2 / rmain_peak
+  echo "main_rpar_peak_ohm = $&rpar_peak"
+  if const.rpar_backoff > 0
+    let ratio = const.rpar_backoff / rpar_peak
+    echo "load_ratio = $&ratio"
+  end
+else
+  echo "main load at the peak has no positive real part, so main_rpar_peak_ohm and load_ratio are not printed"
+end
 echo "aux_r_peak_ohm = $&raux_peak"
 echo "aux_x_peak_ohm = $&xaux_peak"
 .endc

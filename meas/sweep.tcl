@@ -36,8 +36,8 @@ proc read_levels {path} {
             meas::fail "$where: PA supply $vpa V is not positive"
         }
         set check [meas::number $check $where]
-        if {$check <= 0} {
-            meas::fail "$where: settling check of [format %g $check] ns is not positive"
+        if {$check < 0} {
+            meas::fail "$where: settling check of [format %g $check] ns is negative"
         }
         if {[dict exists $levels $kind $index]} {
             meas::fail "$where: $kind $index appears twice"
@@ -52,6 +52,17 @@ proc read_levels {path} {
 
 proc stage_power {vamp vphase iamp iphase} {
     expr {$vamp * $iamp * cos(($vphase - $iphase) * acos(-1) / 180) / 2}
+}
+
+# The load a stage's channel sees, V^2/(2P), and its current in phase with the drain
+# voltage, 2P/|V|. The port current also carries the current of the stage's own
+# capacitance, which P leaves out, so both follow the channel alone.
+proc stage_load {vamp power} {
+    expr {$power > 0 ? $vamp * $vamp / (2 * $power) : ""}
+}
+
+proc stage_share {vamp power} {
+    expr {$vamp > 0 ? 2 * $power / $vamp : ""}
 }
 
 # output power and drain efficiency of one window
@@ -85,25 +96,29 @@ proc level_figures {path pav vpa check_ns} {
     dict set figures de_pct [expr {100 * $pout_w / $dc_w}]
     dict set figures phase_deg [meas::wrap [expr {[dict get $figures vout phase] - [dict get $figures vin phase]}]]
 
-    # the same window check_ns earlier
-    lassign [window_power [meas::earlier $data [expr {$check_ns * 1e-9}]] $cycles $vpa] early_w early_dc_w
-    dict set figures settle_db [expr {[dict get $figures pout_dbm] - [meas::dbm $early_w]}]
-    dict set figures settle_de_pts [expr {[dict get $figures de_pct] - 100 * $early_w / $early_dc_w}]
+    # the same window check_ns earlier, where the level has one
+    if {$check_ns > 0} {
+        lassign [window_power [meas::earlier $data [expr {$check_ns * 1e-9}]] $cycles $vpa] early_w early_dc_w
+        dict set figures settle_db [expr {[dict get $figures pout_dbm] - [meas::dbm $early_w]}]
+        dict set figures settle_de_pts [expr {[dict get $figures de_pct] - 100 * $early_w / $early_dc_w}]
+    } else {
+        dict set figures settle_db ""
+        dict set figures settle_de_pts ""
+    }
 
-    # stage output power and the main load
+    # stage output power, load and in-phase current
     set stage_w 0.0
-    foreach stage {m a} {
+    foreach stage {m a} name {main aux} {
         set v [dict get $figures vd${stage}_d]
         set i [dict get $figures id${stage}_d]
-        set stage_w [expr {$stage_w + [stage_power [dict get $v amp] [dict get $v phase] [dict get $i amp] [dict get $i phase]]}]
+        set power [stage_power [dict get $v amp] [dict get $v phase] [dict get $i amp] [dict get $i phase]]
+        set stage_w [expr {$stage_w + $power}]
+        dict set figures power_${name}_w $power
+        dict set figures rload_${name}_ohm [stage_load [dict get $v amp] $power]
+        dict set figures ireal_${name}_a [stage_share [dict get $v amp] $power]
     }
     dict set figures device_eff_pct [expr {100 * $stage_w / $dc_w}]
     dict set figures passive_eff_pct [expr {$stage_w > 0 ? 100 * $pout_w / $stage_w : ""}]
-    set v [dict get $figures vdm_d]
-    set i [dict get $figures idm_d]
-    dict set figures rload_main_ohm [expr {[dict get $i amp] > 0
-        ? [dict get $v amp] / [dict get $i amp] * cos(([dict get $v phase] - [dict get $i phase]) * acos(-1) / 180)
-        : ""}]
     dict set figures lag_deg [meas::wrap [expr {[dict get $figures idm_d phase] - [dict get $figures ida_d phase]}]]
 
     # bias levels, driver currents and driver drains
@@ -152,6 +167,20 @@ proc pick {rows args} {
     return $values
 }
 
+# a value between two levels, or nothing where either level has none
+proc defined_at_position {values position} {
+    lassign $position index fraction
+    set pair [lrange $values $index [expr {$index + ($fraction == 0 ? 0 : 1)}]]
+    expr {"" in $pair ? "" : [meas::at_position $values $position]}
+}
+
+proc defined_at_output {pout values target} {
+    if {[llength $pout] != [llength $values]} {
+        meas::fail "[llength $pout] output levels against [llength $values] values"
+    }
+    defined_at_position $values [meas::locate $pout $target]
+}
+
 proc optional {name script} {
     upvar 1 figures figures
     if {[catch {uplevel 1 $script} value]} {
@@ -163,24 +192,75 @@ proc optional {name script} {
     }
 }
 
+# Largest gain over the lowest level's. The lowest level counts too, so a gain that
+# only falls reads exactly 0 and noise never prints a negative expansion.
+proc expansion {gains} {
+    set result 0.0
+    foreach gain $gains {
+        set result [expr {max($result, $gain - [lindex $gains 0])}]
+    }
+    return $result
+}
+
+# The aux's cost is taken at the back-off power where the aux-off reference reaches it at or
+# below its own 1 dB compression point (basis 0), and otherwise at that point (basis 1). Above
+# it the reference is overdriven, loses efficiency and would flatter the amplifier.
+proc aux_cost {ref pout de target} {
+    set ref_pav [pick $ref pav]
+    set ref_pout [pick $ref pout_dbm]
+    set ref_de [pick $ref de_pct]
+    set highest [tcl::mathfunc::max {*}$ref_pout]
+    set compressed [expr {![catch {meas::compression $ref_pav $ref_pout 1.0} knee]}]
+    if {$highest >= $target && (!$compressed || $target <= [dict get $knee pout_dbm])} {
+        set ref_at [meas::at_output $ref_pout $ref_de $target]
+        set amplifier_at [meas::at_output $pout $de $target]
+        return [dict create aux_cost_basis 0 aux_cost_pout_dbm $target de_backoff_ref_pct $ref_at \
+            aux_cost_pts [expr {$ref_at - $amplifier_at}]]
+    }
+    if {!$compressed} {
+        meas::fail "the aux-off reference reaches neither the back-off power of [format %.3f $target] dBm\
+            (at most [format %.3f $highest] dBm) nor its own 1 dB compression point"
+    }
+    set compared [dict get $knee pout_dbm]
+    set ref_at [meas::at_position $ref_de [dict get $knee position]]
+    set amplifier_at [meas::at_output $pout $de $compared]
+    dict create aux_cost_basis 1 aux_cost_pout_dbm $compared de_ref_p1db_pct $ref_at \
+        de_at_ref_p1db_pct $amplifier_at aux_cost_pts [expr {$ref_at - $amplifier_at}]
+}
+
+proc blank_or {format value} {
+    if {$value eq ""} {
+        return -
+    }
+    format $format $value
+}
+
+# port currents as the combiner takes them, in-phase currents and loads as each channel sees them
 proc table_lines {rows} {
-    set lines [list [format "%-4s %5s %8s %6s %8s %7s %7s %9s %8s %8s %8s %8s %7s %7s %7s %7s %8s %9s" \
-        kind index pav_dbm vpa_v pout_dbm gain_db de_pct phase_deg idc_ma idm_ma ida_ma lag_deg \
-        vgm_v vga_v vdm_v vda_v rload_ohm settle_db]]
+    set columns {
+        kind %-4s index %5s pav_dbm %8s vpa_v %6s pout_dbm %8s gain_db %7s de_pct %7s phase_deg %9s
+        idc_ma %7s iport_main_ma %13s iport_aux_ma %12s lag_deg %8s ireal_main_ma %13s ireal_aux_ma %12s
+        vgm_v %7s vga_v %7s vdm_v %7s vda_v %7s rload_ohm %9s rload_aux_ohm %13s settle_db %9s
+    }
+    set lines [list [format [join [dict values $columns]] {*}[dict keys $columns]]]
     foreach row $rows {
-        set rload [dict get $row rload_main_ohm]
-        if {$rload eq ""} {
-            set rload -
-        } else {
-            set rload [format %.2f $rload]
+        set fields [list [dict get $row kind] [dict get $row index] \
+            [format %.3f [dict get $row pav]] [format %.3f [dict get $row vpa]] \
+            [format %.3f [dict get $row pout_dbm]] [format %.3f [dict get $row gain_db]] \
+            [format %.2f [dict get $row de_pct]] [format %.2f [dict get $row phase_deg]] \
+            [format %.3f [expr {1e3 * [dict get $row dc_w] / [dict get $row vpa]}]] \
+            [format %.3f [expr {1e3 * [dict get $row idm_d amp]}]] [format %.3f [expr {1e3 * [dict get $row ida_d amp]}]] \
+            [format %.2f [dict get $row lag_deg]]]
+        foreach name {main aux} {
+            set current [dict get $row ireal_${name}_a]
+            lappend fields [blank_or %.3f [expr {$current eq "" ? "" : 1e3 * $current}]]
         }
-        lappend lines [format "%-4s %5d %8.3f %6.3f %8.3f %7.3f %7.2f %9.2f %8.3f %8.3f %8.3f %8.2f %7.4f %7.4f %7.4f %7.4f %8s %9.4f" \
-            [dict get $row kind] [dict get $row index] [dict get $row pav] [dict get $row vpa] \
-            [dict get $row pout_dbm] [dict get $row gain_db] [dict get $row de_pct] [dict get $row phase_deg] \
-            [expr {1e3 * [dict get $row dc_w] / [dict get $row vpa]}] \
-            [expr {1e3 * [dict get $row idm_d amp]}] [expr {1e3 * [dict get $row ida_d amp]}] [dict get $row lag_deg] \
-            [dict get $row vgm_d amp] [dict get $row vga_d amp] [dict get $row vdm_d amp] [dict get $row vda_d amp] \
-            $rload [dict get $row settle_db]]
+        foreach name {vgm_d vga_d vdm_d vda_d} {
+            lappend fields [format %.4f [dict get $row $name amp]]
+        }
+        lappend fields [blank_or %.2f [dict get $row rload_main_ohm]] [blank_or %.2f [dict get $row rload_aux_ohm]] \
+            [blank_or %.4f [dict get $row settle_db]]
+        lappend lines [format [join [dict values $columns]] {*}$fields]
     }
     return $lines
 }
@@ -221,19 +301,25 @@ proc main {} {
     dict set figures aux_lag_sat_deg [meas::wrap [meas::at_position [meas::unwrap [pick $dut lag_deg]] $position]]
     optional gate_ratio_sat {expr {[dict get $figures vga_amp_sat_v] / [dict get $figures vgm_amp_sat_v]}}
 
-    # main load and the split of efficiency at back-off
-    set rload [pick $dut rload_main_ohm]
-    optional rload_main_backoff_ohm {meas::at_output $pout $rload $target}
-    optional rload_main_sat_ohm {
-        set pair [lrange $rload [lindex $position 0] [expr {[lindex $position 0] + 1}]]
-        expr {"" in $pair ? "" : [meas::at_position $rload $position]}
+    # loads and in-phase currents as the channels see them
+    foreach name {main aux} {
+        set rload [pick $dut rload_${name}_ohm]
+        optional rload_${name}_backoff_ohm {defined_at_output $pout $rload $target}
+        optional rload_${name}_sat_ohm {defined_at_position $rload $position}
+        optional ireal_${name}_sat_ma {
+            set current [defined_at_position [pick $dut ireal_${name}_a] $position]
+            expr {$current eq "" ? "" : 1e3 * $current}
+        }
     }
+    optional aux_share_sat {
+        expr {[dict exists $figures ireal_main_sat_ma] && [dict exists $figures ireal_aux_sat_ma]
+            && [dict get $figures ireal_main_sat_ma] > 0
+            ? [dict get $figures ireal_aux_sat_ma] / [dict get $figures ireal_main_sat_ma] : ""}
+    }
+
+    # split of efficiency at back-off
     optional device_eff_backoff_pct {meas::at_output $pout [pick $dut device_eff_pct] $target}
-    optional passive_eff_backoff_pct {
-        set passive [pick $dut passive_eff_pct]
-        lassign [meas::locate $pout $target] index
-        expr {"" in [lrange $passive $index [expr {$index + 1}]] ? "" : [meas::at_output $pout $passive $target]}
-    }
+    optional passive_eff_backoff_pct {defined_at_output $pout [pick $dut passive_eff_pct] $target}
 
     # gain flatness and load modulation
     set gains [pick $dut gain_db]
@@ -243,13 +329,7 @@ proc main {} {
             ? [dict get $figures rload_main_backoff_ohm] / [dict get $figures rload_main_sat_ohm] : ""}
     }
 
-    # Gain expansion over the small-signal gain. The lowest level counts too, so a gain
-    # that only falls reads exactly 0 and noise never prints a negative expansion.
-    set expansion 0.0
-    foreach gain $gains {
-        set expansion [expr {max($expansion, $gain - [dict get $figures gain_ss_db])}]
-    }
-    dict set figures gain_expansion_db $expansion
+    dict set figures gain_expansion_db [expansion $gains]
 
     # bias sag at the psat drive against the lowest level
     set quiet [dict get [lindex $dut 0] bias]
@@ -327,26 +407,35 @@ proc main {} {
     set rows $dut
     if {[dict exists $levels ref]} {
         set ref [sweep_set $directory $levels ref]
+        set ref_pav [pick $ref pav]
         set ref_pout [pick $ref pout_dbm]
-        meas::check_levels [pick $ref pav] $ref_pout
-        optional de_backoff_ref_pct {meas::at_output $ref_pout [pick $ref de_pct] $target}
-        if {[dict exists $figures de_backoff_ref_pct]} {
-            dict set figures aux_cost_pts [expr {[dict get $figures de_backoff_ref_pct] - [dict get $figures de_backoff_pct]}]
+        meas::check_levels $ref_pav $ref_pout
+        set ref_gains [pick $ref gain_db]
+        dict set figures gain_ss_ref_db [lindex $ref_gains 0]
+        dict set figures gain_expansion_ref_db [expansion $ref_gains]
+        optional pout_ref_p1db_dbm {dict get [meas::compression $ref_pav $ref_pout 1.0] pout_dbm}
+        if {[catch {aux_cost $ref $pout [pick $dut de_pct] $target} cost]} {
+            note "aux_cost_pts not printed: $cost"
+        } else {
+            set figures [dict merge $figures $cost]
+            note [format "aux_cost_pts compared at %s, %.3f dBm" \
+                [expr {[dict get $cost aux_cost_basis] == 0 ? "the back-off power" : "the aux-off reference's 1 dB compression point"}] \
+                [dict get $cost aux_cost_pout_dbm]]
         }
         lappend rows {*}$ref
     } else {
         note "no ref levels, so the aux-off reference figures are not printed"
     }
 
-    # settling over every level, the reference's too
-    set settle 0.0
-    set settle_de 0.0
-    foreach row $rows {
-        set settle [expr {max($settle, abs([dict get $row settle_db]))}]
-        set settle_de [expr {max($settle_de, abs([dict get $row settle_de_pts]))}]
+    # settling over every level that has a window, the reference's too
+    set checked [lsearch -all -inline -not -exact [pick $rows settle_db] ""]
+    if {[llength $checked] > 0} {
+        dict set figures settle_db [tcl::mathfunc::max {*}[lmap value $checked {expr {abs($value)}}]]
+        set checked [lsearch -all -inline -not -exact [pick $rows settle_de_pts] ""]
+        dict set figures settle_de_pts [tcl::mathfunc::max {*}[lmap value $checked {expr {abs($value)}}]]
+    } else {
+        note "settle_db and settle_de_pts not printed: no level has a settling window"
     }
-    dict set figures settle_db $settle
-    dict set figures settle_de_pts $settle_de
 
     set lines [table_lines $rows]
     set channel [open [file join $directory sweep_table.txt] w]

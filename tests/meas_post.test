@@ -1,5 +1,12 @@
 source [file join [file dirname [info script]] cases meas support.tcl]
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # sweep levels: pav pout phase de idm ida lag vgm vga vdm vda theta
 set dut_table {
     {-16  4.0 -100  4  5.0  0.5 60 0.05 0.12 0.5 0.01  0}
@@ -13,10 +20,10 @@ set dut_table {
 set ref_table {
     {-16  3.0 -100  2  5.0 0 0 0.05 0.12 0.5 0.0 0}
     {-11  8.0 -101  5 10.0 0 0 0.09 0.21 1.0 0.0 0}
-    { -6 11.0 -102  9 18.0 0 0 0.16 0.38 1.8 0.0 0}
-    { -4 12.0 -103 11 20.0 0 0 0.20 0.48 2.1 0.0 0}
-    { -2 12.5 -104 12 22.0 0 0 0.25 0.60 2.3 0.0 0}
-    {  0 12.8 -105 12.5 23.0 0 0 0.30 0.72 2.4 0.0 0}
+    { -6 12.5 -102  9 18.0 0 0 0.16 0.38 1.8 0.0 0}
+    { -4 13.0 -103 11 20.0 0 0 0.20 0.48 2.1 0.0 0}
+    { -2 13.2 -104 12 22.0 0 0 0.25 0.60 2.3 0.0 0}
+    {  0 13.3 -105 12.5 23.0 0 0 0.30 0.72 2.4 0.0 0}
 }
 
 # Indices run against the drive so that sorting by index would be caught. The
@@ -60,14 +67,23 @@ proc level_efficiencies {table index} {
     set stage_w [expr {($vdm * $idm * 1e-3 * cos($theta * $pi / 180) + $vda * $ida * 1e-3) / 2}]
     list [expr {100 * $stage_w / $dc_w}] [expr {100 * $pout_w / $stage_w}]
 }
+# V^2/(2P) of the main, whose port current lags its voltage by theta, and of the aux, in phase
 proc rload {table index} {
     global pi
-    expr {[row $table $index vdm] / ([row $table $index idm] * 1e-3) * cos([row $table $index theta] * $pi / 180)}
+    expr {[row $table $index vdm] / ([row $table $index idm] * 1e-3 * cos([row $table $index theta] * $pi / 180))}
+}
+proc rload_aux {table index} {
+    expr {[row $table $index vda] / ([row $table $index ida] * 1e-3)}
+}
+proc ireal {table index} {
+    global pi
+    expr {[row $table $index idm] * cos([row $table $index theta] * $pi / 180)}
 }
 lassign [level_efficiencies $dut_table 1] device_1 passive_1
 lassign [level_efficiencies $dut_table 2] device_2 passive_2
 set de_backoff [between 8 18 $backoff_fraction]
-set de_ref [between 5 9 [expr {(16.0 + 1.0 / 3 - 6 - 8) / 3}]]
+set de_ref [between 5 9 [expr {(16.0 + 1.0 / 3 - 6 - 8) / 4.5}]]
+set ireal_main_sat [between [ireal $dut_table 4] [ireal $dut_table 5] $sat_fraction]
 
 set expected [dict create \
     psat_dbm 16.333333 pin_sat_dbm -0.666667 gain_ss_db 20.0 \
@@ -80,6 +96,10 @@ set expected [dict create \
     vdm_amp_sat_v 2.366667 vda_amp_sat_v 1.233333 \
     rload_main_backoff_ohm [between [rload $dut_table 1] [rload $dut_table 2] $backoff_fraction] \
     rload_main_sat_ohm [between [rload $dut_table 4] [rload $dut_table 5] $sat_fraction] \
+    rload_aux_backoff_ohm [between [rload_aux $dut_table 1] [rload_aux $dut_table 2] $backoff_fraction] \
+    rload_aux_sat_ohm [between [rload_aux $dut_table 4] [rload_aux $dut_table 5] $sat_fraction] \
+    ireal_main_sat_ma $ireal_main_sat ireal_aux_sat_ma 22.666667 \
+    aux_share_sat [expr {22.666667 / $ireal_main_sat}] \
     device_eff_backoff_pct [between $device_1 $device_2 $backoff_fraction] \
     passive_eff_backoff_pct [between $passive_1 $passive_2 $backoff_fraction] \
     idrv_min_sat_ma 2.5 idrv_min_ratio [expr {2.5 / 6.0}] idrv_max_ratio [expr {9.5 / 6.0}] \
@@ -88,6 +108,8 @@ set expected [dict create \
     gain_step_db 0.2 gain_expansion_db 0.2 \
     load_ratio [expr {[between [rload $dut_table 1] [rload $dut_table 2] $backoff_fraction] / [between [rload $dut_table 4] [rload $dut_table 5] $sat_fraction]}] \
     sag_vcas_mv -7.0 sag_vgm_mv 4.0 bias_sag_mv 7.0 \
+    gain_ss_ref_db 19.0 gain_expansion_ref_db 0.0 pout_ref_p1db_dbm [expr {-16.0 / 3 + 18}] \
+    aux_cost_basis 0 aux_cost_pout_dbm 10.333333 \
     de_backoff_ref_pct $de_ref \
     aux_cost_pts [expr {$de_ref - $de_backoff}]]
 
@@ -149,15 +171,174 @@ test sweep-5 {missing ref set drops only the ref figures} -body {
         [dict exists $printed aux_cost_pts] [regexp {no ref levels} $errors]
 } -result {0 1 0 0 1}
 
-test sweep-6 {ref sweep short of the back-off power is reported, not printed} -body {
+test sweep-6 {a reference short of the back-off power is compared at its own 1 dB compression point} -body {
     set directory [file join $scratch sweep_low_ref]
-    set low [lmap row $ref_table {lreplace $row 1 1 [expr {[lindex $row 1] - 5}]}]
+    set low [lmap row $ref_table output {-2.0 3.0 6.0 7.0 7.5 7.8} {lreplace $row 1 1 $output}]
     synthetic::sweep_run $directory [concat $dut_levels [synthetic::levels ref 11 $low]]
     lassign [run_post sweep.tcl $directory] status output errors
     set printed [figures $output]
-    list $status [dict exists $printed de_backoff_pct] [dict exists $printed de_backoff_ref_pct] \
-        [regexp {de_backoff_ref_pct not printed} $errors]
-} -result {0 1 0 1}
+    list $status [dict exists $printed de_backoff_ref_pct] [regexp {compared at the aux-off reference's 1 dB compression point, 4.500 dBm} $errors] \
+        {*}[lmap name {aux_cost_basis aux_cost_pout_dbm pout_ref_p1db_dbm de_ref_p1db_pct de_at_ref_p1db_pct aux_cost_pts} {dict get $printed $name}]
+} -match close -result [list 0 0 1 1 4.5 4.5 7.0 [expr {4 + 4 * 0.5 / 5.2}] [expr {3 - 4 * 0.5 / 5.2}]]
+
+test sweep-6a {a reference that reaches back-off only past its own 1 dB point is compared at that point} -body {
+    set directory [file join $scratch sweep_overdriven_ref]
+    set overdriven [lmap row $ref_table output {3.0 8.0 11.0 12.0 12.5 12.8} {lreplace $row 1 1 $output}]
+    synthetic::sweep_run $directory [concat $dut_levels [synthetic::levels ref 11 $overdriven]]
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status [dict exists $printed de_backoff_ref_pct] [regexp {compared at the aux-off reference's 1 dB compression point, 9.500 dBm} $errors] \
+        {*}[lmap name {aux_cost_basis aux_cost_pout_dbm de_ref_p1db_pct de_at_ref_p1db_pct aux_cost_pts} {dict get $printed $name}]
+} -match close -result [list 0 0 1 1 9.5 7.0 [expr {8 + 10 * 0.3 / 4.4}] [expr {-1 - 10 * 0.3 / 4.4}]]
+
+test sweep-6d {a reference that reaches back-off below its own 1 dB point is compared at back-off} -body {
+    list [dict get [figures $sweep_output] aux_cost_basis] [regexp {compared at the back-off power, 10.333 dBm} $sweep_errors]
+} -result {0 1}
+
+test sweep-6b {a reference that neither reaches back-off nor compresses by 1 dB prints no cost, and the rest stands} -body {
+    set directory [file join $scratch sweep_weak_ref]
+    set weak {
+        {-16 1.0 -100 2 5.0 0 0 0.05 0.12 0.5 0.0 0}
+        {-11 6.0 -101 5 10.0 0 0 0.09 0.21 1.0 0.0 0}
+        { -7 9.8 -102 8 16.0 0 0 0.14 0.33 1.6 0.0 0}
+    }
+    synthetic::sweep_run $directory [concat $dut_levels [synthetic::levels ref 11 $weak]]
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status [dict exists $printed psat_dbm] [dict exists $printed gain_expansion_ref_db] \
+        {*}[lmap name {aux_cost_pts aux_cost_basis aux_cost_pout_dbm pout_ref_p1db_dbm} {dict exists $printed $name}] \
+        [regexp {aux_cost_pts not printed: the aux-off reference reaches neither the back-off power of 10.333 dBm \(at most 9.800 dBm\) nor its own 1 dB compression point} $errors]
+} -result {0 1 1 0 0 0 0 1}
+
+test sweep-6c {the reference's expansion is its largest gain over its own lowest level, early or late} -body {
+    set result {}
+    foreach outputs {{3.0 9.5 13.0 12.0 12.5 12.8} {3.0 8.5 14.2 12.0 12.5 12.8}} {
+        set directory [file join $scratch sweep_ref_expansion_[llength $result]]
+        set rising [lmap row $ref_table output $outputs {lreplace $row 1 1 $output}]
+        synthetic::sweep_run $directory [concat $dut_levels [synthetic::levels ref 11 $rising]]
+        lassign [run_post sweep.tcl $directory] status output errors
+        set printed [figures $output]
+        lappend result $status [dict get $printed gain_ss_ref_db] [dict get $printed gain_expansion_ref_db]
+    }
+    return $result
+} -match close -result {0 19.0 1.5 0 19.0 1.2}
+
+# Loads and shares from a resistor R beside a capacitor C at each drain: the port
+# current is V/R sqrt(1 + (wRC)^2) and leads the voltage by atan(wRC).
+proc rc_levels {levels main aux} {
+    global pi
+    set w [expr {2 * $pi * 900e6}]
+    set result {}
+    foreach level $levels {
+        foreach {stage voltage current angle} {main vdm idm theta aux vda ida theta_aux} {
+            lassign [dict get [set $stage] [dict get $level index]] resistance capacitance
+            set v [dict get $level $voltage]
+            if {$resistance eq "inf"} {
+                dict set level $current [expr {1e3 * $w * $capacitance * $v}]
+                dict set level $angle -90.0
+            } else {
+                set x [expr {$w * $resistance * $capacitance}]
+                dict set level $current [expr {1e3 * $v / $resistance * sqrt(1 + $x * $x)}]
+                dict set level $angle [expr {-atan($x) * 180 / $pi}]
+            }
+        }
+        lappend result $level
+    }
+    return $result
+}
+
+proc every_level {resistance capacitance} {
+    set result {}
+    for {set index 1} {$index <= 7} {incr index} {
+        lappend result $index [list $resistance $capacitance]
+    }
+    return $result
+}
+
+proc load_case {name main aux {extra {}}} {
+    global scratch dut_levels ref_levels
+    set directory [file join $scratch loads_$name]
+    synthetic::sweep_run $directory [concat [rc_levels $dut_levels $main $aux] $ref_levels]
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    set result [list $status]
+    foreach figure {rload_main_backoff_ohm rload_main_sat_ohm rload_aux_sat_ohm load_ratio aux_share_sat} {
+        lappend result [expr {[dict exists $printed $figure] ? [dict get $printed $figure] : "missing"}]
+    }
+    return $result
+}
+
+# the drains at psat, two thirds of the way from -2 to 0 dBm
+set share_sat [expr {(1.233333 / 80) / (2.366667 / 150)}]
+
+test loads-1 {a resistor with a capacitor beside it reads the resistor, whatever the capacitor on either drain} -body {
+    set result {}
+    foreach {main_c aux_c} {0 0  0.5e-12 0  2e-12 0  0 0.64e-12  1e-12 3e-12} {
+        lappend result {*}[load_case c_[llength $result] [every_level 150 $main_c] [every_level 80 $aux_c]]
+    }
+    return $result
+} -match close -result [concat {*}[lrepeat 5 [list 0 150 150 80 1 $share_sat]]]
+
+test loads-2 {the port-current ratio moves with a capacitor where the share does not} -body {
+    set result {}
+    foreach aux_c {0 1e-12} {
+        set directory [file join $scratch loads_port_$aux_c]
+        synthetic::sweep_run $directory [concat [rc_levels $dut_levels [every_level 150 0] [every_level 80 $aux_c]] $ref_levels]
+        lassign [run_post sweep.tcl $directory] status output errors
+        lappend result [dict get [figures $output] aux_main_ratio_sat]
+    }
+    set w [expr {2 * acos(-1) * 900e6}]
+    expr {abs([lindex $result 1] / [lindex $result 0] - hypot(1, $w * 80 * 1e-12)) < 1e-3}
+} -result 1
+
+test loads-3 {twice the current at the same voltage reads half the load and twice the share} -body {
+    concat [load_case double_main [every_level 75 0] [every_level 80 0]] \
+        [load_case double_aux [every_level 150 0] [every_level 40 0]]
+} -match close -result [list 0 75 75 80 1 [expr {$share_sat / 2}] 0 150 150 40 1 [expr {$share_sat * 2}]]
+
+test loads-4 {an aux with only capacitor current reads a share below 0.05, though its port current is large} -body {
+    set directory [file join $scratch loads_aux_off]
+    synthetic::sweep_run $directory [concat [rc_levels $dut_levels [every_level 150 0.52e-12] [every_level inf 0.64e-12]] $ref_levels]
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status [expr {abs([dict get $printed aux_share_sat]) < 0.05}] [expr {[dict get $printed aux_main_ratio_sat] > 0.25}]
+} -result {0 1 1}
+
+test loads-5 {a stage whose power is zero or negative prints no load at those levels, and its share still stands} -body {
+    set levels {}
+    foreach level $dut_levels {
+        if {[dict get $level index] in {5 6}} {
+            dict set level theta_aux 100.0
+            dict set level theta 95.0
+        }
+        lappend levels $level
+    }
+    set directory [file join $scratch loads_no_power]
+    synthetic::sweep_run $directory [concat $levels $ref_levels]
+    set path [file join $directory dut_7.txt]
+    set lines [split [string trim [read_file $path]] \n]
+    set column [lsearch -exact [lindex $lines 0] vdm_d]
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        puts $channel [lreplace $line $column $column 0.0]
+    }
+    close $channel
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    set table [split [string trim [read_file [file join $directory sweep_table.txt]]] \n]
+    set fields {}
+    foreach line [lrange $table 1 3] {
+        foreach column {rload_ohm rload_aux_ohm} {
+            lappend fields [lindex $line [lsearch -exact [lindex $table 0] $column]]
+        }
+    }
+    set ireal [lindex [lindex $table 2] [lsearch -exact [lindex $table 0] ireal_aux_ma]]
+    set quiet [lindex [lindex $table 1] [lsearch -exact [lindex $table 0] ireal_main_ma]]
+    list $status $fields [expr {$ireal < 0}] $quiet \
+        {*}[lmap name {rload_main_backoff_ohm rload_aux_backoff_ohm load_ratio rload_main_sat_ohm rload_aux_sat_ohm aux_share_sat} {dict exists $printed $name}] \
+        [regexp {rload_main_backoff_ohm not printed} $errors] [regexp {rload_aux_backoff_ohm not printed} $errors]
+} -result {0 {- 20.00 - - - -} 1 - 0 0 0 1 1 1 1 1}
 
 # sweep faults, each must fail with a message and no figures
 
@@ -220,6 +401,8 @@ foreach {name change pattern} {
     no_level_file   {file delete [file join $directory dut_4.txt]}                 {*dut_4.txt: no such file}
     empty_level     {close [open [file join $directory dut_2.txt] w]}              {*dut_2.txt: empty file}
     no_column       {rewrite [file join $directory dut_3.txt] {" vout " " vx   "}} {*no column vout}
+    no_port_current {drop_columns [file join $directory dut_3.txt] ida_d}          {*no column ida_d}
+    no_main_drain   {drop_columns [file join $directory ref_12.txt] vdm_d}         {*no column vdm_d}
     not_numeric     {rewrite [file join $directory dut_5.txt] {e-01 e-0x}}         {*is not a number}
     time_backwards  {rewrite [file join $directory ref_12.txt] {" 1.00000000e-11 " " 3.00000000e-11 "}} {*time is not increasing*}
     few_cycles      {truncate_rows [file join $directory dut_6.txt] 400}           {*5 whole cycles asked for}
@@ -227,7 +410,7 @@ foreach {name change pattern} {
     bad_kind        {rewrite [file join $directory levels.txt] {"ref 12" "aux 12"}} {*neither dut nor ref}
     same_drive      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000" "dut 4 -2.000000"}} {*not increasing*}
     bad_supply      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600" "dut 4 -4.000000 0"}} {*not positive}
-    bad_check       {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600 6.000" "dut 4 -4.000000 1.600 0"}} {*settling check of 0 ns is not positive}
+    bad_check       {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600 6.000" "dut 4 -4.000000 1.600 -6"}} {*settling check of -6 ns is negative}
     long_check      {rewrite [file join $directory levels.txt] {"dut 4 -4.000000 1.600 6.000" "dut 4 -4.000000 1.600 20"}} {*nothing 20 ns before the last sample}
     idrv_one_device {drop_columns [file join $directory dut_2.txt] idrv_aux_n}    {*dut level 2 near the psat drive has no column idrv_aux_n}
     vdrv_one_drain  {drop_columns [file join $directory dut_2.txt] vdrv_aux_dn}   {*dut level 2 has drain columns*}
@@ -269,6 +452,40 @@ test sweep-8 {an unsettled reference level counts in the settling figure} -body 
     lassign [run_post sweep.tcl $directory] status output errors
     list $status [dict get [figures $output] settle_db]
 } -match close -result {0 0.2}
+
+test sweep-8a {a level without a settling window is left out of the settling figure} -body {
+    set directory [file join $scratch sweep_settle_some]
+    set early {}
+    foreach level $dut_levels {
+        switch -- [dict get $level index] {
+            3 { dict set level early_pout [expr {[dict get $level pout] - 0.1}] }
+            5 { dict set level early_pout [expr {[dict get $level pout] + 0.05}] }
+        }
+        lappend early $level
+    }
+    synthetic::sweep_run $directory [concat $early $ref_levels]
+    rewrite [file join $directory levels.txt] {"dut 3 -2.000000 1.600 6.000" "dut 3 -2.000000 1.600 0.000"}
+    lassign [run_post sweep.tcl $directory] status output errors
+    set table [split [string trim [read_file [file join $directory sweep_table.txt]]] \n]
+    set column [lsearch -exact [lindex $table 0] settle_db]
+    set fields [lmap line [lrange $table 1 end] {lindex $line $column}]
+    list $status [dict get [figures $output] settle_db] [llength [lsearch -all -exact $fields -]]
+} -match close -result {0 0.05 1}
+
+test sweep-8b {with no settling window at all the settling figures are left out and noted} -body {
+    set directory [file join $scratch sweep_settle_none]
+    synthetic::sweep_run $directory [concat $dut_levels $ref_levels]
+    set channel [open [file join $directory levels.txt] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $directory levels.txt] w]
+    puts -nonewline $channel [regsub -all -line { 6\.000$} $text { 0}]
+    close $channel
+    lassign [run_post sweep.tcl $directory] status output errors
+    set printed [figures $output]
+    list $status [dict exists $printed psat_dbm] [dict exists $printed de_backoff_pct] [dict exists $printed settle_db] \
+        [dict exists $printed settle_de_pts] [regexp {settle_db and settle_de_pts not printed: no level has a settling window} $errors]
+} -result {0 1 1 0 0 1}
 
 test sweep-9 {gain expansion is the largest rise over the small-signal gain, and 0 when the gain only falls} -body {
     set rising [lmap row $dut_table output {4.0 9.2 15.5 18.0 18.0 17.5 18.5} {lreplace $row 1 1 $output}]
@@ -345,6 +562,50 @@ test sweep-fault-no_env {no SIGNOFF_DIR fails} -body {
     lassign [run_post sweep.tcl ""] status output errors
     list [expr {$status != 0}] $output [string trim $errors]
 } -result {1 {} {sweep: SIGNOFF_DIR does not name a run folder}}
+
+# verdict of make sweep on signoff's output
+
+proc verdict_case {name change} {
+    global scratch cases root
+    set directory [file join $scratch verdict_$name]
+    foreach corner {tt tt_vpa_1.6} {
+        file mkdir [file join $directory runs $corner]
+        set channel [open [file join $directory runs $corner sweep_table.txt] w]
+        puts $channel "kind index pav_dbm\ndut 0 -38.000 $corner"
+        close $channel
+    }
+    file copy [file join $cases sweep_log.txt] [file join $directory log.txt]
+    file copy [file join $cases sweep_pending.txt] [file join $directory pending.txt]
+    set log [file join $directory log.txt]
+    set pending [file join $directory pending.txt]
+    eval $change
+    set status [catch {exec [info nameofexecutable] [file join $root scripts sweep_verdict.tcl] \
+        $log $pending [file join $directory runs] tt 2> [file join $directory errors.txt]} output]
+    list $status $output [string trim [read_file [file join $directory errors.txt]]]
+}
+
+test verdict-1 {rows missed only where pending pass, and the table and rows are printed} -body {
+    lassign [verdict_case pass {}] status output errors
+    set lines [split $output \n]
+    list $status [lindex $lines 1] [llength [lsearch -all $lines {row *}]] $errors
+} -result {0 {dut 0 -38.000 tt} 6 {}}
+
+foreach {name change pattern} {
+    not_pending   {rewrite $pending {angdor:spec:load_ratio nothing}}                          {*row load_ratio is missed and not on*}
+    not_measured  {rewrite $log {"row bias_sag, met on the schematic: 8.15328 mV (at most 10) at tt" "row bias_sag, not measured: the bench printed no bias_sag_mv"}} {*row bias_sag is not measured and not on*}
+    run_fault     {rewrite $log {"sweep tt: psat_dbm=16.782," "sweep tt: ngspice stopped with an error; see run.log"}} {*a run failed: sweep tt: ngspice*}
+    runs_failed   {rewrite $log {"sweep tt: psat_dbm=16.782," "sweep tt: 1 of 3 runs failed: psat_dbm=16.782,"}} {*a run failed*}
+    no_table      {file delete [file join $directory runs tt_vpa_1.6 sweep_table.txt]}      {*no sweep_table.txt in *tt_vpa_1.6}
+    no_runs       {file delete -force [file join $directory runs]}                           {*no run folder in*}
+    no_rows       {close [open $log w]}                                                      {*signoff printed no rows}
+    no_log        {file delete $log}                                                         {*log.txt: no such file}
+    no_pending    {file delete $pending}                                                     {*pending.txt: no such file}
+} {
+    test verdict-fault-$name "make sweep fails on $name" -body {
+        lassign [verdict_case $name $change] status output errors
+        list $status $errors
+    } -match glob -result [list 1 $pattern]
+}
 
 # stress
 

@@ -58,6 +58,7 @@ proc synthetic::sweep_level {path level {cycles 12} {step 10e-12}} {
     set supply [expr {$pout_w / ([dict get $level vpa] * [dict get $level de] / 100.0)}]
     set idm_phase -150.0
     set ida_phase [expr {$idm_phase - [dict get $level lag]}]
+    set theta_aux [expr {[dict exists $level theta_aux] ? [dict get $level theta_aux] : 0.0}]
 
     set vout [tone $time 0.0 $output [expr {$vin_phase + [dict get $level phase]}] [expr {0.05 * $output}]]
     if {[dict exists $level early_pout]} {
@@ -75,7 +76,7 @@ proc synthetic::sweep_level {path level {cycles 12} {step 10e-12}} {
         [tone $time 0.0 [dict get $level vgm] 30.0] \
         [tone $time 0.0 [dict get $level vga] -60.0] \
         [tone $time 0.0 [dict get $level vdm] [expr {$idm_phase + [dict get $level theta]}] 0.1] \
-        [tone $time 0.0 [dict get $level vda] $ida_phase 0.1] \
+        [tone $time 0.0 [dict get $level vda] [expr {$ida_phase + $theta_aux}] 0.1] \
         [tone $time 0.01 [expr {1e-3 * [dict get $level idm]}] $idm_phase 0.002] \
         [tone $time 0.01 [expr {1e-3 * [dict get $level ida]}] $ida_phase 0.002]]
     set bias [dict create bias_vcas 1.5 bias_vgm 0.65]
@@ -109,8 +110,9 @@ proc synthetic::sweep_level {path level {cycles 12} {step 10e-12}} {
 }
 
 # levels is a list of dicts: kind index pav vpa check pout phase de idm ida lag vgm vga vdm vda theta
-# ?idrv? ?bias? ?vdrv? ?early_pout?; an idrv value is its least current or {least mean},
-# and a vdrv value is {mean amplitude}
+# ?theta_aux? ?idrv? ?bias? ?vdrv? ?early_pout?; theta and theta_aux are each drain voltage's lead
+# on its port current, an idrv value is its least current or {least mean}, and a vdrv value is
+# {mean amplitude}
 proc synthetic::sweep_run {directory levels} {
     file mkdir $directory
     set channel [open [file join $directory levels.txt] w]

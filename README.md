@@ -108,9 +108,15 @@ tcllib, GNU make and GNU time come from Debian's packages, which
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on `signoff/pending`.
 
-Run the input-power sweep at tt and print its table:
+Run the input-power sweep at tt, at vpa 1.8 V and at the 1.6 V of the psat
+rows, and print the level table of the 1.8 V run and the rows:
 
     scripts/install && make sweep
+
+Signoff's own output goes to `build/sweep.log`. The command fails when a run
+fails, when a run folder has no level table, or when a row is missed or not
+measured without standing on `signoff/pending`. A missed row that stands
+there is printed and does not fail it.
 
 Pass the tests (Tcl measurement tests, the sequencer's self-check on its RTL
 and on its synthesised netlist, and the combiner's generator check):
