@@ -113,7 +113,6 @@ proc level_figures {path pav vpa check_ns} {
         set i [dict get $figures id${stage}_d]
         set power [stage_power [dict get $v amp] [dict get $v phase] [dict get $i amp] [dict get $i phase]]
         set stage_w [expr {$stage_w + $power}]
-        dict set figures power_${name}_w $power
         dict set figures rload_${name}_ohm [stage_load [dict get $v amp] $power]
         dict set figures ireal_${name}_a [stage_share [dict get $v amp] $power]
     }
