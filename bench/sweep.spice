@@ -55,9 +55,9 @@ else
   let ref_count = 1
 end
 
-* The reference runs at -32 dBm for its flat gain, then from -10 dBm, below its gain peak, in
-* 1 dB steps until its gain has fallen past 1 dB, which brackets both its 1 dB compression
-* point and any back-off power below it. Each stop is judged on nine whole cycles of the
+* The reference runs at -32 dBm for its flat gain, then from -10 dBm, below its gain peak at
+* each corner's own vpa, in 1 dB steps until its gain has fallen past 1 dB, which brackets both
+* its 1 dB compression point and any back-off power below it. Each stop is judged on nine whole cycles of the
 * output; the 0.1 dB beyond each limit covers that estimate.
 compose ref_levels values (-32) (-10) (-9) (-8) (-7) (-6) (-5) (-4) (-3) (-2) (-1) 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 let ref_drop = 1.1

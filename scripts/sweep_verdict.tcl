@@ -25,8 +25,8 @@ proc is_pending {keys row} {
     return 0
 }
 
-# Lines "BENCH CONDITIONS: name=value, ..." are runs that printed figures; any other text
-# after the colon is a run's fault.
+# A run that printed figures reads "BENCH CONDITIONS: name=value, ..." in signoff's output,
+# and any other text after the colon is the run's fault.
 proc verdict {log pending runs corner} {
     set problems {}
     set lines [meas::read_lines $log]
