@@ -239,7 +239,8 @@ proc table_lines {rows} {
     set columns {
         kind %-4s index %5s pav_dbm %8s vpa_v %6s pout_dbm %8s gain_db %7s de_pct %7s phase_deg %9s
         idc_ma %7s iport_main_ma %13s iport_aux_ma %12s lag_deg %8s ireal_main_ma %13s ireal_aux_ma %12s
-        vgm_v %7s vga_v %7s vdm_v %7s vda_v %7s rload_ohm %9s rload_aux_ohm %13s settle_db %9s
+        vgm_v %7s vga_v %7s vdm_v %7s vda_v %7s rload_ohm %9s rload_aux_ohm %13s
+        device_eff_pct %14s passive_eff_pct %15s settle_db %9s
     }
     set lines [list [format [join [dict values $columns]] {*}[dict keys $columns]]]
     foreach row $rows {
@@ -258,6 +259,7 @@ proc table_lines {rows} {
             lappend fields [format %.4f [dict get $row $name amp]]
         }
         lappend fields [blank_or %.2f [dict get $row rload_main_ohm]] [blank_or %.2f [dict get $row rload_aux_ohm]] \
+            [format %.2f [dict get $row device_eff_pct]] [blank_or %.2f [dict get $row passive_eff_pct]] \
             [blank_or %.4f [dict get $row settle_db]]
         lappend lines [format [join [dict values $columns]] {*}$fields]
     }

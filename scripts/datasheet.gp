@@ -40,21 +40,35 @@ do for [corner in "tt ss_hot"] {
     unset output
 }
 
-set terminal pngcairo size 680,420 font "DejaVu Sans,9" linewidth 1.2
 set grid
 set xlabel "output power (dBm)"
 
-# main stage load
-set output out."/sweep_load.png"
-set title "Resistance seen by the main stage\n{/:Italic ".run_sweep."}" font ",10"
+# efficiency split and the main's load: the device's plateau and the load
+# modulation under the combiner's tilt
+set terminal pngcairo size 840,360 font "DejaVu Sans,9" linewidth 1.2
+set output out."/sweep_efficiency.png"
+set multiplot layout 1,2 title "Efficiency and the main stage's load against output power\n{/:Italic ".run_sweep."}" font ",10"
+set title "drain, device and passive efficiency" font ",9"
+set ylabel "efficiency (%)"
+set key top left
+plot work."/sweep_tt_dut.dat" using 2:4 with linespoints ls 1 title "drain, tt", \
+     work."/sweep_tt_dut.dat" using 2:7 with lines ls 5 title "device, tt", \
+     work."/sweep_tt_dut.dat" using 2:8 with lines ls 6 title "passive, tt", \
+     work."/sweep_ss_hot_dut.dat" using 2:4 with linespoints ls 3 title "drain, ss\\_hot", \
+     work."/sweep_ss_hot_dut.dat" using 2:7 with lines ls 5 dt 2 title "device, ss\\_hot", \
+     work."/sweep_ss_hot_dut.dat" using 2:8 with lines ls 6 dt 2 title "passive, ss\\_hot"
+set title "main load, V^2/(2P)" font ",9"
 set ylabel "main load, differential (ohm)"
 set key bottom left
 plot work."/sweep_tt_dut.dat" using 2:6 with linespoints ls 1 title "tt", \
      work."/sweep_tt_ref.dat" using 2:6 with linespoints ls 2 title "tt, aux off", \
      work."/sweep_ss_hot_dut.dat" using 2:6 with linespoints ls 3 title "ss\\_hot", \
      work."/sweep_ss_hot_ref.dat" using 2:6 with linespoints ls 4 title "ss\\_hot, aux off"
+unset multiplot
 unset output
+unset title
 
+set terminal pngcairo size 680,420 font "DejaVu Sans,9" linewidth 1.2
 # phase against the lowest level
 set output out."/sweep_ampm.png"
 set title "AM-PM, output phase against the lowest input level\n{/:Italic ".run_sweep."}" font ",10"

@@ -2,11 +2,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. meas wave.tcl]
 
 namespace eval datasheet {
-    variable sweep_columns {kind index pav_dbm pout_dbm gain_db de_pct phase_deg rload_ohm}
+    variable sweep_columns {kind index pav_dbm pout_dbm gain_db de_pct phase_deg rload_ohm device_eff_pct passive_eff_pct}
     variable wake_columns {en bias_en drv_en ready vgm vga}
     variable sweep_corners {tt ss_hot}
     variable wake_corner tt
-    variable figures {sweep_tt sweep_ss_hot sweep_load sweep_ampm wake}
+    variable figures {sweep_tt sweep_ss_hot sweep_efficiency sweep_ampm wake}
 }
 
 # rows of sweep_table.txt by kind, each sorted by input power
@@ -51,10 +51,11 @@ proc datasheet::read_sweep {path} {
         }
         dict set seen $kind [dict get $row index] 1
 
-        # the main load is undefined where the main carries no fundamental current
+        # the main load and the passive efficiency are undefined where the stages
+        # deliver no fundamental power
         foreach name [lrange $sweep_columns 2 end] {
             set field [dict get $row $name]
-            if {$name eq "rload_ohm" && $field eq "-"} {
+            if {$name in {rload_ohm passive_eff_pct} && $field eq "-"} {
                 dict set row $name ""
             } else {
                 dict set row $name [meas::number $field $where]
@@ -114,15 +115,18 @@ proc datasheet::sweep_data {rows} {
     set lines {}
     set shift [ampm $rows]
     foreach row $rows phase $shift {
-        set rload [dict get $row rload_ohm]
-        if {$rload eq ""} {
-            set rload NaN
-        } else {
-            set rload [format %.3f $rload]
+        set optional {}
+        foreach name {rload_ohm passive_eff_pct} {
+            set value [dict get $row $name]
+            if {$value eq ""} {
+                lappend optional NaN
+            } else {
+                lappend optional [format %.3f $value]
+            }
         }
-        lappend lines [format "%.3f %.4f %.4f %.3f %.3f %s" \
+        lappend lines [format "%.3f %.4f %.4f %.3f %.3f %s %.3f %s" \
             [dict get $row pav_dbm] [dict get $row pout_dbm] [dict get $row gain_db] \
-            [dict get $row de_pct] $phase $rload]
+            [dict get $row de_pct] $phase [lindex $optional 0] [dict get $row device_eff_pct] [lindex $optional 1]]
     }
     return $lines
 }

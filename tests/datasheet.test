@@ -32,10 +32,10 @@ test sweep-2 {phase against the lowest level, unwrapped across 180 degrees} -bod
     lmap phase [datasheet::ampm [dict get $rows dut]] {format %.2f $phase}
 } -result {0.00 -6.00 -15.00}
 
-test sweep-3 {plot data of one level, load written as NaN where undefined} -body {
+test sweep-3 {plot data of one level, load and passive efficiency written as NaN where undefined} -body {
     set rows [datasheet::read_sweep [file join $cases run spec sweep tt sweep_table.txt]]
     lrange [datasheet::sweep_data [dict get $rows dut]] 0 1
-} -result {{-20.000 -10.0000 10.0000 1.380 0.000 NaN} {-10.000 0.5000 10.5000 4.000 -6.000 164.000}}
+} -result {{-20.000 -10.0000 10.0000 1.380 0.000 NaN 2.100 NaN} {-10.000 0.5000 10.5000 4.000 -6.000 164.000 9.500 42.100}}
 
 test sweep-4 {missing table fails} -body {
     failure {datasheet::read_sweep [file join $cases run spec sweep ff_cold sweep_table.txt]}
@@ -47,11 +47,21 @@ test sweep-5 {garbled number fails} -body {
 
 test sweep-6 {short line fails} -body {
     failure {datasheet::read_sweep [file join $cases ragged.txt]}
-} -match glob -result {*ragged.txt:3: 8 fields under a header of 10}
+} -match glob -result {*ragged.txt:3: 8 fields under a header of 12}
 
 test sweep-7 {missing load column fails} -body {
     failure {datasheet::read_sweep [file join $cases no_load_column.txt]}
 } -match glob -result {*no_load_column.txt:1: no column rload_ohm}
+
+test sweep-7a {missing device efficiency column fails} -body {
+    failure {datasheet::read_sweep [file join $cases no_device_column.txt]}
+} -match glob -result {*no_device_column.txt:1: no column device_eff_pct}
+
+test sweep-7b {passive efficiency of a dash is undefined, of a word garbled} -body {
+    set rows [datasheet::read_sweep [file join $cases run spec sweep tt sweep_table.txt]]
+    list [lmap row [dict get $rows dut] {dict get $row passive_eff_pct}] \
+        [failure {datasheet::read_sweep [file join $cases garbled_passive.txt]}]
+} -match glob -result {{{} 42.1 56.9} {*garbled_passive.txt:2: 'none' is not a number}}
 
 test sweep-8 {unknown kind fails} -body {
     failure {datasheet::read_sweep [file join $cases wrong_kind.txt]}
