@@ -241,7 +241,8 @@ proc write_netlist {} {
     # The aux node is set where back-off efficiency peaks, not where the peak load is
     # real: at 6.2 pF the high mim corner loses 5 points at back-off. The main node
     # then splits the reactance between back-off and the peak, about 0.1 pF below a
-    # real back-off load, which does not move the passive efficiency.
+    # real back-off load. That leaves the back-off passive efficiency alone and
+    # costs the peak's about a point.
     set net [dict get $lossy net]
     set caux [efficiency_peak_aux $net $aux_ratio]
     set cmain [cmain_split $net $caux $aux_ratio]

@@ -446,3 +446,235 @@ their fixes are part of those steps' plans.
      - minor
      - The budget now gives the measured peak against 5.5 V.
      - ``stress`` at every corner (row stress_cascode).
+
+Review of the slow-corner margin as built
+-----------------------------------------
+
+The circuits of commit e4f4f9c were reviewed from a clean clone's CI run,
+its sweep tables and waveforms read level by level at every corner, and an
+independent settled sweep of the schematic. One further reviewer then tried
+to break the remaining plan of the step by hand calculation against the
+same run. The S rows are from the run, the T rows from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The main's load was Re(V/I) with I the current into the combiner,
+       which also carries the current of the stage's own 0.47 to 0.54 pF.
+       It read 1.05 to 1.25 where V\ :sup:`2`/(2P) gives 1.38 to 1.46.
+     - serious
+     - Each stage's load as V\ :sup:`2`/(2P) of its fundamental power,
+       nothing printed where P is not positive; the limit of 1.5 stays.
+     - ``sweep`` prints rload_main_backoff_ohm, rload_main_sat_ohm and
+       load_ratio at every corner (row load_ratio, open); tests in
+       ``tests/meas_post.test``: a capacitor beside a known resistor
+       leaves the load unmoved, twice the current halves it, P of zero or
+       less prints nothing.
+   * - S2
+     - The Doherty's shape moved with the corner: the aux's gate drive over
+       the main's ran from 0.84 (ss_hot) to 1.44 (ff_cold), the expansion
+       from 3.3 to 6.5 dB and AM-PM from 2.9 to 15.5 degrees.
+     - serious
+     - One trade table over the four corners and the crossing
+       ff_hot_rc_low varying the combiner's nodes, the splitter's sign, the
+       aux's depth and its law, the driver split and loads and the main
+       density (``doc/drive_budget.rst``). The main node and a depth held
+       over temperature were built.
+     - aux_share_sat, load_ratio, gain_expansion and ampm at every corner
+       (the first three open on ``signoff/pending``); the crossed sweeps
+       of ``doc/crossed_corners.rst``.
+   * - S3
+     - Drain efficiency rises to psat at every corner, because the combiner
+       passes 45% at back-off and 60% at the peak, so no plot showed the
+       load modulation.
+     - moderate
+     - The sweep table carries device and passive efficiency a level, and
+       the datasheet plots them beside the main's load.
+     - The datasheet's efficiency figure at tt and ss_hot.
+   * - S4
+     - CI took 195 CPU-min, and the ss_hot samples and the later steps
+       would take a 2-core machine past 120 minutes.
+     - serious
+     - A CPU budget for each bench summing to at most 120 CPU-min; mismatch
+       samples read only their levels with no reference, nominal sweeps
+       check settling only where it is largest, the model bench runs its
+       drive chain at 20 ps.
+     - ``doc/runtime.rst`` from a clean clone's ``.ci/run`` under
+       ``time``.
+   * - S5
+     - Thin margins: model_agreement 0.486 dB against 0.5 at ff_cold,
+       stress_core 1.920 V against 1.98 V, mu 1.026 against 1.
+     - moderate
+     - The model held to 0.3 dB by the project's row model_margin; the
+       others watched.
+     - model_margin and model_agreement at every corner; stress_core and
+       stability.
+   * - S6
+     - The README's diagram, results and the datasheet described an earlier
+       circuit, a driver comment quoted four load units, and the stretch
+       rows drive_ratio and drive_phase belonged to a dropped budget.
+     - minor
+     - Renewed from the final CI run; the two rows and the drive_ac bench
+       entry removed (the deck stays for hand runs).
+     - The README and datasheet name their run.
+   * - T1
+     - The network caps the ratio. As |Z|\ :sup:`2`/Re(Z) the combiner
+       read 1.43 to 1.54, and 1.42 at its design point, whose peak load
+       carried -62.5j ohm.
+     - serious
+     - ``combiner_ac`` prints |Z|\ :sup:`2`/Re(Z) and each load's angle;
+       the generator sets the main node for equal and opposite angles at
+       back-off and at the peak, 1.52 at its design point.
+     - combiner_load_ratio at every corner (open at ff_cold, the low MIM
+       corner); ``tests/combiner.test`` checks the angles on the ladder.
+   * - T2
+     - A share taken from port currents reads the capacitance current too:
+       the aux-off reference read 0.25 to 0.33.
+     - serious
+     - aux_share_sat on the in-phase current 2P/\|V\|, 1.0 to 1.3.
+     - aux_share_sat at every corner (open at ss_hot); tests: the aux-off
+       reference below 0.05, a capacitor beside either port leaves the
+       share unchanged.
+   * - T3
+     - Most of the expansion is the main's own: the aux-off reference rose
+       4.30 dB at ss_cold, where the main idles at 2.50 mA.
+     - serious
+     - The reference reaches down to the flat-gain levels and prints its
+       own expansion; the main density and the aux's depth law were varied.
+     - gain_expansion and gain_expansion_ref_db at every corner (open).
+   * - T4
+     - 120 CPU-min is out of reach with the mismatch cuts alone: the model
+       benches took 46.2 and the nominal sweeps 47.2 CPU-min.
+     - serious
+     - Cuts in the model bench's drive chain and the nominal sweeps' check
+       windows and reference levels, each shown to move no figure past its
+       settling check.
+     - ``doc/runtime.rst``.
+   * - T5
+     - aux_cost at ff_cold passed by construction, compared where the
+       aux-off reference is overdriven.
+     - serious
+     - Compared at the reference's own 1 dB compression point wherever the
+       back-off power lies beyond it, with reference levels in 1 dB steps
+       near its knee.
+     - aux_cost and aux_cost_basis at every corner (open).
+   * - T6
+     - The aux driver's swing is the ceiling, so a drive ratio from the
+       drivers' loads only lowers the main's gain.
+     - moderate
+     - The main driver on six load units and a shifted driver current were
+       tried; each cost 0.6 to 0.8 dB of gain at ss_hot.
+     - Candidates 5 and 7 of ``doc/drive_budget.rst``.
+   * - T7
+     - Figures first quoted for this review were off.
+     - minor
+     - Corrected in the review itself.
+     - None needed.
+   * - T8
+     - The aux's V\ :sup:`2`/(2P) is negative at low drive.
+     - minor
+     - Nothing printed where P is not positive.
+     - A test case with P of zero or less.
+
+Review of the chosen point
+--------------------------
+
+The point chosen from the corner table of ``doc/drive_budget.rst`` (the
+main node for equal and opposite load angles, the aux's depth held over
+temperature) was given to one further reviewer with the specification, the
+plan, the landed circuits and the table. The reviewer worked by reading and
+hand calculation on the generator's network model, and ran single benches
+at one corner each on the landed commit (``sweep`` at ss_hot and ff_cold,
+``crossed/crossed.toml`` at ff_hot_rc_high, ``bias_check``,
+``combiner_ac``, ``wake``, ``stress`` and ``quiescent``), about 28 CPU-min
+in all. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The aux's cost misses 1.5 points: 2.32 at ss_hot (at back-off) and
+       2.71 at ff_cold (at the reference's 1 dB point), and the table that
+       chose the point did not carry it. The depth held over temperature
+       makes the aux 15 mV shallower at ss_hot, worth 0.25 points there.
+     - serious
+     - The table now carries the aux cost at ss_hot. A deeper aux lowers
+       the cost but also the share at ss_hot, so the aux would need more
+       drive, which the drivers' ceiling does not give. Left open.
+     - aux_cost at every corner (open on ``signoff/pending``).
+   * - U2
+     - Holding the depth over temperature makes the cold corners' aux
+       deeper: the share at ss_cold falls below 1.0 (1.05 to 0.99) and
+       AM-PM at ff_cold rises past 10 degrees (9.0 to 10.3), for 0.5 dB
+       less expansion at ss_cold and the gain row at ff_hot_rc_low
+       (9.78 to 10.14 dB).
+     - serious
+     - Kept, because the gain at the crossing is the specification's row
+       and the share and AM-PM rows are the project's and a stretch row.
+       The trade is stated in ``doc/drive_budget.rst``.
+     - aux_share_sat and ampm at every corner; the crossed sweeps.
+   * - U3
+     - On this network the load ratio reaches 1.5 only with an aux share of
+       about 1.05 at nominal MIM and 1.12 at low MIM, so the bottom of the
+       share window fails the ratio row.
+     - serious
+     - None in this step. The ratio row's limit stays; the conflict is
+       recorded with both rows open.
+     - load_ratio and aux_share_sat at every corner.
+   * - U4
+     - Both parts of the held depth are resistor ratios, so the depth does
+       not follow the resistor and capacitor corner, which is what spreads
+       the share (0.86 at ff_hot_rc_high to 1.18 at ff_cold, wider than
+       the window).
+     - serious
+     - A lever that tracks R times C (a second RC-CR section, or a drive
+       ratio that moves against the splitter's) is needed. The second
+       section costs about 3 dB of gain that ss_hot cannot spare. Open.
+     - aux_share_sat at every corner and crossing.
+   * - U5
+     - The expansion misses 3 dB at every corner, mostly the main's own
+       (the reference rises 3.09 dB at ss_hot and 4.92 dB at ff_cold), and
+       no candidate changed the main's bias law with temperature.
+     - serious
+     - None in this step; the main density was varied (candidate 8), and
+       the attempts are in ``doc/failures.rst``.
+     - gain_expansion and gain_expansion_ref_db at every corner (open).
+   * - U6
+     - AM-PM at ff_cold is 11.2 degrees on the landed circuit, over the
+       stretch row's 10.
+     - moderate
+     - Recorded; the row is a stretch row and gates nothing.
+     - ampm at every corner.
+   * - U7
+     - The table's chosen candidate was run with the main node 0.1 pF low,
+       the landed circuit has it 0.12 pF low.
+     - moderate
+     - The documents quote the landed circuit's figures from the final CI
+       run, and the table names its candidates as run.
+     - The final CI run.
+   * - U8
+     - ``signoff/pending`` was stale: aux_share_sat missing, combiner_load_ratio
+       met at every corner (1.54 to 1.64), old reasons.
+     - moderate
+     - Renewed from a whole run of the landed commit.
+     - The final CI run.
+   * - U9
+     - The main node leaves the passive efficiency unchanged at back-off
+       only (62.4% to 61.5% at the peak), and its equal and opposite angles
+       hold at the design point only (+29 and +7 degrees at ff_cold).
+     - minor
+     - Restated in ``doc/drive_budget.rst`` and the generator's comment.
+     - combiner_ac at every corner.

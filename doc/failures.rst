@@ -72,35 +72,9 @@ psat collapsing at ss_hot
 
 At ss_hot the auxiliary bias offset grows by about a fifth while the driver
 swing shrinks at vdd 1.62 V, so a 0.25 V offset left the aux nearly off at
-psat. The offset was reduced step by step (``sweep``, tt and ss_hot):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Offset
-     - tt de_backoff
-     - ss_hot psat
-     - ss_hot de_backoff
-   * - 0.20 V
-     - 22.0%
-     - 11.4 dBm
-     - 14.3%
-   * - 0.15 V
-     - 22.2%
-     - 12.5 dBm
-     - 15.5%
-   * - 0.12 V
-     - 22.1%
-     - 13.0 dBm
-     - 15.8%
-   * - 0.09 V (chosen)
-     - 21.6%
-     - 13.4 dBm
-     - 15.8%
-   * - 0.06 V
-     - 20.9%
-     - 13.8 dBm
-     - 15.4%
+psat. Stepping the offset from 0.20 V down to 0.06 V in the first cut
+raised psat at ss_hot from 11.4 to 13.8 dBm, and 0.09 V (13.4 dBm) was
+kept for the back-off efficiency (``sweep``, tt and ss_hot, first cut).
 
 Back-off efficiency and gain at the slow corners (first cut)
 ------------------------------------------------------------
@@ -216,17 +190,40 @@ there. The row stays on ``signoff/pending``.
 Load ratio (unmet)
 ------------------
 
-The main stage's large-signal load falls only from 183 to 157 ohm between
-back-off and psat at ss_hot on the drawn stage (ratio 1.16), and at ff_cold
-it rises (0.91), against 1.5 (whole CI run of commit 2ae5f8d). The network
-alone gives 1.64 at tt in AC, but the auxiliary stage already carries
-current at back-off, and at ff_cold (vpa 2.5 V) it carries 1.63 of the
-main's current at psat. Attempts at ss_hot, each a ``sweep`` on the
-schematic (``doc/drive_budget.rst``): the retuned combiner (candidate 4,
-1.21), more main current (candidate 5, 1.22), a deeper auxiliary (candidate
-7, 1.20). In the slow-corner table every candidate, over stage width, main
-density, auxiliary depth, driver bias and splitter, read 1.13 to 1.22 at
-ss_hot. The row stays on ``signoff/pending``.
+The row load_ratio holds the main's load at back-off over the one at psat
+to at least 1.5. Until this step the sweep read the load as Re(V/I) at the
+combiner's port, which understates it by the current of the stage's own
+capacitance, and every attempt recorded before (1.13 to 1.24 at ss_hot)
+measured that quantity. Read as V\ :sup:`2`/(2P) of the main's fundamental
+power, the tree of commit e4f4f9c gave 1.38 at ss_hot and 1.46 at the other
+corners. The built circuit reads @CI_LOAD_RATIO@. The network alone caps the
+ratio, because its peak load is reactive, and the aux carries 0.1 to 0.2 of
+the main's in-phase current at back-off, which lowers the back-off load.
+Attempts, each a sweep of the corner table of ``doc/drive_budget.rst``
+(ss_hot, then ff_cold):
+
+1. Aux node 5.0 pF and main node 1.90 pF (candidate 1): 1.44, 1.43.
+2. Main node 0.1 pF lower (candidate 6): 1.41, 1.45.
+3. Main node 0.2 pF lower (candidate 9): 1.44, 1.45.
+4. The aux's depth held over temperature with the main node 0.1 pF lower
+   (candidate 10, built): 1.41, 1.50, and 1.53 at ss_cold.
+5. The aux on the negated lead outputs (candidate 2): 1.29, 1.59.
+
+At ss_hot the aux's share at psat stays near 0.9 (next entry), so the main's
+peak load stays high. The row stays on ``signoff/pending``.
+
+Auxiliary share at psat (unmet)
+-------------------------------
+
+The project's row aux_share_sat holds the aux's in-phase current 2P/\|V\| at
+psat to 1.0 to 1.3 of the main's. The built circuit reads @CI_SHARE@. At
+ss_hot both gates clip near 1.1 V differential at the drivers' swing
+ceiling, and the aux at 105 C carries the least current for that swing.
+Attempts at ss_hot (``doc/drive_budget.rst``): more aux driver current and
+less main (candidate 5) 0.92 with 0.6 dB of gain lost, the main driver on
+six load units (7) 0.88, the aux on the negated lead outputs (2) 0.92 with
+de_backoff at 21.1%, a deeper aux (3) 0.78, and the depth held over
+temperature (10, built) 0.90. The row stays on ``signoff/pending``.
 
 Gain expansion (unmet)
 ----------------------
@@ -257,41 +254,39 @@ highest. Attempts, each a ``sweep`` at ss_hot with psat at ff_cold (vpa
 A denser main raises the small-signal gain at the fast corners more than
 the auxiliary's share at psat, and psat is referred to that gain, so it
 falls there. At ss_cold, where the expansion is largest, no candidate came
-under 5 dB. The row stays on ``signoff/pending``.
+under 5 dB. This step added, each from the corner table of
+``doc/drive_budget.rst`` (ss_hot, ss_cold, ff_cold):
 
-Auxiliary cost at ss_hot
-------------------------
+8. The aux's depth held over temperature (candidates 4 and 10): 3.43,
+   4.83 and 6.45 dB, the cold corners' aux deeper than before.
+9. The main replica at 16 units (candidate 8): 2.50 dB at ss_hot and
+   5.61 dB at ff_cold, with psat at ss_hot down to 13.9 dBm and the
+   quiescent current at tt past its 24 mA budget.
+10. The aux on the negated lead outputs (candidate 2): 5.33 dB at ff_cold
+    but 7.10 dB at ss_cold.
 
-At ss_hot the amplifier is 3.56 points less efficient at back-off than with
-both auxiliary gates grounded, against a row of 2.6, and 2.13 points at
-ss_cold; at tt the auxiliary gains 0.99 points (whole CI run of commit
-2ae5f8d). At ff_cold the main alone saturates at 13.2 dBm, below the
-13.6 dBm back-off point of vpa 2.5 V, so the reference never reaches it and
-no figure is printed. The slow corner gives the auxiliary 1.19 of the main
-drive, which holds psat there. Attempts: a deeper auxiliary (candidate 7)
-reached 2.6 points but lost 0.7 dBm of psat, 0.4 points of de_backoff and
-0.6 dB of gain; the larger splitter capacitors of candidate 3 and the main
-current of candidate 5 left it above 3 points.
+The aux-off reference now reaches down to the flat-gain levels, and its
+own expansion (gain_expansion_ref_db) reads @CI_REF_EXP@, so most of the
+expansion is the class-AB main's. The built circuit reads @CI_EXP@. The row
+stays on ``signoff/pending``.
 
-The margin work met the row at ss_hot. With the drivers biased from a
-replica of their tail switch, and the splitter's outputs swapped so that
-the auxiliary takes the lag outputs, whose share falls as the resistors and
-capacitors rise, the cost at ss_hot fell to 1.51 points (candidate 27 of
-the slow-corner table in ``doc/drive_budget.rst``). The architecture's 1.5
-points was not reached, and the figure is not printed at ff_cold, where the
-aux-off reference stays below the back-off power of vpa 2.5 V. Attempts
-toward 1.5 points, each a ``sweep`` at ss_hot:
+Auxiliary cost (unmet)
+----------------------
 
-1. A deeper auxiliary on the lead outputs (candidates 13 and 14): 2.2
-   points, with psat 0.5 dB lower.
-2. A splitter of 154 ohm and 0.71 pF on the lead outputs (candidate 23):
-   1.73 points, with psat at the crossed corner ff_hot_rc_low down to
-   9.8 dBm.
-3. The swapped splitter at 100 ohm with 1.25 times the capacitance
-   (candidate 25): 1.57 points.
-4. The swapped splitter at 127 ohm and 1.40 pF (candidate 26): 1.52 points.
-
-The row stays on ``signoff/pending`` for ff_cold.
+The project's row aux_cost holds the amplifier's back-off efficiency within
+1.5 points of the aux-off reference's at the same output power. Where the
+reference reaches the back-off power only past its own 1 dB compression
+(tt and ff_cold), the two are compared at that 1 dB point instead, since an
+overdriven reference made the row pass by construction (aux_cost_basis 1).
+The built circuit reads @CI_AUX_COST@. Earlier attempts (commits 2ae5f8d to
+b3d63b5) took ss_hot from 3.56 to 1.51 points with the aux on the lag
+outputs and the drivers on a replica of their tail switch, and a deeper aux
+(2.2 points) or a splitter of 154 ohm and 0.71 pF (1.73 points) cost psat.
+In this step the main node 0.1 and 0.2 pF lower (candidates 6 and 9 of
+``doc/drive_budget.rst``) raised de_backoff at ss_hot by 0.7 and 0.9
+points but the reference's by more, to 1.90 and 2.28 points, and the aux's
+depth held over temperature (10, built) read 2.02. The row stays on
+``signoff/pending``.
 
 Combiner load ratio at the low MIM corner (unmet)
 -------------------------------------------------
@@ -311,7 +306,14 @@ network model:
    at every corner, ratio 1.30 at ff_cold.
 
 Holding the ratio at the low MIM corner costs about 5 points of back-off
-passive efficiency at the high one. The row stays on ``signoff/pending``.
+passive efficiency at the high one. These figures are Re(Z) at the main
+port. ``combiner_ac`` now reads |Z|\ :sup:`2`/Re(Z), the load the channel
+sees, which gave 1.43 at tt and 1.45 at ff_cold on the network of commit
+e4f4f9c. With the main node 0.12 pF lower, for equal and opposite load
+angles (commit 7ff21f9), it reads @CI_COMB@. A main node 0.2 pF lower
+reaches 1.55 at the low MIM corner in the generator's model, but costs AM-PM
+at ff_cold (13 degrees, candidate 9 of ``doc/drive_budget.rst``). The row
+stays on ``signoff/pending``.
 
 Stability bench blind to the inner loops
 ----------------------------------------
