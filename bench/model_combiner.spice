@@ -1,5 +1,5 @@
 combiner impedance matrix at 900 MHz with both stages at their quiescent point
-.param inject=0
+.param main_test=1 aux_test=0 parity=-1
 
 * supplies and the real bias
 vpa vpa 0 {vpa}
@@ -18,9 +18,12 @@ voap oap 0 dc {vpa} ac 1
 voan oan 0 dc {vpa} ac -1
 xoaux vga vga oap oan vcas 0 stage
 
-* one differential test current at a time: main (inject 0) or aux (inject 1)
-im mns mps dc 0 ac {1 - inject}
-ia ans aps dc 0 ac {inject}
+* test currents into both sides of one port at a time, in antiphase for the fundamental and the odd
+* harmonics and in phase for the even ones, which return through the centre taps
+imp 0 mps dc 0 ac {main_test}
+imn 0 mns dc 0 ac {main_test * parity}
+iap 0 aps dc 0 ac {aux_test}
+ian 0 ans dc 0 ac {aux_test * parity}
 
 * ammeters into the combiner ports
 vimp mps mp 0
@@ -73,8 +76,33 @@ foreach port main aux
   echo "z_aux_{$port}_im = $&za_im"
   echo "z_out_{$port}_re = $&zo_re"
   echo "z_out_{$port}_im = $&zo_im"
-  alterparam inject = 1
+  alterparam main_test = 0
+  alterparam aux_test = 1
   reset
+end
+
+* harmonics 2 to 4 of the side currents: the p side's voltage per ampere into each side of a port
+foreach order 2 3 4
+  let frequency = $order * 900e6
+  let sign = 1 - 2 * ($order % 2)
+  alterparam parity = $&sign
+  let main_on = 1
+  foreach port main aux
+    let aux_on = 1 - main_on
+    alterparam main_test = $&main_on
+    alterparam aux_test = $&aux_on
+    reset
+    ac lin 1 $&frequency $&frequency
+    let zm_re = real(v(mps))
+    let zm_im = imag(v(mps))
+    let za_re = real(v(aps))
+    let za_im = imag(v(aps))
+    echo "z{$order}_main_{$port}_re = $&zm_re"
+    echo "z{$order}_main_{$port}_im = $&zm_im"
+    echo "z{$order}_aux_{$port}_re = $&za_re"
+    echo "z{$order}_aux_{$port}_im = $&za_im"
+    let main_on = 0
+  end
 end
 
 * output capacitance a side against the drain voltage, each stage at its own bias

@@ -22,6 +22,10 @@ module model_tb;
     .out_re(out_re), .out_im(out_im), .pout_w(pout_w), .supply_a(supply_a)
   );
 
+  // The sweeps read only the settled bias, and the model solves its drains again at every step of the
+  // wake-up, so the wake-up is sampled every 25 ns here rather than every 1 ns.
+  defparam model.wake.STEP_NS = 25.0;
+
   // differential source amplitude behind 50 ohm for an available power
   function automatic real source_amplitude(input real pav_dbm);
     return $sqrt(8.0 * SOURCE_OHM * 1e-3 * $pow(10.0, pav_dbm / 10.0));

@@ -13,7 +13,8 @@ for {set level -38.0} {$level <= 20.0} {set level [expr {$level + 0.5}]} {
     lappend model_levels $level
 }
 set small_signal_dbm -38.0
-set chain_levels {-26.0 -14.0 -8.0 -4.0 0.0 4.0 8.0 14.0}
+set held_levels {-26.0 -14.0 -8.0 -4.0 0.0 4.0 8.0 14.0}
+set loaded_levels {-26.0 -14.0 -8.0 -4.0 0.0 4.0 8.0 14.0}
 set rf_knots 8
 
 proc note {message} {
@@ -150,6 +151,12 @@ proc chain_levels {levels admittance held} {
             dict set row ${side}_current [expr {hypot($channel_re, $channel_im)}]
             dict set row ${side}_turn [meas::wrap [expr {$channel_phase - $gate_phase}]]
             dict set row ${side}_drain [list $drain [meas::wrap [expr {$drain_phase - $gate_phase}]]]
+            set harmonics [list [dict get $row ${side}_drain]]
+            foreach order {2 3 4} {
+                lassign [meas::fundamental $data drain_$side [expr {5 * $order}] [expr {$order * $meas::f0}]] size size_phase
+                lappend harmonics [list $size [meas::wrap [expr {$size_phase - $order * $gate_phase}]]]
+            }
+            dict set row ${side}_harmonics $harmonics
             dict set row ${side}_drain_dc [meas::mean $data drain_$side]
             dict set row ${side}_bias [meas::mean $data bias_$side]
             if {[dict get $row ${side}_current] >= 1e-3} {
@@ -166,6 +173,15 @@ proc chain_levels {levels admittance held} {
 
 proc by_drive {a b} {
     expr {[dict get $a pav] < [dict get $b pav] ? -1 : [dict get $a pav] > [dict get $b pav]}
+}
+
+proc row_at {rows pav} {
+    foreach row $rows {
+        if {[dict get $row pav] == $pav} {
+            return $row
+        }
+    }
+    return {}
 }
 
 proc column_of {rows key} {
@@ -228,7 +244,7 @@ proc write_levels {path levels} {
 }
 
 proc main {} {
-    global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm chain_levels rf_knots
+    global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm held_levels loaded_levels rf_knots
     set directory [meas::run_folder]
     set vpa [model::number [environment SIGNOFF_VPA] SIGNOFF_VPA]
     cd $directory
@@ -258,6 +274,13 @@ proc main {} {
             lappend names z_${port}_${from}_re z_${port}_${from}_im
         }
     }
+    foreach order {2 3 4} {
+        foreach port {main aux} {
+            foreach from {main aux} {
+                lappend names z${order}_${port}_${from}_re z${order}_${port}_${from}_im
+            }
+        }
+    }
     set log [simulate combiner]
     set network [model::read_figures $log $names]
     set admittance [dict create]
@@ -271,8 +294,8 @@ proc main {} {
     # splitter, drivers and stages under drive
     set drive [model::read_figures [simulate drive] {split_main_mag split_main_deg split_aux_mag split_aux_deg
         driver_main_mag driver_main_deg driver_aux_mag driver_aux_deg}]
-    set chain [lsort -command by_drive [chain_levels $chain_levels $admittance 0]]
-    set held [lsort -command by_drive [chain_levels $chain_levels $admittance 1]]
+    set chain [lsort -command by_drive [chain_levels $loaded_levels $admittance 0]]
+    set held [lsort -command by_drive [chain_levels $held_levels $admittance 1]]
     # The drive chain repeats the macro's wiring of its blocks, so its gate gain at the smallest level
     # must agree with the macro's own ac gain, or the chain no longer stands for the macro.
     set chain_match 0.0
@@ -288,23 +311,20 @@ proc main {} {
         model::fail "the drive chain's small-signal gate gain differs from the macro's by [format %.2f $chain_match] dB"
     }
 
-    # The branches are fitted with the drains held. The part of the drain swing that reaches the gates
+    # The branches are taken with the drains held. The part of the drain swing that reaches the gates
     # comes from the two chains' gates at the same source.
     set branch [dict create]
     set feedback [dict create]
     foreach side {main aux} {
-        set first [lindex $held 0]
-        set gain [expr {[dict get $first ${side}_gate] / [dict get $first source]}]
-        dict set branch $side [model::fit_branch [column_of $held source] [column_of $held ${side}_gate] \
-            [column_of $held ${side}_phase] $gain]
-        dict set branch $side gain $gain
-        dict set branch $side deg [dict get $first ${side}_phase]
+        dict set branch $side [model::branch_table [column_of $held source] [column_of $held ${side}_gate] \
+            [column_of $held ${side}_phase]]
         set forward {}
         set loaded {}
         set drains {}
-        foreach still $held swinging $chain {
-            if {[dict get $still pav] != [dict get $swinging pav]} {
-                model::fail "the chains were run at different levels"
+        foreach swinging $chain {
+            set still [row_at $held [dict get $swinging pav]]
+            if {$still eq ""} {
+                model::fail "the loaded chain ran at [dict get $swinging pav] dBm, where the held chain did not"
             }
             lassign [dict get $swinging ${side}_drain] drain drain_deg
             lappend forward [phasor [dict get $still ${side}_gate] [dict get $still ${side}_phase]]
@@ -316,6 +336,25 @@ proc main {} {
 
     # The stages' gate drive is fitted with the drains held, where the knee plays no part.
     set stage_drive [stage_drives $law $held 1e-6]
+
+    # What the loaded chain's stages draw beyond the model's law, drive table, knee and capacitance is taken
+    # as output admittance under drive, against the drain's fundamental.
+    set admittance_drive [dict create]
+    foreach side {main aux} {
+        set amplitudes {}
+        set measured {}
+        set predicted {}
+        set drains {}
+        foreach row $chain {
+            set amplitude [dict get $row ${side}_gate]
+            lappend amplitudes $amplitude
+            lappend measured [phasor [dict get $row ${side}_current] [dict get $row ${side}_turn]]
+            lappend predicted [model::side_current $law [dict get $output $side] [dict get $stage_drive $side] \
+                [dict get $row ${side}_bias] $amplitude [dict get $row ${side}_drain_dc] [dict get $row ${side}_harmonics]]
+            lappend drains [phasor {*}[dict get $row ${side}_drain]]
+        }
+        dict set admittance_drive $side [model::fit_admittance $amplitudes $measured $predicted $drains]
+    }
 
     # wake-up from the enables
     simulate wake
@@ -345,13 +384,17 @@ proc main {} {
         TAU_GA_NS [expr {1e9 * [dict get $settling gate_aux tau]}] \
         TAU_DRV_NS [expr {max(0.01, 1e9 * [dict get $settling driver tau])}]]
     foreach side {main aux} prefix {MAIN AUX} {
-        dict set parameters ${prefix}_SPLIT_GAIN [dict get $drive split_${side}_mag]
-        dict set parameters ${prefix}_SPLIT_DEG [dict get $drive split_${side}_deg]
-        dict set parameters ${prefix}_DRIVER_GAIN [expr {[dict get $branch $side gain] / [dict get $drive split_${side}_mag]}]
-        dict set parameters ${prefix}_DRIVER_DEG [meas::wrap [expr {[dict get $branch $side deg] - [dict get $drive split_${side}_deg]}]]
-        dict set parameters ${prefix}_SWING_V [dict get $branch $side swing_v]
-        dict set parameters ${prefix}_SMOOTHNESS [dict get $branch $side smoothness]
-        dict set parameters ${prefix}_CLIP_DEG [dict get $branch $side clip_deg]
+        set table [dict get $branch $side]
+        set count [llength [dict get $table sources]]
+        if {$count > $rf_knots} {
+            model::fail "$side branch: $count levels for a table of $rf_knots knots"
+        }
+        for {set k 0} {$k < $rf_knots} {incr k} {
+            set index [expr {min($k, $count - 1)}]
+            foreach key {sources gains degrees} name {SOURCE_V GAIN DEG} {
+                dict set parameters ${prefix}_BRANCH_${name}_$k [lindex [dict get $table $key] $index]
+            }
+        }
         # the model's table has eight knots, so a shorter one repeats its last
         set table [dict get $stage_drive $side]
         set count [llength [dict get $table amplitudes]]
@@ -367,6 +410,9 @@ proc main {} {
         foreach key {re_0 re_1 re_2 im_0 im_1 im_2 low_v high_v} {
             dict set parameters ${prefix}_FEEDBACK_[string toupper $key] [dict get $feedback $side $key]
         }
+        foreach key {g_1 g_2 b_1 b_2 high_v} {
+            dict set parameters ${prefix}_ADMITTANCE_[string toupper $key] [dict get $admittance_drive $side $key]
+        }
         foreach key {saturated_f junction_v grading triode_f edge_v width_v} {
             dict set parameters ${prefix}_CAP_[string toupper $key] [dict get $output $side $key]
         }
@@ -379,6 +425,15 @@ proc main {} {
         foreach from {main aux} {
             foreach part {re im} {
                 dict set parameters Z_[string toupper ${port}_${from}_$part] [dict get $network z_${port}_${from}_$part]
+            }
+        }
+    }
+    foreach order {2 3 4} {
+        foreach port {main aux} {
+            foreach from {main aux} {
+                foreach part {re im} {
+                    dict set parameters Z${order}_[string toupper ${port}_${from}_$part] [dict get $network z${order}_${port}_${from}_$part]
+                }
             }
         }
     }
@@ -470,8 +525,6 @@ proc main {} {
     foreach side {main aux} {
         puts $channel [format "%-22s %.4g" ${side}_output_fit_rms [dict get $output $side rms]]
     }
-    puts $channel [format "%-22s %.4g" driver_main_fit_rms [dict get $branch main rms]]
-    puts $channel [format "%-22s %.4g" driver_aux_fit_rms [dict get $branch aux rms]]
     close $channel
     foreach row $macro {
         puts [format "# macro pav %7.3f dBm  pout %7.3f dBm  gain %6.3f dB  ipa %6.2f mA" [dict get $row pav] \

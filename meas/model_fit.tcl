@@ -227,23 +227,6 @@ proc model::fit_stage {vgs vds current vds_max {floor 1e-3}} {
     return $law
 }
 
-proc model::rapp {gain swing smoothness input} {
-    set linear [expr {$gain * $input}]
-    expr {$linear / (1 + ($linear / $swing) ** (2 * $smoothness)) ** (0.5 / $smoothness)}
-}
-
-proc model::driver_cost {amplitudes fundamentals gain point} {
-    lassign $point swing smoothness
-    if {$swing <= 0 || $smoothness < 0.3 || $smoothness > 10} {
-        return 1e30
-    }
-    set sum 0.0
-    foreach a $amplitudes f $fundamentals {
-        set sum [expr {$sum + (([rapp $gain $swing $smoothness $a] - $f) / $f) ** 2}]
-    }
-    expr {$sum / [llength $amplitudes]}
-}
-
 # first crossing of a level at or after a time, interpolated
 proc model::crossing {time values level after} {
     set previous_t {}
@@ -581,38 +564,122 @@ proc model::fit_feedback {forward loaded drains} {
         low_v [tcl::mathfunc::min {*}$amplitudes] high_v [tcl::mathfunc::max {*}$amplitudes]
 }
 
-# swing limit, smoothness and turn at full compression of a branch, from its gate amplitudes and phases
-# against the source amplitude, with the small-signal gain given
-proc model::fit_branch {sources gates phases gain} {
-    if {[llength $sources] != [llength $gates] || [llength $sources] != [llength $phases] || [llength $sources] < 4} {
-        fail "branch: [llength $sources] sources, [llength $gates] gates, [llength $phases] phases, four or more needed"
+# Fundamental phasor of one side's current under the model's equations, against the gate's phase. The gate
+# is scaled and turned by the drive table, the drain carries its fundamental and harmonics (drains, a list of
+# amplitude and phase against the gate, harmonic 1 first, each phase k times the gate's), and the current
+# that the output capacitance carries beyond its value at vds is added.
+proc model::side_current {law output drive bias amplitude vds drains {points 64}} {
+    if {$amplitude <= 0} {
+        fail "side current: gate amplitude $amplitude is not positive"
     }
-    if {$gain <= 0} {
-        fail "branch: small-signal gain $gain is not positive"
+    set harmonics {}
+    foreach drain $drains {
+        if {[llength $drain] != 2 || ![string is double -strict [lindex $drain 0]] || ![string is double -strict [lindex $drain 1]]} {
+            fail "side current: drain harmonic '$drain' is not an amplitude and a phase"
+        }
+        lassign $drain size degrees
+        lappend harmonics $size [expr {$degrees * acos(-1) / 180}]
     }
-    foreach source $sources gate $gates {
+    if {[llength $harmonics] == 0} {
+        fail "side current: no drain fundamental"
+    }
+    lassign [rf_scale $drive $amplitude] scale turn
+    set turn [expr {$turn * acos(-1) / 180}]
+    set gate [expr {0.5 * $scale * $amplitude}]
+    set omega [expr {2 * acos(-1) * 900e6}]
+    set rest [output_capacitance $output $vds]
+    set sum_re 0.0
+    set sum_im 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set angle [expr {2 * acos(-1) * $k / $points}]
+        set voltage $vds
+        set slope 0.0
+        set order 1
+        foreach {size phase} $harmonics {
+            set voltage [expr {$voltage + $size * cos($order * $angle + $phase)}]
+            set slope [expr {$slope - $order * $size * sin($order * $angle + $phase)}]
+            incr order
+        }
+        set current [expr {[stage_current $law [expr {$bias + $gate * cos($angle + $turn)}] $voltage]
+            + $omega * ([output_capacitance $output $voltage] - $rest) * $slope}]
+        set sum_re [expr {$sum_re + 2 * $current * cos($angle) / $points}]
+        set sum_im [expr {$sum_im - 2 * $current * sin($angle) / $points}]
+    }
+    list $sum_re $sum_im
+}
+
+# Output admittance of a side under drive beyond its value at rest, which the combiner's matrix holds, as a
+# complex quadratic in the gate amplitude with no constant term: the measured current less the model's,
+# against the drain's fundamental, by least squares with each level weighted by its measured current.
+# Levels below least are left out. Phasors are {re im} pairs.
+proc model::fit_admittance {amplitudes measured predicted drains {least 1e-3}} {
+    set count [llength $amplitudes]
+    if {[llength $measured] != $count || [llength $predicted] != $count || [llength $drains] != $count} {
+        fail "admittance: $count amplitudes, [llength $measured] measured, [llength $predicted] predicted, [llength $drains] drains"
+    }
+    set rows {}
+    set rhs {}
+    set used {}
+    foreach amplitude $amplitudes taken $measured model $predicted drain $drains {
+        foreach phasor [list $taken $model $drain] {
+            if {[llength $phasor] != 2 || ![string is double -strict [lindex $phasor 0]] || ![string is double -strict [lindex $phasor 1]]} {
+                fail "admittance: '$phasor' is not a phasor"
+            }
+        }
+        lassign $taken taken_re taken_im
+        lassign $model model_re model_im
+        lassign $drain drain_re drain_im
+        set size [expr {hypot($taken_re, $taken_im)}]
+        if {$size < $least} continue
+        set weight [expr {1.0 / $size}]
+        set row_re {}
+        set row_im {}
+        foreach power {1 2} {
+            set term [expr {$weight * $amplitude ** $power}]
+            lappend row_re [expr {$term * $drain_re}] [expr {-$term * $drain_im}]
+            lappend row_im [expr {$term * $drain_im}] [expr {$term * $drain_re}]
+        }
+        lappend rows $row_re $row_im
+        lappend rhs [expr {$weight * ($taken_re - $model_re)}] [expr {$weight * ($taken_im - $model_im)}]
+        lappend used $amplitude
+    }
+    if {[llength $used] < 2} {
+        fail "admittance: [llength $used] levels carry [format %.3g $least] A or more, two are needed"
+    }
+    lassign [least_squares $rows $rhs] g_1 b_1 g_2 b_2
+    dict create g_1 $g_1 g_2 $g_2 b_1 $b_1 b_2 $b_2 high_v [tcl::mathfunc::max {*}$used]
+}
+
+# Gain and phase of a branch from the source to its gate at each level of the held chain, ordered by the
+# source amplitude, each phase unwrapped against the one below
+proc model::branch_table {sources gates phases} {
+    set count [llength $sources]
+    if {[llength $gates] != $count || [llength $phases] != $count || $count < 2} {
+        fail "branch: $count sources, [llength $gates] gates, [llength $phases] phases, two or more needed"
+    }
+    foreach source $sources gate $gates phase $phases {
+        if {![string is double -strict $source] || ![string is double -strict $gate] || ![string is double -strict $phase]} {
+            fail "branch: source '$source', gate '$gate' or phase '$phase' is not a number"
+        }
         if {$source <= 0 || $gate <= 0} {
             fail "branch: source $source V or gate $gate V is not positive"
         }
     }
-    set peak [tcl::mathfunc::max {*}$gates]
-    set cost [list model::driver_cost $sources $gates $gain]
-    lassign [minimise $cost [list $peak 2.0] [list [expr {$peak / 5}] 0.5]] point value
-    lassign [minimise $cost $point [list [expr {$peak / 20}] 0.1]] point value
-    lassign $point swing smoothness
-
-    # phase against the smallest level, through the origin in the compression
-    set order [lsort -real -indices $sources]
-    set reference [lindex $phases [lindex $order 0]]
-    set numerator 0.0
-    set denominator 0.0
-    foreach source $sources phase $phases {
-        set linear [expr {$gain * $source}]
-        set compression [expr {1.0 - [rapp $gain $swing $smoothness $source] / $linear}]
-        set turn [expr {fmod($phase - $reference + 540.0, 360.0) - 180.0}]
-        set numerator [expr {$numerator + $compression * $turn}]
-        set denominator [expr {$denominator + $compression * $compression}]
+    set amplitudes {}
+    set gains {}
+    set degrees {}
+    foreach k [lsort -real -indices $sources] {
+        set source [lindex $sources $k]
+        if {[llength $amplitudes] > 0 && $source <= [lindex $amplitudes end]} {
+            fail "branch: two levels at a source of [format %.4g $source] V"
+        }
+        set degree [lindex $phases $k]
+        if {[llength $degrees] > 0} {
+            set degree [expr {$degree - 360.0 * round(($degree - [lindex $degrees end]) / 360.0)}]
+        }
+        lappend amplitudes $source
+        lappend gains [expr {[lindex $gates $k] / $source}]
+        lappend degrees $degree
     }
-    set clip [expr {$denominator > 1e-9 ? $numerator / $denominator : 0.0}]
-    dict create swing_v $swing smoothness $smoothness clip_deg $clip rms [expr {sqrt($value)}]
+    dict create sources $amplitudes gains $gains degrees $degrees
 }

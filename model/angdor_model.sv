@@ -9,20 +9,55 @@ module angdor_model #(
   parameter real TAU_GA_NS = 56.06,
   parameter real TAU_DRV_NS = 0.075,
 
-  parameter real MAIN_SPLIT_GAIN = 0.4851,
-  parameter real MAIN_SPLIT_DEG = -48.44,
-  parameter real MAIN_DRIVER_GAIN = 3.058,
-  parameter real MAIN_DRIVER_DEG = -29.93,
-  parameter real MAIN_SWING_V = 1.436,
-  parameter real MAIN_SMOOTHNESS = 1.196,
-  parameter real MAIN_CLIP_DEG = 6.124,
-  parameter real AUX_SPLIT_GAIN = 0.3852,
-  parameter real AUX_SPLIT_DEG = -138.6,
-  parameter real AUX_DRIVER_GAIN = 3.67,
-  parameter real AUX_DRIVER_DEG = -30.67,
-  parameter real AUX_SWING_V = 1.413,
-  parameter real AUX_SMOOTHNESS = 1.128,
-  parameter real AUX_CLIP_DEG = 2.823,
+  parameter real MAIN_BRANCH_SOURCE_V_0 = 0.0317,
+  parameter real MAIN_BRANCH_SOURCE_V_1 = 0.1262,
+  parameter real MAIN_BRANCH_SOURCE_V_2 = 0.2517,
+  parameter real MAIN_BRANCH_SOURCE_V_3 = 0.3989,
+  parameter real MAIN_BRANCH_SOURCE_V_4 = 0.6323,
+  parameter real MAIN_BRANCH_SOURCE_V_5 = 1.002,
+  parameter real MAIN_BRANCH_SOURCE_V_6 = 1.588,
+  parameter real MAIN_BRANCH_SOURCE_V_7 = 3.17,
+  parameter real MAIN_BRANCH_GAIN_0 = 1.35,
+  parameter real MAIN_BRANCH_GAIN_1 = 1.35,
+  parameter real MAIN_BRANCH_GAIN_2 = 1.35,
+  parameter real MAIN_BRANCH_GAIN_3 = 1.35,
+  parameter real MAIN_BRANCH_GAIN_4 = 1.35,
+  parameter real MAIN_BRANCH_GAIN_5 = 1.35,
+  parameter real MAIN_BRANCH_GAIN_6 = 1.35,
+  parameter real MAIN_BRANCH_GAIN_7 = 1.35,
+  parameter real MAIN_BRANCH_DEG_0 = 4.0,
+  parameter real MAIN_BRANCH_DEG_1 = 4.0,
+  parameter real MAIN_BRANCH_DEG_2 = 4.0,
+  parameter real MAIN_BRANCH_DEG_3 = 4.0,
+  parameter real MAIN_BRANCH_DEG_4 = 4.0,
+  parameter real MAIN_BRANCH_DEG_5 = 4.0,
+  parameter real MAIN_BRANCH_DEG_6 = 4.0,
+  parameter real MAIN_BRANCH_DEG_7 = 4.0,
+
+  parameter real AUX_BRANCH_SOURCE_V_0 = 0.0317,
+  parameter real AUX_BRANCH_SOURCE_V_1 = 0.1262,
+  parameter real AUX_BRANCH_SOURCE_V_2 = 0.2517,
+  parameter real AUX_BRANCH_SOURCE_V_3 = 0.3989,
+  parameter real AUX_BRANCH_SOURCE_V_4 = 0.6323,
+  parameter real AUX_BRANCH_SOURCE_V_5 = 1.002,
+  parameter real AUX_BRANCH_SOURCE_V_6 = 1.588,
+  parameter real AUX_BRANCH_SOURCE_V_7 = 3.17,
+  parameter real AUX_BRANCH_GAIN_0 = 1.41,
+  parameter real AUX_BRANCH_GAIN_1 = 1.41,
+  parameter real AUX_BRANCH_GAIN_2 = 1.41,
+  parameter real AUX_BRANCH_GAIN_3 = 1.41,
+  parameter real AUX_BRANCH_GAIN_4 = 1.41,
+  parameter real AUX_BRANCH_GAIN_5 = 1.41,
+  parameter real AUX_BRANCH_GAIN_6 = 1.41,
+  parameter real AUX_BRANCH_GAIN_7 = 1.41,
+  parameter real AUX_BRANCH_DEG_0 = -82.0,
+  parameter real AUX_BRANCH_DEG_1 = -82.0,
+  parameter real AUX_BRANCH_DEG_2 = -82.0,
+  parameter real AUX_BRANCH_DEG_3 = -82.0,
+  parameter real AUX_BRANCH_DEG_4 = -82.0,
+  parameter real AUX_BRANCH_DEG_5 = -82.0,
+  parameter real AUX_BRANCH_DEG_6 = -82.0,
+  parameter real AUX_BRANCH_DEG_7 = -82.0,
 
   parameter real STAGE_VT_V = 0.5649,
   parameter real STAGE_SLOPE_V = 0.1069,
@@ -41,6 +76,11 @@ module angdor_model #(
   parameter real MAIN_FEEDBACK_IM_2 = -0.002491,
   parameter real MAIN_FEEDBACK_LOW_V = 0.047,
   parameter real MAIN_FEEDBACK_HIGH_V = 1.394,
+  parameter real MAIN_ADMITTANCE_G_1 = 0.0,
+  parameter real MAIN_ADMITTANCE_G_2 = 0.0,
+  parameter real MAIN_ADMITTANCE_B_1 = 0.0,
+  parameter real MAIN_ADMITTANCE_B_2 = 0.0,
+  parameter real MAIN_ADMITTANCE_HIGH_V = 1.3,
   parameter real MAIN_CAP_SATURATED_F = 1.603e-12,
   parameter real MAIN_CAP_JUNCTION_V = 0.1108,
   parameter real MAIN_CAP_GRADING = 0.1514,
@@ -79,6 +119,11 @@ module angdor_model #(
   parameter real AUX_FEEDBACK_IM_2 = -0.004866,
   parameter real AUX_FEEDBACK_LOW_V = 0.04479,
   parameter real AUX_FEEDBACK_HIGH_V = 1.348,
+  parameter real AUX_ADMITTANCE_G_1 = 0.0,
+  parameter real AUX_ADMITTANCE_G_2 = 0.0,
+  parameter real AUX_ADMITTANCE_B_1 = 0.0,
+  parameter real AUX_ADMITTANCE_B_2 = 0.0,
+  parameter real AUX_ADMITTANCE_HIGH_V = 1.3,
   parameter real AUX_CAP_SATURATED_F = 1.947e-12,
   parameter real AUX_CAP_JUNCTION_V = 0.01123,
   parameter real AUX_CAP_GRADING = 0.08179,
@@ -122,6 +167,30 @@ module angdor_model #(
   parameter real Z_OUT_MAIN_IM = -79.64,
   parameter real Z_OUT_AUX_RE = 22.11,
   parameter real Z_OUT_AUX_IM = -21.32,
+  parameter real Z2_MAIN_MAIN_RE = 6.359,
+  parameter real Z2_MAIN_MAIN_IM = 22.35,
+  parameter real Z2_MAIN_AUX_RE = 0.05206,
+  parameter real Z2_MAIN_AUX_IM = -0.2163,
+  parameter real Z2_AUX_MAIN_RE = -0.0725,
+  parameter real Z2_AUX_MAIN_IM = -0.1849,
+  parameter real Z2_AUX_AUX_RE = 3.167,
+  parameter real Z2_AUX_AUX_IM = 11.36,
+  parameter real Z3_MAIN_MAIN_RE = -0.3869,
+  parameter real Z3_MAIN_MAIN_IM = -16.44,
+  parameter real Z3_MAIN_AUX_RE = -0.1024,
+  parameter real Z3_MAIN_AUX_IM = 0.5512,
+  parameter real Z3_AUX_MAIN_RE = -0.1024,
+  parameter real Z3_AUX_MAIN_IM = 0.5512,
+  parameter real Z3_AUX_AUX_RE = 1.027,
+  parameter real Z3_AUX_AUX_IM = -7.63,
+  parameter real Z4_MAIN_MAIN_RE = 318.0,
+  parameter real Z4_MAIN_MAIN_IM = 136.8,
+  parameter real Z4_MAIN_AUX_RE = -21.56,
+  parameter real Z4_MAIN_AUX_IM = -11.95,
+  parameter real Z4_AUX_MAIN_RE = -22.98,
+  parameter real Z4_AUX_MAIN_IM = -3.812,
+  parameter real Z4_AUX_AUX_RE = 15.33,
+  parameter real Z4_AUX_AUX_IM = 40.61,
   parameter real MAIN_DC_OHM = 4.167,
   parameter real AUX_DC_OHM = 2.343,
 
@@ -141,6 +210,9 @@ module angdor_model #(
 );
 
   localparam real LOAD_OHM = 50.0;
+  localparam integer HIGHEST = 4;
+  localparam integer UNKNOWNS = 6 + 4 * (HIGHEST - 1);
+  localparam integer COLUMNS = UNKNOWNS + 1;
 
   real vgm;
   real vga;
@@ -154,19 +226,25 @@ module angdor_model #(
   );
 
   angdor_branch #(
-    .SPLIT_GAIN(MAIN_SPLIT_GAIN), .SPLIT_DEG(MAIN_SPLIT_DEG), .DRIVER_GAIN(MAIN_DRIVER_GAIN),
-    .DRIVER_DEG(MAIN_DRIVER_DEG), .SWING_V(MAIN_SWING_V), .SMOOTHNESS(MAIN_SMOOTHNESS),
-    .CLIP_DEG(MAIN_CLIP_DEG)
+    .SOURCE_V_0(MAIN_BRANCH_SOURCE_V_0), .SOURCE_V_1(MAIN_BRANCH_SOURCE_V_1), .SOURCE_V_2(MAIN_BRANCH_SOURCE_V_2), .SOURCE_V_3(MAIN_BRANCH_SOURCE_V_3),
+    .SOURCE_V_4(MAIN_BRANCH_SOURCE_V_4), .SOURCE_V_5(MAIN_BRANCH_SOURCE_V_5), .SOURCE_V_6(MAIN_BRANCH_SOURCE_V_6), .SOURCE_V_7(MAIN_BRANCH_SOURCE_V_7),
+    .GAIN_0(MAIN_BRANCH_GAIN_0), .GAIN_1(MAIN_BRANCH_GAIN_1), .GAIN_2(MAIN_BRANCH_GAIN_2), .GAIN_3(MAIN_BRANCH_GAIN_3),
+    .GAIN_4(MAIN_BRANCH_GAIN_4), .GAIN_5(MAIN_BRANCH_GAIN_5), .GAIN_6(MAIN_BRANCH_GAIN_6), .GAIN_7(MAIN_BRANCH_GAIN_7),
+    .DEG_0(MAIN_BRANCH_DEG_0), .DEG_1(MAIN_BRANCH_DEG_1), .DEG_2(MAIN_BRANCH_DEG_2), .DEG_3(MAIN_BRANCH_DEG_3),
+    .DEG_4(MAIN_BRANCH_DEG_4), .DEG_5(MAIN_BRANCH_DEG_5), .DEG_6(MAIN_BRANCH_DEG_6), .DEG_7(MAIN_BRANCH_DEG_7)
   ) main_branch ();
 
   angdor_branch #(
-    .SPLIT_GAIN(AUX_SPLIT_GAIN), .SPLIT_DEG(AUX_SPLIT_DEG), .DRIVER_GAIN(AUX_DRIVER_GAIN),
-    .DRIVER_DEG(AUX_DRIVER_DEG), .SWING_V(AUX_SWING_V), .SMOOTHNESS(AUX_SMOOTHNESS),
-    .CLIP_DEG(AUX_CLIP_DEG)
+    .SOURCE_V_0(AUX_BRANCH_SOURCE_V_0), .SOURCE_V_1(AUX_BRANCH_SOURCE_V_1), .SOURCE_V_2(AUX_BRANCH_SOURCE_V_2), .SOURCE_V_3(AUX_BRANCH_SOURCE_V_3),
+    .SOURCE_V_4(AUX_BRANCH_SOURCE_V_4), .SOURCE_V_5(AUX_BRANCH_SOURCE_V_5), .SOURCE_V_6(AUX_BRANCH_SOURCE_V_6), .SOURCE_V_7(AUX_BRANCH_SOURCE_V_7),
+    .GAIN_0(AUX_BRANCH_GAIN_0), .GAIN_1(AUX_BRANCH_GAIN_1), .GAIN_2(AUX_BRANCH_GAIN_2), .GAIN_3(AUX_BRANCH_GAIN_3),
+    .GAIN_4(AUX_BRANCH_GAIN_4), .GAIN_5(AUX_BRANCH_GAIN_5), .GAIN_6(AUX_BRANCH_GAIN_6), .GAIN_7(AUX_BRANCH_GAIN_7),
+    .DEG_0(AUX_BRANCH_DEG_0), .DEG_1(AUX_BRANCH_DEG_1), .DEG_2(AUX_BRANCH_DEG_2), .DEG_3(AUX_BRANCH_DEG_3),
+    .DEG_4(AUX_BRANCH_DEG_4), .DEG_5(AUX_BRANCH_DEG_5), .DEG_6(AUX_BRANCH_DEG_6), .DEG_7(AUX_BRANCH_DEG_7)
   ) aux_branch ();
 
   angdor_stage #(
-    .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
+    .HIGHEST(HIGHEST), .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
     .IMAX_A(STAGE_IMAX_A), .SHARPNESS(STAGE_SHARPNESS), .KNEE_V(STAGE_KNEE_V),
     .KNEE_EXPONENT(STAGE_KNEE_EXPONENT), .LAMBDA(STAGE_LAMBDA),
     .RF_AMPLITUDE_0(MAIN_RF_AMPLITUDE_0), .RF_AMPLITUDE_1(MAIN_RF_AMPLITUDE_1), .RF_AMPLITUDE_2(MAIN_RF_AMPLITUDE_2), .RF_AMPLITUDE_3(MAIN_RF_AMPLITUDE_3),
@@ -178,12 +256,14 @@ module angdor_model #(
     .FEEDBACK_RE_0(MAIN_FEEDBACK_RE_0), .FEEDBACK_RE_1(MAIN_FEEDBACK_RE_1), .FEEDBACK_RE_2(MAIN_FEEDBACK_RE_2),
     .FEEDBACK_IM_0(MAIN_FEEDBACK_IM_0), .FEEDBACK_IM_1(MAIN_FEEDBACK_IM_1), .FEEDBACK_IM_2(MAIN_FEEDBACK_IM_2),
     .FEEDBACK_LOW_V(MAIN_FEEDBACK_LOW_V), .FEEDBACK_HIGH_V(MAIN_FEEDBACK_HIGH_V),
+    .ADMITTANCE_G_1(MAIN_ADMITTANCE_G_1), .ADMITTANCE_G_2(MAIN_ADMITTANCE_G_2), .ADMITTANCE_B_1(MAIN_ADMITTANCE_B_1),
+    .ADMITTANCE_B_2(MAIN_ADMITTANCE_B_2), .ADMITTANCE_HIGH_V(MAIN_ADMITTANCE_HIGH_V),
     .CAP_SATURATED_F(MAIN_CAP_SATURATED_F), .CAP_JUNCTION_V(MAIN_CAP_JUNCTION_V), .CAP_GRADING(MAIN_CAP_GRADING),
     .CAP_TRIODE_F(MAIN_CAP_TRIODE_F), .CAP_EDGE_V(MAIN_CAP_EDGE_V), .CAP_WIDTH_V(MAIN_CAP_WIDTH_V)
   ) main_stage ();
 
   angdor_stage #(
-    .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
+    .HIGHEST(HIGHEST), .VT_V(STAGE_VT_V), .SLOPE_V(STAGE_SLOPE_V), .EXPONENT(STAGE_EXPONENT), .GAIN(STAGE_GAIN),
     .IMAX_A(STAGE_IMAX_A), .SHARPNESS(STAGE_SHARPNESS), .KNEE_V(STAGE_KNEE_V),
     .KNEE_EXPONENT(STAGE_KNEE_EXPONENT), .LAMBDA(STAGE_LAMBDA),
     .RF_AMPLITUDE_0(AUX_RF_AMPLITUDE_0), .RF_AMPLITUDE_1(AUX_RF_AMPLITUDE_1), .RF_AMPLITUDE_2(AUX_RF_AMPLITUDE_2), .RF_AMPLITUDE_3(AUX_RF_AMPLITUDE_3),
@@ -195,6 +275,8 @@ module angdor_model #(
     .FEEDBACK_RE_0(AUX_FEEDBACK_RE_0), .FEEDBACK_RE_1(AUX_FEEDBACK_RE_1), .FEEDBACK_RE_2(AUX_FEEDBACK_RE_2),
     .FEEDBACK_IM_0(AUX_FEEDBACK_IM_0), .FEEDBACK_IM_1(AUX_FEEDBACK_IM_1), .FEEDBACK_IM_2(AUX_FEEDBACK_IM_2),
     .FEEDBACK_LOW_V(AUX_FEEDBACK_LOW_V), .FEEDBACK_HIGH_V(AUX_FEEDBACK_HIGH_V),
+    .ADMITTANCE_G_1(AUX_ADMITTANCE_G_1), .ADMITTANCE_G_2(AUX_ADMITTANCE_G_2), .ADMITTANCE_B_1(AUX_ADMITTANCE_B_1),
+    .ADMITTANCE_B_2(AUX_ADMITTANCE_B_2), .ADMITTANCE_HIGH_V(AUX_ADMITTANCE_HIGH_V),
     .CAP_SATURATED_F(AUX_CAP_SATURATED_F), .CAP_JUNCTION_V(AUX_CAP_JUNCTION_V), .CAP_GRADING(AUX_CAP_GRADING),
     .CAP_TRIODE_F(AUX_CAP_TRIODE_F), .CAP_EDGE_V(AUX_CAP_EDGE_V), .CAP_WIDTH_V(AUX_CAP_WIDTH_V)
   ) aux_stage ();
@@ -206,129 +288,185 @@ module angdor_model #(
     .AUX_AUX_RE(Z_AUX_AUX_RE), .AUX_AUX_IM(Z_AUX_AUX_IM),
     .OUT_MAIN_RE(Z_OUT_MAIN_RE), .OUT_MAIN_IM(Z_OUT_MAIN_IM),
     .OUT_AUX_RE(Z_OUT_AUX_RE), .OUT_AUX_IM(Z_OUT_AUX_IM),
+    .MAIN_MAIN_2_RE(Z2_MAIN_MAIN_RE), .MAIN_MAIN_2_IM(Z2_MAIN_MAIN_IM), .MAIN_AUX_2_RE(Z2_MAIN_AUX_RE), .MAIN_AUX_2_IM(Z2_MAIN_AUX_IM),
+    .AUX_MAIN_2_RE(Z2_AUX_MAIN_RE), .AUX_MAIN_2_IM(Z2_AUX_MAIN_IM), .AUX_AUX_2_RE(Z2_AUX_AUX_RE), .AUX_AUX_2_IM(Z2_AUX_AUX_IM),
+    .MAIN_MAIN_3_RE(Z3_MAIN_MAIN_RE), .MAIN_MAIN_3_IM(Z3_MAIN_MAIN_IM), .MAIN_AUX_3_RE(Z3_MAIN_AUX_RE), .MAIN_AUX_3_IM(Z3_MAIN_AUX_IM),
+    .AUX_MAIN_3_RE(Z3_AUX_MAIN_RE), .AUX_MAIN_3_IM(Z3_AUX_MAIN_IM), .AUX_AUX_3_RE(Z3_AUX_AUX_RE), .AUX_AUX_3_IM(Z3_AUX_AUX_IM),
+    .MAIN_MAIN_4_RE(Z4_MAIN_MAIN_RE), .MAIN_MAIN_4_IM(Z4_MAIN_MAIN_IM), .MAIN_AUX_4_RE(Z4_MAIN_AUX_RE), .MAIN_AUX_4_IM(Z4_MAIN_AUX_IM),
+    .AUX_MAIN_4_RE(Z4_AUX_MAIN_RE), .AUX_MAIN_4_IM(Z4_AUX_MAIN_IM), .AUX_AUX_4_RE(Z4_AUX_AUX_RE), .AUX_AUX_4_IM(Z4_AUX_AUX_IM),
     .MAIN_DC_OHM(MAIN_DC_OHM), .AUX_DC_OHM(AUX_DC_OHM), .LOAD_OHM(LOAD_OHM)
   ) combiner ();
 
-  // Operating point: drain phasors of main and aux, then the mean current of a side of each.
-  // Icarus passes no arrays to tasks, so the solver works on these module arrays.
-  real point [0:5];
-  real trial [0:5];
-  real probe [0:5];
-  real delta [0:5];
-  real error [0:5];
-  real trial_error [0:5];
-  real probe_error [0:5];
-  real jacobian [0:41];
-  real state [0:5];
+  // Operating point: drain phasors of main and aux, the mean current of a side of each, then harmonics
+  // 2 to 4 of a side's drain voltage, main and aux in turn. Icarus passes no arrays to tasks, so the
+  // solver works on these module arrays, and the residual takes x and gives f.
+  real x [0:UNKNOWNS - 1];
+  real f [0:UNKNOWNS - 1];
+  real point [0:UNKNOWNS - 1];
+  real delta [0:UNKNOWNS - 1];
+  real error [0:UNKNOWNS - 1];
+  real state [0:UNKNOWNS - 1];
+  real jacobian [0:UNKNOWNS * COLUMNS - 1];
+  real work [0:UNKNOWNS * COLUMNS - 1];
+  logic jacobian_held = 1'b0;
   real gate_main_re, gate_main_im, gate_aux_re, gate_aux_im;
   real scale = 1.0;
 
   initial
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < UNKNOWNS; i++)
       state[i] = 0.0;
 
-  // residual of x in volts, the means scaled by 100 ohm, for the gates at scale of their drive
-  task automatic residual(input real supply, input real x0, input real x1, input real x2, input real x3,
-                          input real x4, input real x5, output real f0, output real f1, output real f2,
-                          output real f3, output real f4, output real f5,
-                          output real output_re, output real output_im);
+  // residual in volts, the means scaled by 100 ohm, for the gates at scale of their drive
+  task automatic residual(input real supply, output real output_re, output real output_im);
     real side_main_re, side_main_im, side_aux_re, side_aux_im;
     real mean_main, mean_aux;
     real next_main_re, next_main_im, next_aux_re, next_aux_im;
+    integer base;
 
-    main_stage.cycle(vgm, scale * gate_main_re, scale * gate_main_im, supply - MAIN_DC_OHM * x4,
-                     x0, x1, side_main_re, side_main_im, mean_main);
-    aux_stage.cycle(vga, scale * gate_aux_re, scale * gate_aux_im, supply - AUX_DC_OHM * x5,
-                    x2, x3, side_aux_re, side_aux_im, mean_aux);
+    for (int order = 2; order <= HIGHEST; order++) begin
+      base = 6 + 4 * (order - 2);
+      main_stage.harmonic_re[order] = x[base];
+      main_stage.harmonic_im[order] = x[base + 1];
+      aux_stage.harmonic_re[order] = x[base + 2];
+      aux_stage.harmonic_im[order] = x[base + 3];
+    end
+    main_stage.cycle(vgm, scale * gate_main_re, scale * gate_main_im, supply - MAIN_DC_OHM * x[4],
+                     x[0], x[1], side_main_re, side_main_im, mean_main);
+    aux_stage.cycle(vga, scale * gate_aux_re, scale * gate_aux_im, supply - AUX_DC_OHM * x[5],
+                    x[2], x[3], side_aux_re, side_aux_im, mean_aux);
 
     // a side pulls its current out of its drain, so the port current is minus the side's
     combiner.combine(-side_main_re, -side_main_im, -side_aux_re, -side_aux_im,
                      next_main_re, next_main_im, next_aux_re, next_aux_im, output_re, output_im);
-    f0 = x0 - next_main_re;
-    f1 = x1 - next_main_im;
-    f2 = x2 - next_aux_re;
-    f3 = x3 - next_aux_im;
-    f4 = 100.0 * (x4 - mean_main);
-    f5 = 100.0 * (x5 - mean_aux);
+    f[0] = x[0] - next_main_re;
+    f[1] = x[1] - next_main_im;
+    f[2] = x[2] - next_aux_re;
+    f[3] = x[3] - next_aux_im;
+    f[4] = 100.0 * (x[4] - mean_main);
+    f[5] = 100.0 * (x[5] - mean_aux);
+
+    for (int order = 2; order <= HIGHEST; order++) begin
+      base = 6 + 4 * (order - 2);
+      combiner.harmonic(order, -main_stage.harmonic_current_re[order], -main_stage.harmonic_current_im[order],
+                        -aux_stage.harmonic_current_re[order], -aux_stage.harmonic_current_im[order],
+                        next_main_re, next_main_im, next_aux_re, next_aux_im);
+      f[base] = x[base] - next_main_re;
+      f[base + 1] = x[base + 1] - next_main_im;
+      f[base + 2] = x[base + 2] - next_aux_re;
+      f[base + 3] = x[base + 3] - next_aux_im;
+    end
   endtask
 
-  task automatic evaluate_point(input real supply, output real norm);
+  task automatic residual_norm(input real supply, output real norm);
     real output_re, output_im;
-    residual(supply, point[0], point[1], point[2], point[3], point[4], point[5],
-             error[0], error[1], error[2], error[3], error[4], error[5], output_re, output_im);
+    residual(supply, output_re, output_im);
     norm = 0.0;
-    for (int i = 0; i < 6; i++)
-      norm = norm + error[i] * error[i];
+    for (int i = 0; i < UNKNOWNS; i++)
+      norm = norm + f[i] * f[i];
     norm = $sqrt(norm);
   endtask
 
-  // Newton steps with a numerical jacobian, halved while they do not lower the residual
-  task automatic newton(input real supply, output logic converged);
-    real output_re, output_im, norm, trial_norm, step, pivot, factor, held;
+  // jacobian of the residual at the present point, by a forward difference in each unknown
+  task automatic build_jacobian(input real supply);
+    real probe, output_re, output_im;
+
+    for (int j = 0; j < UNKNOWNS; j++) begin
+      for (int i = 0; i < UNKNOWNS; i++)
+        x[i] = point[i];
+      probe = (j == 4 || j == 5) ? 1e-7 : 1e-5;
+      x[j] = point[j] + probe;
+      residual(supply, output_re, output_im);
+      for (int i = 0; i < UNKNOWNS; i++)
+        jacobian[COLUMNS * i + j] = (f[i] - error[i]) / probe;
+    end
+    jacobian_held = 1'b1;
+  endtask
+
+  // delta from the held jacobian against the present error, by gaussian elimination with partial pivoting
+  task automatic solve_step(output logic solved);
+    real pivot, factor, held;
     int best;
 
+    solved = 1'b0;
+    for (int i = 0; i < UNKNOWNS; i++) begin
+      for (int j = 0; j < UNKNOWNS; j++)
+        work[COLUMNS * i + j] = jacobian[COLUMNS * i + j];
+      work[COLUMNS * i + UNKNOWNS] = -error[i];
+    end
+    for (int k = 0; k < UNKNOWNS; k++) begin
+      best = k;
+      for (int row = k + 1; row < UNKNOWNS; row++)
+        if ($abs(work[COLUMNS * row + k]) > $abs(work[COLUMNS * best + k]))
+          best = row;
+      for (int j = 0; j < COLUMNS; j++) begin
+        held = work[COLUMNS * k + j];
+        work[COLUMNS * k + j] = work[COLUMNS * best + j];
+        work[COLUMNS * best + j] = held;
+      end
+      pivot = work[COLUMNS * k + k];
+      if ($abs(pivot) < 1e-15)
+        return;
+      for (int row = k + 1; row < UNKNOWNS; row++) begin
+        factor = work[COLUMNS * row + k] / pivot;
+        for (int j = k; j < COLUMNS; j++)
+          work[COLUMNS * row + j] = work[COLUMNS * row + j] - factor * work[COLUMNS * k + j];
+      end
+    end
+    for (int k = UNKNOWNS - 1; k >= 0; k--) begin
+      delta[k] = work[COLUMNS * k + UNKNOWNS];
+      for (int j = k + 1; j < UNKNOWNS; j++)
+        delta[k] = delta[k] - work[COLUMNS * k + j] * delta[j];
+      delta[k] = delta[k] / work[COLUMNS * k + k];
+    end
+    solved = 1'b1;
+  endtask
+
+  // Newton steps, each halved while it does not lower the residual. The jacobian is kept from step to
+  // step and from one response to the next, and built again only when a full step with it fails to halve
+  // the residual, because building it costs a residual for every unknown.
+  task automatic newton(input real supply, output logic converged);
+    real norm, trial_norm, step;
+    logic fresh, solved;
+
     converged = 1'b0;
-    evaluate_point(supply, norm);
+    for (int i = 0; i < UNKNOWNS; i++)
+      x[i] = point[i];
+    residual_norm(supply, norm);
+    for (int i = 0; i < UNKNOWNS; i++)
+      error[i] = f[i];
     for (int n = 0; n < ITERATIONS; n++) begin
       if (norm < TOLERANCE_V)
         break;
 
-      for (int j = 0; j < 6; j++) begin
-        for (int i = 0; i < 6; i++)
-          probe[i] = point[i];
-        probe[j] = point[j] + (j < 4 ? 1e-5 : 1e-7);
-        residual(supply, probe[0], probe[1], probe[2], probe[3], probe[4], probe[5],
-                 probe_error[0], probe_error[1], probe_error[2], probe_error[3], probe_error[4],
-                 probe_error[5], output_re, output_im);
-        for (int i = 0; i < 6; i++)
-          jacobian[7 * i + j] = (probe_error[i] - error[i]) / (probe[j] - point[j]);
-      end
-      for (int i = 0; i < 6; i++)
-        jacobian[7 * i + 6] = -error[i];
-
-      // gaussian elimination with partial pivoting
-      for (int k = 0; k < 6; k++) begin
-        best = k;
-        for (int row = k + 1; row < 6; row++)
-          if ($abs(jacobian[7 * row + k]) > $abs(jacobian[7 * best + k]))
-            best = row;
-        for (int j = 0; j < 7; j++) begin
-          held = jacobian[7 * k + j];
-          jacobian[7 * k + j] = jacobian[7 * best + j];
-          jacobian[7 * best + j] = held;
+      fresh = !jacobian_held;
+      if (fresh)
+        build_jacobian(supply);
+      solve_step(solved);
+      if (!solved) begin
+        if (!fresh) begin
+          jacobian_held = 1'b0;
+          continue;
         end
-        pivot = jacobian[7 * k + k];
-        if ($abs(pivot) < 1e-15)
-          return;
-        for (int row = k + 1; row < 6; row++) begin
-          factor = jacobian[7 * row + k] / pivot;
-          for (int j = k; j < 7; j++)
-            jacobian[7 * row + j] = jacobian[7 * row + j] - factor * jacobian[7 * k + j];
-        end
-      end
-      for (int k = 5; k >= 0; k--) begin
-        delta[k] = jacobian[7 * k + 6];
-        for (int j = k + 1; j < 6; j++)
-          delta[k] = delta[k] - jacobian[7 * k + j] * delta[j];
-        delta[k] = delta[k] / jacobian[7 * k + k];
+        return;
       end
 
       step = 1.0;
-      do begin
-        for (int i = 0; i < 6; i++)
-          trial[i] = point[i] + step * delta[i];
-        residual(supply, trial[0], trial[1], trial[2], trial[3], trial[4], trial[5],
-                 trial_error[0], trial_error[1], trial_error[2], trial_error[3], trial_error[4],
-                 trial_error[5], output_re, output_im);
-        trial_norm = 0.0;
-        for (int i = 0; i < 6; i++)
-          trial_norm = trial_norm + trial_error[i] * trial_error[i];
-        trial_norm = $sqrt(trial_norm);
+      for (int i = 0; i < UNKNOWNS; i++)
+        x[i] = point[i] + delta[i];
+      residual_norm(supply, trial_norm);
+      if (!fresh && trial_norm > 0.5 * norm) begin
+        jacobian_held = 1'b0;
+        continue;
+      end
+      while (trial_norm >= norm && step > 1e-3) begin
         step = step / 2.0;
-      end while (trial_norm >= norm && step > 1e-3);
-      for (int i = 0; i < 6; i++) begin
-        point[i] = trial[i];
-        error[i] = trial_error[i];
+        for (int i = 0; i < UNKNOWNS; i++)
+          x[i] = point[i] + step * delta[i];
+        residual_norm(supply, trial_norm);
+      end
+      for (int i = 0; i < UNKNOWNS; i++) begin
+        point[i] = x[i];
+        error[i] = f[i];
       end
       norm = trial_norm;
     end
@@ -345,11 +483,11 @@ module angdor_model #(
 
     // from the last solution, else up from no drive in steps
     scale = 1.0;
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < UNKNOWNS; i++)
       point[i] = state[i];
     newton(supply, converged);
     if (!converged) begin
-      for (int i = 0; i < 6; i++)
+      for (int i = 0; i < UNKNOWNS; i++)
         point[i] = 0.0;
       for (int k = 1; k <= RAMP_STEPS; k++) begin
         scale = 1.0 * k / RAMP_STEPS;
@@ -358,12 +496,13 @@ module angdor_model #(
     end
     if (!converged)
       $display("angdor_model: drain swings not solved at a source of %g V", $sqrt(drive_re ** 2 + drive_im ** 2));
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < UNKNOWNS; i++) begin
       state[i] = point[i];
+      x[i] = point[i];
+    end
 
     scale = 1.0;
-    residual(supply, point[0], point[1], point[2], point[3], point[4], point[5],
-             error[0], error[1], error[2], error[3], error[4], error[5], output_re, output_im);
+    residual(supply, output_re, output_im);
     current = 2.0 * (point[4] + point[5]);
   endtask
 

@@ -54,39 +54,22 @@ test model-stage-5 {too few points up to the drain limit fails} -body {
     error_code {model::fit_stage {0.5 0.6} {1.0 1.0} {1e-3 2e-3} 4.0}
 } -result MODEL
 
-# branch: a rapp curve of known swing, with a phase that moves 12 degrees at full compression
-proc branch_table {gain swing smoothness clip} {
-    set sources {}
-    set gates {}
-    set phases {}
-    foreach source {0.02 0.1 0.2 0.4 0.6 0.8 1.2 2.0 3.0} {
-        set gate [model::rapp $gain $swing $smoothness $source]
-        lappend sources $source
-        lappend gates $gate
-        lappend phases [expr {-87.0 + $clip * (1.0 - $gate / ($gain * $source))}]
-    }
-    list $sources $gates $phases
-}
+# branch: gain and phase of the gate against the source at the chain's levels
+test model-branch-1 {levels in any order are sorted by source, with the gain as gate over source} -body {
+    set table [model::branch_table {0.4 0.03 1.0} {0.52 0.042 1.05} {-82.0 -80.0 -86.0}]
+    list [dict get $table sources] [lmap gain [dict get $table gains] {format %.3f $gain}] [dict get $table degrees]
+} -result {{0.03 0.4 1.0} {1.400 1.300 1.050} {-80.0 -82.0 -86.0}}
 
-test model-branch-1 {a rapp table gives back its swing, smoothness and turn} -body {
-    lassign [branch_table 1.5 1.2 1.4 12.0] sources gates phases
-    set fit [model::fit_branch $sources $gates $phases 1.5]
-    list [expr {abs([dict get $fit swing_v] / 1.2 - 1) < 0.01}] \
-        [expr {abs([dict get $fit smoothness] / 1.4 - 1) < 0.03}] \
-        [expr {abs([dict get $fit clip_deg] - 12.0) < 0.1}]
-} -result {1 1 1}
+test model-branch-2 {a phase that crosses 180 degrees is unwrapped against the level below} -body {
+    dict get [model::branch_table {0.1 0.3 0.6} {0.14 0.4 0.7} {175.0 -178.0 -170.0}] degrees
+} -result {175.0 182.0 190.0}
 
-test model-branch-2 {twice the gate amplitude fits twice the swing, and a lagging turn stays negative} -body {
-    lassign [branch_table 1.5 1.2 1.4 -12.0] sources gates phases
-    set fit [model::fit_branch $sources [lmap g $gates {expr {2 * $g}}] $phases 3.0]
-    list [expr {abs([dict get $fit swing_v] / 2.4 - 1) < 0.01}] [expr {abs([dict get $fit clip_deg] + 12.0) < 0.1}]
-} -result {1 1}
-
-test model-branch-3 {a gate of zero or a short table fails} -body {
-    lassign [branch_table 1.5 1.2 1.4 12.0] sources gates phases
-    list [error_code {model::fit_branch $sources [lreplace $gates 2 2 0.0] $phases 1.5}] \
-        [error_code {model::fit_branch [lrange $sources 0 2] [lrange $gates 0 2] [lrange $phases 0 2] 1.5}]
-} -result {MODEL MODEL}
+test model-branch-3 {a gate of zero, a garbled phase, a repeated source and one level fail} -body {
+    list [error_code {model::branch_table {0.1 0.3} {0.14 0.0} {0.0 0.0}}] \
+        [error_code {model::branch_table {0.1 0.3} {0.14 0.4} {0.0 x}}] \
+        [error_code {model::branch_table {0.1 0.1 0.3} {0.14 0.14 0.4} {0.0 0.0 0.0}}] \
+        [error_code {model::branch_table {0.1} {0.14} {0.0}}]
+} -result {MODEL MODEL MODEL MODEL}
 
 test model-phasor-1 {a current cut where the drain dips after the gate's peak leads the gate} -body {
     # the drain's trough falls 60 degrees after the gate's crest and reaches into the knee
@@ -256,6 +239,92 @@ test model-feedback-3 {two levels, a garbled phasor and a forward gate of zero f
         [error_code {model::fit_feedback $forward [lreplace $loaded 2 2 {0.1 x}] $drains}] \
         [error_code {model::fit_feedback [lreplace $forward 1 1 {0.0 0.0}] $loaded $drains}]
 } -result {MODEL MODEL MODEL}
+
+# side current: the drive table, the drain's harmonics and the output capacitance beyond its dc value
+set flat_drive [dict create amplitudes {0.1 2.0} gains {1.0 1.0} degrees {0.0 0.0}]
+set no_output [dict create saturated_f 0.0 junction_v 0.7 grading 0.3 triode_f 0.0 edge_v 0.6 width_v 0.08]
+
+test model-side-1 {with no swing, no turn and no capacitance, the side current is the law's fundamental} -body {
+    lassign [model::quasi_phasor $known 0.64 0.8 1.8] law_re law_im
+    lassign [model::side_current $known $no_output $flat_drive 0.64 0.8 1.8 {{0.0 0.0}}] re im
+    list [expr {abs($re / $law_re - 1) < 1e-9}] [expr {abs($im) < 1e-12}]
+} -result {1 1}
+
+test model-side-2 {a turn of the drive table turns the current by the same angle} -body {
+    set turned [dict create amplitudes {0.1 2.0} gains {1.0 1.0} degrees {-30.0 -30.0}]
+    lassign [model::side_current $known $no_output $turned 0.64 0.8 1.8 {{0.0 0.0}}] re im
+    format %.3f [expr {atan2($im, $re) * 180 / acos(-1)}]
+} -result -30.000
+
+test model-side-3 {a fourth harmonic that lifts the drain's trough gives more current in the knee} -body {
+    # the trough of the fundamental is at 180 degrees, where cos(4 x 180) = 1 lifts it
+    set sinus [model::side_current $known $no_output $flat_drive 0.64 1.2 1.0 {{0.9 180.0}}]
+    set lifted [model::side_current $known $no_output $flat_drive 0.64 1.2 1.0 {{0.9 180.0} {0.0 0.0} {0.0 0.0} {0.2 0.0}}]
+    set sunk [model::side_current $known $no_output $flat_drive 0.64 1.2 1.0 {{0.9 180.0} {0.0 0.0} {0.0 0.0} {0.2 180.0}}]
+    set size [lmap phasor [list $sunk $sinus $lifted] {expr {hypot([lindex $phasor 0], [lindex $phasor 1])}}]
+    list [expr {[lindex $size 1] > [lindex $size 0]}] [expr {[lindex $size 2] > [lindex $size 1]}]
+} -result {1 1}
+
+test model-side-4 {a constant capacitance carries nothing beyond its dc value, and one in the trough leads the drain} -body {
+    set constant [dict create saturated_f 2e-12 junction_v 0.7 grading 0.0 triode_f 0.0 edge_v 0.6 width_v 0.08]
+    lassign [model::side_current $known $constant $flat_drive 0.64 0.0001 1.8 {{0.5 0.0}}] re im
+    lassign [model::quasi_phasor $known 0.64 0.0001 1.8 0.5 0.0] law_re law_im
+    # 1 pF only where the drain is below 1.55 V, 120 to 240 degrees of a 0.5 V swing about 1.8 V:
+    # w C 0.5 / pi times the integral of sin^2 over that span, 0.6142, in quadrature ahead of the drain
+    set trough [dict create saturated_f 0.0 junction_v 0.7 grading 0.0 triode_f 1e-12 edge_v 1.55 width_v 0.001]
+    lassign [model::side_current $known $trough $flat_drive 0.64 0.0001 1.8 {{0.5 0.0}} 256] trough_re trough_im
+    lassign [model::side_current $known $no_output $flat_drive 0.64 0.0001 1.8 {{0.5 0.0}} 256] base_re base_im
+    set expected [expr {2 * acos(-1) * 900e6 * 1e-12 * 0.5 * 0.6142 / acos(-1)}]
+    list [expr {abs($re - $law_re) < 1e-12 && abs($im - $law_im) < 1e-12}] \
+        [expr {abs(($trough_im - $base_im) / $expected - 1) < 0.03}] [expr {abs($trough_re - $base_re) < 1e-3 * $expected}]
+} -result {1 1 1}
+
+test model-side-5 {a garbled harmonic, no fundamental and a gate of zero fail} -body {
+    list [error_code {model::side_current $known $no_output $flat_drive 0.64 0.8 1.8 {{0.5 0.0} {0.1}}}] \
+        [error_code {model::side_current $known $no_output $flat_drive 0.64 0.8 1.8 {}}] \
+        [error_code {model::side_current $known $no_output $flat_drive 0.64 0.0 1.8 {{0.5 0.0}}}]
+} -result {MODEL MODEL MODEL}
+
+# admittance under drive: measured currents made from a known complex quadratic with no constant term
+proc admittance_table {g_1 b_1 g_2 b_2} {
+    set amplitudes {}
+    set measured {}
+    set predicted {}
+    set drains {}
+    foreach a {0.1 0.3 0.6 0.9 1.2} current {2e-3 8e-3 20e-3 35e-3 50e-3} phase {150 152 155 158 160} {
+        set angle [expr {$phase * acos(-1) / 180}]
+        set drain [list [expr {1.5 * $a * cos($angle)}] [expr {1.5 * $a * sin($angle)}]]
+        set g [expr {($g_1 + $g_2 * $a) * $a}]
+        set b [expr {($b_1 + $b_2 * $a) * $a}]
+        lassign $drain d_re d_im
+        lappend amplitudes $a
+        lappend predicted [list $current 0.0]
+        lappend measured [list [expr {$current + $g * $d_re - $b * $d_im}] [expr {$g * $d_im + $b * $d_re}]]
+        lappend drains $drain
+    }
+    list $amplitudes $measured $predicted $drains
+}
+
+test model-admittance-1 {a known admittance under drive is given back, its signs kept} -body {
+    lassign [admittance_table -1.2e-3 -2.0e-3 0.8e-3 0.5e-3] amplitudes measured predicted drains
+    set fit [model::fit_admittance $amplitudes $measured $predicted $drains]
+    list [lmap key {g_1 b_1 g_2 b_2} {format %.2e [dict get $fit $key]}] [dict get $fit high_v]
+} -result {{-1.20e-03 -2.00e-03 8.00e-04 5.00e-04} 1.2}
+
+test model-admittance-2 {the measured current less the model's is what counts, so the same model gives none} -body {
+    lassign [admittance_table -1.2e-3 -2.0e-3 0.8e-3 0.5e-3] amplitudes measured predicted drains
+    set fit [model::fit_admittance $amplitudes $measured $measured $drains]
+    expr {max(abs([dict get $fit g_1]), abs([dict get $fit b_1]), abs([dict get $fit g_2]), abs([dict get $fit b_2])) < 1e-12}
+} -result 1
+
+test model-admittance-3 {levels below the least current are left out, and one level left, a garbled phasor and unequal lists fail} -body {
+    lassign [admittance_table -1.2e-3 -2.0e-3 0.8e-3 0.5e-3] amplitudes measured predicted drains
+    set fit [model::fit_admittance $amplitudes $measured $predicted $drains 5e-3]
+    list [dict get $fit high_v] \
+        [error_code {model::fit_admittance $amplitudes $measured $predicted $drains 40e-3}] \
+        [error_code {model::fit_admittance $amplitudes [lreplace $measured 1 1 {0.01 x}] $predicted $drains}] \
+        [error_code {model::fit_admittance [lrange $amplitudes 0 3] $measured $predicted $drains}]
+} -result {1.2 MODEL MODEL MODEL}
 
 test model-rows-1 {rows behind a tag are read in order} -body {
     lmap row [model::read_rows [file join $model_cases capacitance_rows.txt] output_capacitance 3] {
