@@ -57,7 +57,7 @@ while index < length(levels)
   let level = levels[index]
   alterparam pav_dbm = $&level
   reset
-  tran 10p $&tstop $&tkeep 10p
+  tran 20p $&tstop $&tkeep 20p
   let vin = v(sp) - v(sn)
   let gate_main = v(gmp) - v(gmn)
   let gate_aux = v(gap) - v(gan)

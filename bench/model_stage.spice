@@ -33,7 +33,7 @@ echo "vcas_v = $&vcas_op"
 echo "vbd_v = $&vbd_op"
 
 * drain current a side, one gate voltage a block
-dc vd 0 5.4 0.1 vg 0 1.8 0.05
+dc vd 0 5.4 0.1 vg 0.3 1.8 0.1
 let id_side = -i(vd) / 2
 let vds = v(d)
 let vgs = v(gp)
