@@ -14,7 +14,7 @@ for {set level -38.0} {$level <= 20.0} {set level [expr {$level + 0.5}]} {
 }
 set small_signal_dbm -38.0
 set held_levels {-26.0 -14.0 -8.0 -4.0 0.0 4.0 8.0 14.0}
-set loaded_levels {-26.0 -8.0 0.0 8.0 14.0}
+set loaded_levels {-26.0 -8.0 -4.0 0.0 8.0 14.0}
 set rf_knots 8
 
 proc note {message} {
