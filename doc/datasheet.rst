@@ -22,9 +22,9 @@ Block diagram
 ::
 
                   RC-CR splitter      class-A drivers        cascode stages        PCT combiner (Q = 12 coils)
-  rfip/rfin --+-- RC (lag) --> driver (main, 5 units) --C--> main, class AB ==> TM1 2:2, k1 0.5 ==+
+  rfip/rfin --+-- CR (lead) -> driver (main, 5 units) --C--> main, class AB ==> TM1 2:2, k1 0.5 ==+
    50 ohm     |                                                                                     +==> TM2 1:1, k2 0.85 ==> rfout
-              +-- CR, crossed --> driver (aux, 4 units) --C--> aux, class C ======================+       50 ohm
+              +-- RC (lag) --> driver (aux, 5 units) ---C--> aux, class C ======================+       50 ohm
                                ^ vbd                  ^ vgm / vga, vcas
   en, clk, rst_n --> sequencer --> bias_en --> bias (constant gm, start-up, power-down)
                                --> drv_en --> drivers
@@ -197,8 +197,9 @@ The Source column says which netlist a figure comes from:
 - *RTL* and *routed layout*: the sequencer in Icarus and after the OpenROAD
   flow.
 
-The present tables come from the ``.ci/run`` of commit 4c9f805, which ran
-``signoff run signoff/angdor.toml`` whole, with ten mismatch samples at tt.
+The present tables come from the ``.ci/run`` of commit 982e5dd, which ran
+``signoff run signoff/angdor.toml`` whole, with ten mismatch samples at tt
+and five at ss_hot.
 
 .. include:: datasheet_table.rst
 
@@ -206,34 +207,38 @@ Typical performance
 -------------------
 
 The sweep bench drives the macro from the 50 ohm source at one input level
-per transient and reads each level after 150 ns of drive. It runs the upper
-levels once more with both auxiliary gates grounded, which gives the aux-off
-reference.
+per transient and reads each level after 150 ns of drive. It runs the
+levels once more with both auxiliary gates grounded, from the flat gain up to
+the reference's own 1 dB compression, which gives the aux-off reference.
 
 .. figure:: sweep_tt.png
 
    Output power, power gain and drain efficiency against available input
    power at tt (vpa 1.8 V), with the aux-off reference. Run: the sweep at
-   tt in the ``.ci/run`` of commit 4c9f805.
+   tt in the ``.ci/run`` of commit 982e5dd.
 
 .. figure:: sweep_ss_hot.png
 
    The same at ss_hot (vpa 1.6 V, vdd 1.62 V, 105 C), the corner with the
    least back-off efficiency and gain. Run: the sweep at ss_hot in the
-   ``.ci/run`` of commit 4c9f805.
+   ``.ci/run`` of commit 982e5dd.
 
-The main stage's load is the real part of its differential drain voltage
-over its drain current at 900 MHz. With the auxiliary stage off it stays
-flat (166 ohm at tt). With the auxiliary stage on, it rises from 165 to
-183 ohm at tt as the auxiliary stage starts to conduct, and then falls to
-151 ohm at saturation. At ss_hot it falls from 185 to 155 ohm. Both give
-less load modulation between back-off and saturation than the row
-``load_ratio`` asks for.
+Drain efficiency rises all the way to saturation, because the combiner
+itself passes about 45% of the stages' power at back-off and about 61% at
+the peak. Device efficiency, the stages' fundamental power over their
+supply power, and passive efficiency split that tilt apart. The main
+stage's load is V\ :sup:`2`/(2P) of its fundamental power, the resistance
+its channel current sees. With the auxiliary stage off it stays flat (269 ohm
+at tt, 243 ohm at ss_hot). With the auxiliary stage on, it falls from 265 to
+237 ohm at the back-off point and to 158 ohm at saturation at tt, and from
+239 to 227 and 160 ohm at ss_hot, where the ratio falls short of the
+row ``load_ratio``.
 
-.. figure:: sweep_load.png
+.. figure:: sweep_efficiency.png
 
-   Resistance seen by the main stage against output power at tt and ss_hot,
-   with the aux-off references. Runs: the two sweep runs above.
+   Drain, device and passive efficiency (left) and the main stage's load
+   (right) against output power at tt and ss_hot, with the aux-off
+   references. Runs: the two sweep runs above.
 
 .. figure:: sweep_ampm.png
 
@@ -247,7 +252,7 @@ Wake-up and power-down
 The sequencer synchronises en to clk and counts clk from there. At tt with
 the kit's buffers at transistor level, the wake bench gives the times below,
 counted from en rising at 101 ns (wake bench at tt in the ``.ci/run`` of
-commit 4c9f805).
+commit 982e5dd).
 
 .. list-table::
    :header-rows: 1
@@ -274,24 +279,24 @@ rises. When en falls, the sequencer clears bias_en, drv_en and ready at
 once, without a clock edge. The bias generator's switch on vcas is 25 times
 the gate switches, so vcas falls to 10% within 1.5 ns of en, while the main
 gates take 58 ns behind their feeds (a hand run of the wake deck with added
-measures, tt, commit 58172f7). The vpa current peaks at 12.1 mA as en falls,
-against 3.4 mA settled (wake bench at tt in the ``.ci/run`` of commit
-4c9f805).
+measures, tt, commit 58172f7). The vpa current peaks at 14.0 mA as en falls,
+against 3.9 mA settled (wake bench at tt in the ``.ci/run`` of commit
+982e5dd).
 
 .. figure:: wake.png
 
    en, bias_en, drv_en and ready (top) and the gate biases vgm and vga
    (bottom) from power-down to ready and back, at tt. en rises at 100 ns and
    falls at 3 us. Run: the wake bench at tt in the ``.ci/run`` of commit
-   4c9f805.
+   982e5dd.
 
-In this run vgm settles at 0.641 V and vga at 0.519 V. Note that vga
-overshoots to about 1.27 V some 110 ns after bias_en while the bias starts
-up, and is within 0.2% of its final value when drv_en rises. The 2 kohm gate
-feeds and the stage gates filter the overshoot, so the auxiliary stage's
-own gate (xdut.gap) stays at or below 0.519 V, and the vpa current peaks at
-7.9 mA during wake-up (a hand run of the same deck with three added
-measures, commit 58172f7, tt). Both biases dip
+In this run vgm settles at 0.650 V and vga at 0.513 V. On the bias of
+commit 58172f7, vga overshot to about 1.27 V some 110 ns after bias_en while
+the bias started up, the 2 kohm gate feeds and the stage gates filtered the
+overshoot so that the auxiliary stage's own gate (xdut.gap) stayed at or
+below 0.519 V, and the vpa current peaked at 7.9 mA during wake-up (a hand
+run of the same deck with three added measures, tt). That run was not
+repeated on the present bias, whose vga has a resistor to vss. Both biases dip
 by less than 1% as drv_en rises and are within 0.01% when ready rises.
 
 Layout
@@ -301,11 +306,11 @@ The output stage is drawn once, in Magic, and placed twice (main and
 auxiliary). Its GDS bounding box is 106.98 um by 61.0 um (6525.8 um²), read
 with KLayout from ``build/layout/stage.gds`` as built by ``make all`` on
 commit 3045edb, and signoff printed the same 6525.8 um² in the ``.ci/run``
-of commit 4c9f805. The coils of the combiner stay lumped models outside the
+of commit 982e5dd. The coils of the combiner stay lumped models outside the
 drawn core, and the splitter, drivers, bias, decoupling capacitors and the
 combiner's capacitors are not drawn yet, so the macro has no area figure.
 The stage has a sign-off of its own (``signoff/stage.toml``, with DRC, LVS
-and its knee), which was not rerun for this datasheet. Its drawing and
+and its knee), which passed in the ``.ci/run`` of commit 982e5dd. Its drawing and
 extraction are described in ``doc/layout.rst``.
 
 .. figure:: stage_layout.png
@@ -326,58 +331,56 @@ saturation with the macro's at the same corner, and drives it with a seeded
 10 MSym/s 64-QAM signal of 5.8 dB PAPR at an average output 5.8 dB below its
 psat.
 
-.. list-table:: Model rows, ``.ci/run`` of commit 4c9f805
+.. list-table:: Model rows, ``.ci/run`` of commit 982e5dd
    :header-rows: 1
 
    * - Corner
-     - model_agreement (at most 0.5 dB)
+     - model_agreement (at most 0.5 dB; the project's model_margin, 0.3 dB)
      - qam_de (stretch, at least 18%)
    * - tt
-     - 0.03 dB
-     - 31.2%
+     - 0.14 dB
+     - 33.8%
    * - ss_hot
-     - 0.41 dB
-     - 26.6%
+     - 0.17 dB
+     - 28.4%
    * - ss_cold
-     - 0.40 dB
-     - 31.1%
+     - 0.09 dB
+     - 34.0%
    * - ff_cold
-     - 0.65 dB, missed
-     - 30.9%
+     - 0.004 dB
+     - 34.1%
 
 A longer QAM run of the model at tt (20000 symbols, ``make model-acpr`` on
-the model of a hand run of the bench at tt, files of commit 6742bb9) gives
--32.2 dBc of adjacent-channel power at the output.
+the model of a hand run of the bench at tt, files of commit 4afb040) gives
+-31.8 dBc of adjacent-channel power at the output.
 
 Open items
 ----------
 
 The rows below stand on the pending list with their best figures and the
 attempts made. They are printed as unmet. The figures in this section are
-from the ``.ci/run`` of commit 4c9f805, except those of the crossed corners,
+from the ``.ci/run`` of commit 982e5dd, except those of the crossed corners,
 which are hand runs named in ``doc/crossed_corners.rst``.
 
-- ``load_ratio``: the main stage's large-signal load changes by 1.14 at tt
-  against at least 1.5, because the auxiliary stage already carries current
-  at back-off.
+- ``load_ratio``: the main stage's load at back-off over the one at
+  saturation is 1.42 at ss_hot, and 1.497 and 1.499 at tt and ff_cold,
+  against at least 1.5, because the auxiliary stage conducts at back-off and
+  carries only 0.90 of the main's current at saturation at ss_hot.
+- ``aux_share_sat``: the auxiliary's in-phase current at saturation is 0.90
+  of the main's at ss_hot and 0.99 at ss_cold, against 1.0 to 1.3.
+- ``gain_expansion``: the gain rises by 3.4 to 6.6 dB above its flat value
+  before it compresses, against at most 3 dB, mostly in the class-AB main.
+- ``aux_cost``: the auxiliary stage costs 2.32 points of back-off efficiency
+  at ss_hot and 2.71 at ff_cold against 1.5.
 - ``driver_linear``: the class-A driver pairs are driven past cut-off at the
-  psat drive, about 8 dB into compression.
-- ``aux_cost``: at ss_hot the auxiliary stage costs more back-off efficiency
-  than the 2.6 points allowed, and at ff_cold the aux-off reference cannot
-  reach the back-off point, so no figure is printed there.
-- ``combiner_load_ratio``: at ff_cold, with low MIM capacitors, the
-  network's back-off load turns inductive.
-- ``model_agreement``: the model reads 0.65 dB below the transistors at
-  back-off at ff_cold, and 0.4 dB above them at the slow corners.
+  psat drive.
 
-The stretch rows gate nothing. ``ampm`` is missed at ff_cold (vpa 2.5 V),
-and ``drive_ratio`` at every corner. The crossed corners, run by hand outside CI
-(``doc/crossed_corners.rst``), hold misses of their own, which stand on the
-pending list too: psat 11.60 dBm and de_backoff 19.0% at ff, 1.62 V and
-105 C with low resistors and capacitors, the combiner's load ratio at every
-low-passive corner, and 26.6 mA of quiescent current at tt with low
-passives.
-
+The stretch row ``ampm`` is missed at ff_cold (11.2 degrees at vpa 2.5 V)
+and gates nothing. At the crossed corners every row of the specification
+that the benches print is met except the quiescent current at tt with low
+passives (27.98 mA), which the specification sets at the typical corner
+alone. The project's margin, load, share, expansion and cost rows miss at
+some crossings, and these stand on the pending list too.
 
 The sequencer's rows (self-checking bench, reset test, and routed flow with
 1.40 ns of slack at the slow corner and 0.27 ns at the fast one, no

@@ -196,7 +196,7 @@ combiner's port, which understates it by the current of the stage's own
 capacitance, and every attempt recorded before (1.13 to 1.24 at ss_hot)
 measured that quantity. Read as V\ :sup:`2`/(2P) of the main's fundamental
 power, the tree of commit e4f4f9c gave 1.38 at ss_hot and 1.46 at the other
-corners. The built circuit reads @CI_LOAD_RATIO@. The network alone caps the
+corners. The built circuit reads 1.42 at ss_hot, 1.497 at tt, 1.499 at ff_cold and 1.54 at ss_cold (``.ci/run`` of commit 982e5dd). The network alone caps the
 ratio, because its peak load is reactive, and the aux carries 0.1 to 0.2 of
 the main's in-phase current at back-off, which lowers the back-off load.
 Attempts, each a sweep of the corner table of ``doc/drive_budget.rst``
@@ -216,7 +216,7 @@ Auxiliary share at psat (unmet)
 -------------------------------
 
 The project's row aux_share_sat holds the aux's in-phase current 2P/\|V\| at
-psat to 1.0 to 1.3 of the main's. The built circuit reads @CI_SHARE@. At
+psat to 1.0 to 1.3 of the main's. The built circuit reads 0.90 at ss_hot, 0.99 at ss_cold, 1.08 at tt and 1.18 at ff_cold (``.ci/run`` of commit 982e5dd). At
 ss_hot both gates clip near 1.1 V differential at the drivers' swing
 ceiling, and the aux at 105 C carries the least current for that swing.
 Attempts at ss_hot (``doc/drive_budget.rst``): more aux driver current and
@@ -266,8 +266,8 @@ under 5 dB. This step added, each from the corner table of
     but 7.10 dB at ss_cold.
 
 The aux-off reference now reaches down to the flat-gain levels, and its
-own expansion (gain_expansion_ref_db) reads @CI_REF_EXP@, so most of the
-expansion is the class-AB main's. The built circuit reads @CI_EXP@. The row
+own expansion (gain_expansion_ref_db) reads 3.08, 3.09, 4.78 and 4.92 dB at tt, ss_hot, ss_cold and ff_cold, so most of the
+expansion is the class-AB main's. The built circuit reads 3.93, 3.43, 4.82 and 6.55 dB at the same corners (``.ci/run`` of commit 982e5dd). The row
 stays on ``signoff/pending``.
 
 Auxiliary cost (unmet)
@@ -278,7 +278,7 @@ The project's row aux_cost holds the amplifier's back-off efficiency within
 reference reaches the back-off power only past its own 1 dB compression
 (tt and ff_cold), the two are compared at that 1 dB point instead, since an
 overdriven reference made the row pass by construction (aux_cost_basis 1).
-The built circuit reads @CI_AUX_COST@. Earlier attempts (commits 2ae5f8d to
+The built circuit reads 2.32 points at ss_hot and 0.17 at ss_cold at back-off, and 1.35 at tt and 2.71 at ff_cold at the reference's 1 dB point (``.ci/run`` of commit 982e5dd). Earlier attempts (commits 2ae5f8d to
 b3d63b5) took ss_hot from 3.56 to 1.51 points with the aux on the lag
 outputs and the drivers on a replica of their tail switch, and a deeper aux
 (2.2 points) or a splitter of 154 ohm and 0.71 pF (1.73 points) cost psat.
@@ -288,8 +288,8 @@ points but the reference's by more, to 1.90 and 2.28 points, and the aux's
 depth held over temperature (10, built) read 2.02. The row stays on
 ``signoff/pending``.
 
-Combiner load ratio at the low MIM corner (unmet)
--------------------------------------------------
+Combiner load ratio at the low MIM corner
+-----------------------------------------
 
 ``combiner_ac`` reads a load ratio of 1.30 at ff_cold against 1.5 (1.64 to
 1.93 at the other corners, whole CI run of commit 2ae5f8d). With the MIM
@@ -310,10 +310,11 @@ passive efficiency at the high one. These figures are Re(Z) at the main
 port. ``combiner_ac`` now reads |Z|\ :sup:`2`/Re(Z), the load the channel
 sees, which gave 1.43 at tt and 1.45 at ff_cold on the network of commit
 e4f4f9c. With the main node 0.12 pF lower, for equal and opposite load
-angles (commit 7ff21f9), it reads @CI_COMB@. A main node 0.2 pF lower
+angles (commit 7ff21f9), it reads 1.54, 1.63, 1.64 and 1.56 at tt, ss_hot, ss_cold and ff_cold (``.ci/run`` of commit 982e5dd). A main node 0.2 pF lower
 reaches 1.55 at the low MIM corner in the generator's model, but costs AM-PM
-at ff_cold (13 degrees, candidate 9 of ``doc/drive_budget.rst``). The row
-stays on ``signoff/pending``.
+at ff_cold (13 degrees, candidate 9 of ``doc/drive_budget.rst``). The row is
+met at every corner and every crossing (1.51 to 1.66,
+``doc/crossed_corners.rst``).
 
 Stability bench blind to the inner loops
 ----------------------------------------
@@ -518,115 +519,52 @@ Attempt 11 meets the row at every corner in hand runs. Its remaining error
 at ff_cold is the main's knee on a sinusoidal drain. A drain with its
 harmonics, which needs the combiner's common-mode impedance at 2 and 4 times
 900 MHz and the stages' capacitance there, is the next step if the margin
-is needed. The row stays on ``signoff/pending`` until a CI run reads it.
+is needed. The ``.ci/run`` of commit 4c9f805 read 0.65 dB at ff_cold and
+that of e4f4f9c 0.486 dB. Attempts 14 to 17, with the drain's 2nd to 4th
+harmonics and the stages' admittance under drive, are in ``doc/model.rst``.
+The ``.ci/run`` of commit 982e5dd reads 0.14, 0.17, 0.09 and 0.004 dB at tt,
+ss_hot, ss_cold and ff_cold, which also meets the project's 0.3 dB row
+model_margin.
 
 
 Crossed corners with low resistors and capacitors
 -------------------------------------------------
 
-The crossed figures of ``doc/crossed_corners.rst`` were made on the
-schematic stage at commit 020a1f6. Since then the macro simulates the drawn
-stage's extraction with the combiner absorbing its capacitance (eded811),
-and the junction perimeters were corrected (50b55cc). On the circuits of commit 58172f7
-the sweep read psat 11.31 dBm and de_backoff 18.46% at ff_hot_rc_low, and
-psat 11.94 dBm (a new miss) with de_backoff 20.18% at ss_hot_rc_low, and
-the quiescent bench read 26.56 mA at tt_rc_low (``signoff sim
-crossed/crossed.toml BENCH --corner C --samples 0`` in a clone of 58172f7).
-In the RC-CR splitter the ratio of the auxiliary drive to the main's is the
-product of its resistor and capacitor, so both low take about 1.6 dB from
-the auxiliary, and at 105 C and 1.62 V the drivers' headroom limits both
-gates. Attempts, each a change to a clone of 58172f7 run with the same
-command (psat, de_backoff and gain_backoff in dB, %, dB):
+On the circuits of commit 58172f7 the sweep read psat 11.31 dBm and
+de_backoff 18.46% at ff_hot_rc_low and psat 11.94 dBm at ss_hot_rc_low, and
+the quiescent bench 26.56 mA at tt_rc_low (``signoff sim
+crossed/crossed.toml BENCH --corner C --samples 0``). In the RC-CR splitter
+the aux's drive over the main's follows the product of its resistor and
+capacitor, and at 105 C and 1.62 V the drivers' headroom limits both gates.
+Seven changes were tried on clones of 58172f7: splitter capacitors of
+1.46 pF and 1.40 pF, three aux driver load units, driver pairs of 44, 36
+and 32 units, and a vcas generator at 12 units. The 1.40 pF capacitors were
+kept (psat 12.23 dBm at ss_hot_rc_low, 0.11 dB of gain at ss_hot). More or
+less driver current lowered psat at ff_hot_rc_low, so the drivers'
+headroom is the limit there, and 10% less driver current already missed the
+gain row at ss_hot, so the quiescent current at tt_rc_low stayed above
+25 mA. The specification holds the quiescent current at the typical corner
+alone, where it is 23.8 mA.
 
-.. list-table::
-   :header-rows: 1
+With the splitter's outputs swapped (commit b3d63b5) psat is 13.9 dBm or
+more at every crossing. On the circuit of commit 948805b it is 14.18 dBm or
+more and de_backoff 21.7% or more, and the quiescent current at tt_rc_low
+reads 27.98 mA (``doc/crossed_corners.rst``).
 
-   * - Change
-     - ff_hot_rc_low
-     - ss_hot_rc_low
-     - ss_hot (locked)
-     - tt_rc_low quiescent
-   * - none
-     - 11.31, 18.46, 10.80
-     - 11.94, 20.18, 12.34
-     - 14.19, 21.12, 10.31
-     - 26.56 mA
-   * - 1. splitter capacitors 26 to 27 um (1.46 pF)
-     - 11.89, 19.54
-     - 12.48, 21.26
-     - 14.22, 20.72, 10.07
-     -
-   * - 2. auxiliary driver loads 4 to 3 units
-     - 11.69, 19.15, 10.78
-     - 12.31, 20.63, 12.31
-     -
-     -
-   * - 3. driver pairs 40 to 44 units (10% more current)
-     - 11.36, 18.58
-     - 12.03, 20.38, 12.67
-     -
-     -
-   * - 4. driver pairs 40 to 36 units
-     -
-     -
-     - 14.23, 21.12, 9.90 (missed)
-     - 25.66 mA
-   * - 5. driver pairs 40 to 32 units
-     - 11.10, 17.97, 10.18
-     -
-     - 14.23, 21.08, 9.39 (missed)
-     - 24.65 mA
-   * - 6. splitter capacitors 26 to 26.5 um (1.40 pF), kept
-     - 11.60, 19.00, 10.67
-     - 12.23, 20.75, 12.16
-     - 14.21, 20.90, 10.20
-     -
-   * - 7. vcas generator 24 to 12 units
-     -
-     -
-     -
-     - 26.22 mA, vcas 1.28 V
+Gain at the fast, hot crossings
+-------------------------------
 
-Change 6 is kept. It mends ss_hot_rc_low and takes 0.11 dB of gain and
-0.3 points of aux_cost at ss_hot, where change 1 would take 0.24 dB of the
-gain row's 0.31 dB margin. At ff_hot_rc_low psat rises with the auxiliary's
-drive (changes 1, 2 and 6) and falls with more driver current (3) and with
-less (5), so the drivers' headroom at 1.62 V and 105 C is the limit; it
-stays unmet at 11.60 dBm, with de_backoff 19.00%. The quiescent current at
-tt_rc_low follows the constant-gm reference, which rises as the poly
-resistors fall, and 10% less driver current (4) already misses the gain row
-at ss_hot, so 26.56 mA stays. The specification holds the quiescent current
-at the typical corner alone, which 22.4 mA meets.
-
-The margin work at ss_hot first took psat at the low crossings down
-(10.22 dBm at ff_hot_rc_low and 10.46 dBm at ss_hot_rc_low with the
-auxiliary still on the splitter's lead outputs, commit 3db1b29), because
-the auxiliary's share from the lead outputs falls with the resistors and
-capacitors. With the outputs swapped (commit b3d63b5) psat is 13.9 dBm or
-more and de_backoff 21.8% or more at every crossing
-(``doc/crossed_corners.rst``).
-
-Gain at the fast, hot crossings (unmet)
----------------------------------------
-
-gain_backoff reads 9.86 dB at ff_hot_rc_low and 10.10 dB at ff_hot_rc_high
-against 10 dB (``signoff sim crossed/crossed.toml sweep --corner C`` in a
-clone of commit b3d63b5). psat is highest there relative to the small-signal
-gain, so the back-off point sits far up a gain curve that has expanded by
-only 1.7 to 2.2 dB. Attempts at ff_hot_rc_low, each a sweep of the
-slow-corner table of ``doc/drive_budget.rst``:
-
-1. The swapped splitter at 100 ohm and 1.40 pF (candidate 24): 8.88 dB.
-2. The same at 127 ohm (candidate 26): 9.43 dB.
-3. The main replica at 14 units (candidate 27, built): 9.79 dB in the
-   table's run.
-4. The main replica at 16 units (candidate 28): 10.1 dB, with de_backoff at
-   ss_hot down from 23.0% to 22.5% and psat to 13.9 dBm.
-5. Coupling capacitors of 9.8 pF (candidate 29): 10.2 dB, with the sweep's
-   settling figure at ss_hot at 0.059 dB against the row's 0.05 dB.
-
-Before this work the drawn design read 8.99 dB at ff_hot_rc_high. The
-crossing stays on ``signoff/pending``.
+gain_backoff read 9.86 dB at ff_hot_rc_low and 10.10 dB at ff_hot_rc_high
+against 10 dB on commit b3d63b5, because psat is highest there relative to
+the small-signal gain and the back-off point sits far up the gain curve.
+The slow-corner table tried the splitter at 100 and 127 ohm (8.88 and
+9.43 dB), the main replica at 14 and 16 units (9.79 and 10.1 dB, the second
+costing de_backoff at ss_hot) and 9.8 pF coupling capacitors (10.2 dB, with
+the sweep's settling row missed). Holding the aux's depth over temperature
+(candidate 10 of ``doc/drive_budget.rst``) makes the hot corners' aux
+shallower, and on the circuit of commit 948805b the gain reads 10.11 and
+10.48 dB, which meets the specification. The project's 11 dB margin row is
+still missed there and stands on ``signoff/pending`` as crossed_margins.
 
 Drive chain read before the aux bias settled
 --------------------------------------------

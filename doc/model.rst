@@ -340,6 +340,12 @@ output power. The specification's row model_agreement holds it to 0.5 dB,
 and the project's row model_margin to 0.3 dB. The macro runs at each
 corner's own vpa, so psat here is not the psat row's figure at 1.6 V.
 
+The ``.ci/run`` of commit 982e5dd, on the circuit whose combiner main node
+and aux depth were set in this step, read error_db 0.14, 0.17, 0.09 and
+0.004 dB and qam_de_pct 33.8, 28.4, 34.0 and 34.1% at tt, ss_hot, ss_cold
+and ff_cold, with model_settled at most 0.026 dB. The table below is from
+hand runs on the circuit of commit e4f4f9c with the model of commit 4afb040.
+
 .. list-table:: ``signoff sim signoff/angdor.toml model --corner C --samples 0 -j 1`` on commit 4afb040
    :header-rows: 1
 

@@ -1,9 +1,108 @@
 Run times
 =========
 
-Run times are wall-clock and CPU time on this project's design machine
-(8 cores), measured with ``time``. CI must finish within 30 minutes of wall
-time.
+CI runs ``.ci/run`` whole, and must finish within 30 minutes on the design
+machine's 8 cores and within 120 minutes on a machine of 2 cores, so the
+whole run is held to at most 120 CPU-min. Each bench has a CPU budget
+below, and the budgets sum to 93 CPU-min, which leaves room for the drawn
+drive chain and the polar code sweep of the later steps.
+
+Budget and measured time
+------------------------
+
+The measured CPU of a bench is the sum over its runs of the time each run
+folder was written over (first file to last), read from the ``.ci/run`` of
+commit 982e5dd in a fresh clone with an empty HOME and nothing else
+running. Each run is one ngspice thread, so the span is close to its CPU
+time; it leaves out the kit's model loading before the first file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Budget (CPU-min)
+     - Measured (CPU-min)
+   * - sweep, nominal (four corners, and vpa 1.6 V at each for psat)
+     - 8
+     - 26
+     - 20.1
+   * - sweep, mismatch samples (ten at tt, five at ss_hot)
+     - 15
+     - 14
+     - 10.6
+   * - model (block runs, fit, model, macro at back-off)
+     - 4
+     - 18
+     - 12.9
+   * - stress (vpa 2.5 V)
+     - 4
+     - 4
+     - 2.5
+   * - powerdown (105 C, with the sequencer's cells)
+     - 4
+     - 3
+     - 2.2
+   * - stability
+     - 4
+     - 3
+     - 1.6
+   * - system
+     - 4
+     - 3
+     - 1.6
+   * - startup, wake, bias_check, quiescent, combiner_ac, stage_cout
+     - 21
+     - 2
+     - 1.2
+   * - seq_test, seq_reset, flow
+     - 3
+     - 4
+     - 2.4
+   * - planted faults, stage sign-off, build, tests and install
+     -
+     - 16
+     - 5.8
+   * - Whole ``.ci/run``
+     -
+     - 93
+     - 60.8
+
+The last two lines are from ``/usr/bin/time`` on ``bash .ci/run``: 11 min
+33 s of wall time and 60.8 CPU-min (3598 s user, 47 s system). The sweep is
+listed first in ``signoff/angdor.toml``, so that its runs start at once.
+
+Cuts
+----
+
+The whole ``.ci/run`` of commit e4f4f9c took 195 CPU-min and 33 min 51 s on
+8 cores. Four cuts took it to the figures above, each shown to move no row's
+figure by more than its settling check:
+
+- A mismatch sample (the kit's MC_MM_SWITCH at 1) runs no aux-off reference
+  and no settling windows, and only the levels that de_backoff and
+  gain_backoff read: -38 and -32 dBm for the flat gain, then from -8 dBm
+  up until the gain is 3.1 dB down. It went from about 3.4 to 0.7 CPU-min,
+  and moved de_backoff by 0.012 points and gain_backoff by 0.003 dB in two
+  samples at tt.
+- A nominal sweep takes the 100 ns settling window only on the levels from
+  2 dBm up, where the change was largest at every corner, and its aux-off
+  reference runs from the flat gain in 1 dB steps only until it has
+  compressed by 1 dB. de_backoff moved by at most 0.002 points,
+  gain_backoff by at most 0.012 dB and psat by less than 0.001 dB at tt,
+  ss_hot, ss_cold and ff_cold, on the circuit of commit e4f4f9c.
+- The model bench runs its drive chain at a 20 ps step and its loaded chain
+  at six levels, from 7.1 to 8.8 down to 3.2 to 4.2 CPU-min a corner in
+  hand runs, moving error_db by less than 0.05 dB (``doc/model.rst``).
+- The stress bench's settling row is taken in the vpa 2.5 V runs that the
+  stress rows read, so the bench no longer runs again at each corner's own
+  supply.
+
+The psat rows ask for vpa 1.6 V, which ss_hot and ss_cold already have, so
+signoff runs the sweep twice at those corners (about 5 CPU-min).
+
+Other runs
+----------
 
 .. list-table::
    :header-rows: 1
@@ -11,74 +110,23 @@ time.
    * - Run
      - Wall
      - CPU
-   * - Whole CI (``.ci/run`` in a fresh clone with an empty HOME, commit
-       4c9f805, nothing else running), with the model bench's settling
-       check and its drive chain settled 250 ns
-     - 13 min 53 s
-     - 81 min
-   * - of which ``signoff run signoff/angdor.toml``, rows
-     - 11 min 39 s
+   * - Stage sign-off alone (``signoff run signoff/stage.toml``), the sum
+       of its checks' times in the ``.ci/run`` of commit 982e5dd
+     - 1 min 37 s
      -
-   * - Whole CI, commit c596726, with the model and the sequencer's
-       benches
-     - 12 min 50 s
-     - 79 min
-   * - of which ``signoff run signoff/angdor.toml``, rows
-     - 10 min 34 s
-     -
-   * - of which the same, planted faults
-     - 25 s
-     -
-   * - Whole CI, commit 50b55cc, before the model and the sequencer's
-       benches
-     - 15 min 27 s
-     - 101 min
-   * - Whole CI, earlier (commit 2ae5f8d, before the drivers' and replicas'
-       junction perimeters were corrected and the stress read at each
-       device's terminals)
-     - 18 min 42 s
-     - 121 min
-   * - Stage sign-off alone (``signoff run signoff/stage.toml``, commit
-       d9827e1)
-     - 2 min 6 s
-     - 4 min 47 s
-   * - Stage sign-off alone (``signoff run -j 2 signoff/stage.toml``,
-       commit 4c1b050, machine shared with other runs)
-     - 3 min 29 s
-     - 5 min 47 s
-   * - Sequencer wake-up bench (``signoff sim signoff/angdor.toml seq_test``,
-       commit e9a4071)
-     - 2.5 s
-     - 2.9 s
-   * - Sequencer reset test (``seq_reset``, the RTL and the netlist in
-       parallel, commit e9a4071)
-     - 1 min 39 s
-     - 2 min 50 s
-   * - Sequencer flow (``flow``, of which 77 s in OpenROAD-flow-scripts,
-       commit e9a4071)
-     - 1 min 21 s
-     - 1 min 36 s
-   * - Model bench at one corner (``signoff sim signoff/angdor.toml model
-       --corner C``, files of commit 6742bb9, two runs at a time)
-     - 3 min 1 s to 3 min 38 s
-     - about the same, one core
+   * - The stage at 900 MHz on the full RC extraction, ss_hot, one drive
+       level (``layout/stage_rf.toml``, commit 9a95f6d)
+     - 20 min
+     - 20.0 to 21.4 min
+   * - The same on the lumped netlist
+     - 10 s
+     - 10 s
+   * - The crossed corners' block benches and sweeps, seven crossings
+       (``doc/crossed_corners.rst``, commit 948805b)
+     - 30 min 44 s at two runs at a time
+     - 57.8 min
 
-The sweep dominates. Each of its 28 levels is a transient of 250 ns at a
-20 ps step: 150 ns to settle and a second window 100 ns later for the
-settling check, which the rule of five of the slowest bias time constants
-(vcas, about 25 ns) sets. The deck runs at every corner, a second time at
-vpa 1.6 V for psat at every corner, and ten times more for the mismatch rows
-at tt, 18 runs in all, spread over the 8 cores. The
-stress bench steps its drive only up to the first level past 3 dB of
-compression, and the stability bench runs an unkicked twin of the macro
-only in its driven conditions.
-
-The drawn stage is simulated from a lumped netlist of its RC extraction.
-Magic's own netlist of the same extraction, with every finger as a device and
-42,422 wiring resistors, did not finish the quiescent bench in 30 minutes
-(``doc/layout.rst``).
-
-The CI run above (``/usr/bin/time -v bash .ci/run``) also checked its Debian
-packages, built the sequencer, the layout and the lumped netlist, and passed
-``make test``. The figures of ``README.md`` and of the datasheet are from the
-last run, of commit 4c9f805.
+Magic's own netlist of the stage's RC extraction, with every finger as a
+device and 42,422 wiring resistors, did not finish the macro's quiescent
+bench in 30 minutes, which is why the macro's benches simulate the lumped
+netlist (``doc/layout.rst``).

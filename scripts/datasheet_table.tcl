@@ -120,18 +120,24 @@ proc table::read_values {path} {
     return $values
 }
 
+# cells of a markdown table line, where \| is a pipe inside a cell
+proc table::cells {line} {
+    set line [string map [list "\\|" \x01] [string trim $line]]
+    lmap cell [split [string trim $line |] |] {string map [list \x01 |] [string trim $cell]}
+}
+
 # signoff's own verdict on each row, from the table.md beside values.csv, by the row's about text
 proc table::read_status {path} {
     set status [dict create]
     set lines [split [string trim [read_file $path]] \n]
-    set header [lmap cell [split [string trim [lindex $lines 0] |] |] {string trim $cell}]
+    set header [cells [lindex $lines 0]]
     set row_column [lsearch $header Row]
     set status_column [lsearch $header Status]
     if {$row_column < 0 || $status_column < 0} {
         fail "$path: no Row or Status column"
     }
     foreach line [lrange $lines 2 end] {
-        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        set cells [cells $line]
         if {[llength $cells] != [llength $header]} {
             fail "$path: cannot read '$line'"
         }

@@ -191,6 +191,19 @@ test table-9 {a row judged twice keeps its miss in either order} -body {
     return $verdicts
 } -result {{missed on the schematic} {missed on the schematic} {missed on the schematic;not measured}}
 
+test table-9a {an escaped pipe stays inside its cell, a bare one splits it} -body {
+    set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|"
+    set path [file join $scratch pipes.md]
+    set channel [open $path w]
+    puts $channel "$header\n| load as \\|Z\\|^2/Re(Z) | at least 1.5 | 1.6 |  | tt | 1.6 | 1.6 | met on the schematic |"
+    close $channel
+    set escaped [dict keys [table::read_status $path]]
+    set channel [open $path w]
+    puts $channel "$header\n| load as |Z|^2/Re(Z) | at least 1.5 | 1.6 |  | tt | 1.6 | 1.6 | met on the schematic |"
+    close $channel
+    list $escaped [failure {table::read_status $path}]
+} -match glob -result {{{load as |Z|^2/Re(Z)}} {*cannot read*}}
+
 test table-10 {verdicts shown without the netlist} -body {
     list [table::verdict_text "met on the schematic (stretch)"] \
         [table::verdict_text "missed on the schematic;not measured"]

@@ -55,7 +55,7 @@ table and plots from a sign-off run's folder (`build/signoff/angdor` unless
 `DATASHEET_RUN` names another).
 
 The figures below were printed by `signoff run signoff/angdor.toml` in the
-`.ci/run` of commit 4c9f805 recorded in `doc/runtime.rst`, and the table was
+`.ci/run` of commit 982e5dd recorded in `doc/runtime.rst`, and the table was
 written from that run's `spec/values.csv` by `make results`. The output stage
 in every row is the drawn one, simulated from the lumped netlist of its RC
 extraction (`doc/layout.rst`); signoff labels the rows "schematic" because
@@ -64,38 +64,41 @@ the splitter, drivers, combiner and bias are not drawn. psat is taken at vpa
 ss_hot and ss_cold are the same run there); the other rows are at each
 corner's own supplies. Limits are the specification's, and ampm is a stretch
 row that gates nothing. In the ten mismatch samples at tt the worst
-de_backoff is 27.1% and the worst gain_backoff 13.3 dB.
+de_backoff is 27.73% and the worst gain_backoff 13.29 dB, and in the five at
+ss_hot 23.57% and 12.45 dB.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 12 | dBm | 16.47 |  |  |  | schematic |
-| function | at least 12 | dBm | 16.47 | 13.68 | 15.22 | 19.88 | schematic |
-| psat | at least 12 | dBm | 15.64 | 14.21 | 15.76 | 15.8 | schematic |
-| de_backoff | at least 20 | % | 27.2 | 20.9 | 25.1 | 30.91 | schematic |
-| gain_backoff | at least 10 | dB | 13.59 | 10.2 | 13.26 | 18.73 | schematic |
-| ampm | at most 10 (stretch) | deg | 2.534 | 4.799 | 8.542 | 14.34 | schematic |
-| stress_core | at most 1.98 | V | 1.692 | 1.668 | 1.835 | 1.877 | schematic |
-| stress_cascode | at most 5.5 | V | 5.163 | 4.704 | 4.859 | 5.288 | schematic |
-| quiescent | at most 25 | mA | 23.26 |  |  |  | schematic |
-| powerdown | at most 10 | uA | 0.7124 | 0.5589 | 0.5589 | 0.9512 | schematic |
+| function_tt | at least 12 | dBm | 16.69 |  |  |  | schematic |
+| function | at least 12 | dBm | 16.69 | 14.26 | 15.13 | 19.92 | schematic |
+| psat | at least 12 | dBm | 15.76 | 14.24 | 15.52 | 16.29 | schematic |
+| de_backoff | at least 20 | % | 27.81 | 23.78 | 28.94 | 28.66 | schematic |
+| gain_backoff | at least 10 | dB | 13.69 | 12.54 | 13.36 | 18.62 | schematic |
+| ampm | at most 10 (stretch) | deg | 6.713 | 2.096 | 1.914 | 11.19 | schematic |
+| stress_core | at most 1.98 | V | 1.719 | 1.618 | 1.724 | 1.922 | schematic |
+| stress_cascode | at most 5.5 | V | 5.112 | 4.795 | 4.96 | 5.243 | schematic |
+| quiescent | at most 25 | mA | 23.76 |  |  |  | schematic |
+| powerdown | at most 10 | uA | 0.713 | 0.5578 | 0.5578 | 0.9518 | schematic |
 | wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | schematic |
-| wake_bias | at most 2 | % | 0.01368 | 0.02042 | 0.03617 | 0.001999 | schematic |
+| wake_bias | at most 2 | % | 0.01761 | 0.1367 | 0.03189 | 0.00364 | schematic |
 | startup | at least 0.9 |  | 1 | 1 | 1 | 1 | schematic |
 | stability | at least 1 |  | 1.026 | 1.026 | 1.026 | 1.026 | schematic |
 
-The same run held the model and the sequencer. model_agreement read 0.03,
-0.41, 0.40 and 0.65 dB at tt, ss_hot, ss_cold and ff_cold against 0.5 dB,
-so it is missed at ff_cold, and the stretch row qam_de read 26.6 to 31.2%
+The same run held the model and the sequencer. model_agreement read 0.14,
+0.17, 0.09 and 0.004 dB at tt, ss_hot, ss_cold and ff_cold against 0.5 dB
+(and the project's 0.3 dB), and the stretch row qam_de read 28.4 to 34.1%
 for 64-QAM at 5.8 dB PAPR (`doc/model.rst`). The sequencer's self-checking
 bench and reset test found no failure and no unknown output, and the routed
 sequencer has no violation and 1.40 ns and 0.27 ns of slack at the slow and
 fast corners (`doc/sequencer.rst`). The drawn stage passes its own sign-off
 (`signoff/stage.toml`: DRC, LVS and a knee of 0.27 V at ss_hot against
-0.4 V). The project's rows for load modulation, driver linearity, the
-auxiliary's cost at ss_hot and the combiner's load ratio at the low MIM
-corner are unmet and stand on `signoff/pending` with their figures, with
-model_agreement. `doc/crossed_corners.rst` holds the blocks' runs at the
-crossed corners, made by hand outside CI.
+0.4 V). The project's rows for the Doherty's shape are unmet and stand on
+`signoff/pending` with their figures: the main's load ratio (1.42 at
+ss_hot), the aux's share of the current at psat (0.90 at ss_hot), the gain
+expansion (3.4 to 6.6 dB), the aux's cost at back-off (2.71 points at worst)
+and the drivers' linearity. `doc/crossed_corners.rst` holds the runs at the
+crossed corners, made by hand outside CI, and `doc/drive_budget.rst` the
+trade table that chose the present point.
 
 ## Use
 
