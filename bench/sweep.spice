@@ -41,9 +41,9 @@ echo "# kind index pav_dbm vpa check_ns" > levels.txt
 if mismatch > 0
   * A mismatch sample reads only de_backoff_pct and gain_backoff_db. It runs no reference,
   * and its dut levels are the two lowest, for the flat gain and its step, and -8 dBm up
-  * until the gain has fallen past 3 dB. Each is read after 150 ns without a window, as the nominal run reads
-  * its levels below 2 dBm, and the nominal run at the same corner checks the levels from
-  * 2 dBm up, where the change is largest.
+  * until the gain has fallen past 3 dB. Each is read after 150 ns without a window, as
+  * the nominal run reads its levels below 2 dBm, and the nominal run at the same corner
+  * checks the levels from 2 dBm up, where the change is largest.
   compose dut_levels values (-38) (-32) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20
   compose dut_checks values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
   let dut_drop = 3.1
@@ -56,9 +56,9 @@ else
 end
 
 * The reference runs at -32 dBm for its flat gain, then from -10 dBm, below its gain peak at
-* each corner's own vpa, in 1 dB steps until its gain has fallen past 1 dB, which brackets both
-* its 1 dB compression point and any back-off power below it. Each stop is judged on nine whole cycles of the
-* output; the 0.1 dB beyond each limit covers that estimate.
+* each corner's own vpa, in 1 dB steps until its gain has fallen past 1 dB, which brackets
+* both its 1 dB compression point and any back-off power below it. Each stop is judged on
+* nine whole cycles of the output, and the 0.1 dB beyond each limit covers that estimate.
 compose ref_levels values (-32) (-10) (-9) (-8) (-7) (-6) (-5) (-4) (-3) (-2) (-1) 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 let ref_drop = 1.1
 let ref_count = ref_count * length(ref_levels)
