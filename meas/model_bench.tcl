@@ -243,6 +243,21 @@ proc write_levels {path levels} {
     close $channel
 }
 
+# The model's tables have a fixed number of knots, so a shorter table repeats its last.
+proc knot_parameters {parameters label table keys names prefix knots} {
+    set count [llength [dict get $table [lindex $keys 0]]]
+    if {$count > $knots} {
+        model::fail "$label: $count levels for a table of $knots knots"
+    }
+    for {set k 0} {$k < $knots} {incr k} {
+        set index [expr {min($k, $count - 1)}]
+        foreach key $keys name $names {
+            dict set parameters ${prefix}_${name}_$k [lindex [dict get $table $key] $index]
+        }
+    }
+    return $parameters
+}
+
 proc main {} {
     global root directory backoff qam_papr_db qam_symbols qam_seed model_levels small_signal_dbm held_levels loaded_levels rf_knots
     set directory [meas::run_folder]
@@ -384,29 +399,10 @@ proc main {} {
         TAU_GA_NS [expr {1e9 * [dict get $settling gate_aux tau]}] \
         TAU_DRV_NS [expr {max(0.01, 1e9 * [dict get $settling driver tau])}]]
     foreach side {main aux} prefix {MAIN AUX} {
-        set table [dict get $branch $side]
-        set count [llength [dict get $table sources]]
-        if {$count > $rf_knots} {
-            model::fail "$side branch: $count levels for a table of $rf_knots knots"
-        }
-        for {set k 0} {$k < $rf_knots} {incr k} {
-            set index [expr {min($k, $count - 1)}]
-            foreach key {sources gains degrees} name {SOURCE_V GAIN DEG} {
-                dict set parameters ${prefix}_BRANCH_${name}_$k [lindex [dict get $table $key] $index]
-            }
-        }
-        # the model's table has eight knots, so a shorter one repeats its last
-        set table [dict get $stage_drive $side]
-        set count [llength [dict get $table amplitudes]]
-        if {$count > $rf_knots} {
-            model::fail "$side gate drive: $count levels for a table of $rf_knots knots"
-        }
-        for {set k 0} {$k < $rf_knots} {incr k} {
-            set index [expr {min($k, $count - 1)}]
-            foreach key {amplitudes gains degrees} name {AMPLITUDE GAIN DEG} {
-                dict set parameters ${prefix}_RF_${name}_$k [lindex [dict get $table $key] $index]
-            }
-        }
+        set parameters [knot_parameters $parameters "$side branch" [dict get $branch $side] \
+            {sources gains degrees} {SOURCE_V GAIN DEG} ${prefix}_BRANCH $rf_knots]
+        set parameters [knot_parameters $parameters "$side gate drive" [dict get $stage_drive $side] \
+            {amplitudes gains degrees} {AMPLITUDE GAIN DEG} ${prefix}_RF $rf_knots]
         foreach key {re_0 re_1 re_2 im_0 im_1 im_2 low_v high_v} {
             dict set parameters ${prefix}_FEEDBACK_[string toupper $key] [dict get $feedback $side $key]
         }

@@ -6,6 +6,15 @@ proc model::fail {message} {
     return -level 2 -code error -errorcode {MODEL} $message
 }
 
+# each argument a {re im} pair of numbers
+proc model::check_phasors {what args} {
+    foreach phasor $args {
+        if {[llength $phasor] != 2 || ![string is double -strict [lindex $phasor 0]] || ![string is double -strict [lindex $phasor 1]]} {
+            fail "$what: '$phasor' is not a phasor"
+        }
+    }
+}
+
 proc model::number {text where} {
     variable number_pattern
     if {![regexp $number_pattern $text]} {
@@ -535,11 +544,7 @@ proc model::fit_feedback {forward loaded drains} {
     set rhs {}
     set amplitudes {}
     foreach held $forward swinging $loaded drain $drains {
-        foreach phasor [list $held $swinging $drain] {
-            if {[llength $phasor] != 2 || ![string is double -strict [lindex $phasor 0]] || ![string is double -strict [lindex $phasor 1]]} {
-                fail "feedback: '$phasor' is not a phasor"
-            }
-        }
+        check_phasors feedback $held $swinging $drain
         lassign $held held_re held_im
         lassign $swinging loaded_re loaded_im
         lassign $drain drain_re drain_im
@@ -621,11 +626,7 @@ proc model::fit_admittance {amplitudes measured predicted drains {least 1e-3}} {
     set rhs {}
     set used {}
     foreach amplitude $amplitudes taken $measured model $predicted drain $drains {
-        foreach phasor [list $taken $model $drain] {
-            if {[llength $phasor] != 2 || ![string is double -strict [lindex $phasor 0]] || ![string is double -strict [lindex $phasor 1]]} {
-                fail "admittance: '$phasor' is not a phasor"
-            }
-        }
+        check_phasors admittance $taken $model $drain
         lassign $taken taken_re taken_im
         lassign $model model_re model_im
         lassign $drain drain_re drain_im
