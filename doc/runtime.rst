@@ -69,7 +69,9 @@ time; it leaves out the kit's model loading before the first file.
      - 60.8
 
 The last two lines are from ``/usr/bin/time`` on ``bash .ci/run``: 11 min
-33 s of wall time and 60.8 CPU-min (3598 s user, 47 s system). The sweep is
+33 s of wall time and 60.8 CPU-min (3598 s user, 47 s system). The
+``.ci/run`` of commit bda0930, with the same circuits, took 11 min 24 s and
+63.2 CPU-min. The sweep is
 listed first in ``signoff/angdor.toml``, so that its runs start at once.
 
 Cuts
@@ -121,6 +123,15 @@ Other runs
    * - The same on the lumped netlist
      - 10 s
      - 10 s
+   * - The corner trade table of ``doc/drive_budget.rst``, 58 sweep runs
+       on copies of commit e4f4f9c with the deck of that commit, four at a
+       time beside other work
+     - about 50 min
+     - 205 min, 3.5 a run
+   * - The model bench at tt alone (``signoff sim signoff/angdor.toml model
+       --corner tt``, commit 43f810a)
+     - 3 min 21 s
+     - 3.3 min
    * - The crossed corners' block benches and sweeps, seven crossings
        (``doc/crossed_corners.rst``, commit 948805b)
      - 30 min 44 s at two runs at a time
