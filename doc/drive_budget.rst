@@ -33,16 +33,22 @@ Chosen sizes
      - replica of 18 of the stage's 180 fingers at 14 units, stage current
        10 times the replica's (3.6 mA at tt)
    * - Auxiliary bias depth
-     - 136 to 145 mV below the main at every corner (``bias_check``), half
+     - 136 to 145 mV below the main at every corner, half
        of its drop current from the constant-gm mirror and half through a
        resistor from vga
    * - vcas
-     - thick diode and 1 kohm at 24 units, 1.49 to 1.62 V
+     - thick diode and 1 kohm at 24 units, 1.51 to 1.62 V
    * - Ropt, differential, a stage
      - 150 ohm (``design/combiner.tcl``)
    * - Combiner nodes, differential
      - aux node 4.74 pF where back-off efficiency peaks, main node 1.855 pF
        for equal and opposite load angles at back-off and at the peak
+
+The main stage's current, the aux's depth and vcas in this table are from
+``bias_check`` in the ``.ci/run`` of commit bda0930 (3.64 mA at tt, a depth
+of 136, 139, 145 and 137 mV and vcas of 1.62, 1.51, 1.51 and 1.56 V at tt,
+ss_hot, ss_cold and ff_cold). The driver currents are from the margin table
+of commit b3d63b5, whose drivers are unchanged.
 
 One Doherty shape over the corners
 ----------------------------------
