@@ -71,7 +71,7 @@ time; it leaves out the kit's model loading before the first file.
 The last two lines are from ``/usr/bin/time`` on ``bash .ci/run``: 11 min
 33 s of wall time and 60.8 CPU-min (3598 s user, 47 s system). The
 ``.ci/run`` of commit bda0930, with the same circuits, took 11 min 24 s and
-63.2 CPU-min. The sweep is
+63.2 CPU-min, and that of commit 4cee1fb 13 min 45 s and 72.3 CPU-min. The sweep is
 listed first in ``signoff/angdor.toml``, so that its runs start at once.
 
 Cuts
