@@ -80,7 +80,7 @@ Its outputs reach the macro through sky130_fd_sc_hd buffers.
      - asynchronous reset, active low
    * - en
      - input
-     - asynchronous request, synchronised inside, and low clears every output at once
+     - asynchronous request, synchronised inside, and low clears every output at once. Remove the RF drive before en falls (see Wake-up and power-down).
    * - bias_en
      - output
      - to the macro's bias_en
@@ -282,6 +282,12 @@ gates take 58 ns behind their feeds (a hand run of the wake deck with added
 measures, tt, commit 58172f7). The vpa current peaks at 14.0 mA as en falls,
 against 3.9 mA settled (wake bench at tt in the ``.ci/run`` of commit
 982e5dd).
+
+Remove the RF drive before en falls. In power-down the drivers' input
+devices are unbiased while their drains rest at vdd, and a drive near
+saturation takes them past the 1.98 V rating of nfet_01v8 for as long as it
+stays. The stress rows bind at saturation with the amplifier enabled, so
+this is a condition of use.
 
 .. figure:: wake.png
 

@@ -678,3 +678,25 @@ in all. No requirement was eased.
      - minor
      - Restated in ``doc/drive_budget.rst`` and the generator's comment.
      - combiner_ac at every corner.
+
+Findings after landing
+----------------------
+
+Faults found in use of the landed macro, each shown by a run at the case
+given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - With en low and the psat drive left on at vpa 2.5 V, the unbiased
+       driver input devices see 2.19 to 2.50 V from drain to gate.
+     - minor
+     - The datasheet and README tell the user to remove the drive first.
+     - None; a condition of use.

@@ -41,7 +41,7 @@ The wake-up sequencer, `sequencer` in `rtl/sequencer.sv`:
 |---|---|---|
 | clk | input | 32 MHz reference |
 | rst_n | input | asynchronous reset, active low |
-| en | input | asynchronous request; synchronised inside, and low clears every output at once |
+| en | input | asynchronous request; synchronised inside, and low clears every output at once. Remove the RF drive before en falls: in power-down the drivers' input devices are unbiased, and a drive near saturation takes them past the 1.98 V rating of nfet_01v8 |
 | bias_en | output | to the macro's bias_en, within 3 clk of en |
 | drv_en | output | to the macro's drv_en, 16 clk after bias_en |
 | ready | output | 8 clk after drv_en |
