@@ -695,8 +695,9 @@ given.
      - Fix
      - Test or run
    * - V1
-     - With en low and the psat drive left on at vpa 2.5 V, the unbiased
-       driver input devices see 2.19 to 2.50 V from drain to gate.
+     - With en low and a drive near saturation left on, the unbiased
+       driver input devices swing about vss under drains at vdd, past the
+       1.98 V rating of nfet_01v8.
      - minor
      - The datasheet and README tell the user to remove the drive first.
      - None; a condition of use.
