@@ -36,8 +36,10 @@ option numdgt=7
 echo "# kind index pav_dbm vpa check_ns" > levels.txt
 
 * Gain is flat below -32 dBm, and back-off and compression fall between -8 and 12 dBm at
-* every corner, vpa 1.6 to 2.5 V. The largest change over the settling window falls at 2 dBm
-* and above, so the dut's windows sit there and the reference, which changes less, has none.
+* every corner, vpa 1.6 to 2.5 V. The dut steps 1 dB from -12 to 2 dBm, where the gain
+* expands and the phase turns, so that the AM-PM window's low end falls between close
+* levels. The largest change over the settling window falls at 2 dBm and above, so the
+* dut's windows sit there and the reference, which changes less, has none.
 if mismatch > 0
   * A mismatch sample reads only de_backoff_pct and gain_backoff_db. It runs no reference,
   * and its dut levels are the two lowest, for the flat gain and its step, and -8 dBm up
@@ -49,8 +51,8 @@ if mismatch > 0
   let dut_drop = 3.1
   let ref_count = 0
 else
-  compose dut_levels values (-38) (-32) (-26) (-20) (-14) (-8) (-4) (-2) 0 2 4 6 8 10 12 14 16 18 20
-  compose dut_checks values 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1
+  compose dut_levels values (-38) (-32) (-26) (-20) (-14) (-12) (-11) (-10) (-9) (-8) (-7) (-6) (-5) (-4) (-3) (-2) (-1) 0 1 2 4 6 8 10 12 14 16 18 20
+  compose dut_checks values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1
   let dut_drop = 1000
   let ref_count = 1
 end

@@ -116,7 +116,10 @@ proc meas::backoff {pout values psat {offset 6.0}} {
     at_output $pout $values [expr {$psat - $offset}]
 }
 
-proc meas::ampm {pout phases psat {span 10.0}} {
+# Span of the phase from psat - span to psat. Both ends are interpolated along the sweep,
+# since the phase moves fastest near the low end, where the gain expands. Levels more than
+# max_step apart in output over the window would leave the curve between them unread.
+proc meas::ampm {pout phases psat {span 10.0} {max_step 2.0}} {
     if {[llength $pout] != [llength $phases]} {
         fail "[llength $pout] output levels against [llength $phases] phases"
     }
@@ -124,14 +127,19 @@ proc meas::ampm {pout phases psat {span 10.0}} {
     if {[tcl::mathfunc::min {*}$pout] > $floor} {
         fail "sweep starts above [format %.3f $floor] dBm, so AM-PM over $span dB is not covered"
     }
-    set inside {}
-    foreach output $pout phase [unwrap $phases] {
-        if {$output >= $floor && $output <= $psat} {
-            lappend inside $phase
+    set phases [unwrap $phases]
+    set low [locate $pout $floor]
+    set high [locate $pout $psat]
+    for {set k [lindex $low 0]} {$k <= [lindex $high 0]} {incr k} {
+        set step [expr {abs([lindex $pout [expr {$k + 1}]] - [lindex $pout $k])}]
+        if {$step > $max_step} {
+            fail "output steps [format %.2f $step] dB at [format %.3f [lindex $pout $k]] dBm,\
+                more than [format %g $max_step] dB inside the AM-PM window"
         }
     }
-    if {[llength $inside] < 2} {
-        fail "fewer than two levels between [format %.3f $floor] and [format %.3f $psat] dBm"
+    set inside [list [at_position $phases $low] [at_position $phases $high]]
+    for {set k [expr {[lindex $low 0] + 1}]} {$k <= [lindex $high 0]} {incr k} {
+        lappend inside [lindex $phases $k]
     }
     expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}
 }

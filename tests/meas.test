@@ -218,22 +218,37 @@ test phase-2 {unwrap across 180 in both directions} -body {
     concat [meas::unwrap {170 178 -176 -170}] [meas::unwrap {-170 -178 176 170}]
 } -match near -result {170 178 184 190 -170 -178 -184 -190}
 
-test ampm-1 {known spread} -body {
-    meas::ampm $sweep_pout {-100 -101 -103 -106 -110 -118 -130} 16.333333
+set ampm_pout {0 2 4 6 8 10 12 14 15 16}
+
+test ampm-1 {known spread with both ends between levels} -body {
+    meas::ampm $ampm_pout {-100 -100 -101 -102 -104 -106 -108 -111 -114 -118} 15.5
+} -match near -result [expr {-101.75 + 116.0}]
+
+# The phase falls from the window's low end, so the present level closest above it
+# leaves out the largest phase. Read at the sampled levels alone the span is 18.
+test ampm-5 {extreme at the window's low end between two levels} -body {
+    meas::ampm $ampm_pout {30 30 30 20 16 12 8 4 2 0} 15.5
+} -match near -result 21.5
+
+test ampm-6 {extreme inside the window counts} -body {
+    meas::ampm $ampm_pout {0 0 0 2 9 3 1 0 0 0} 15.5
 } -match near -result 9.0
 
 test ampm-2 {spread across the 180 degree cut} -body {
-    list [meas::ampm {2 5 10 12} {170 178 -176 -170} 12] [meas::ampm {2 5 10 12} {-170 -178 176 170} 12]
+    list [meas::ampm {2 4 6 8 10 12} {170 178 -176 -172 -170 -170} 12] \
+        [meas::ampm {2 4 6 8 10 12} {-170 -178 176 172 170 170} 12]
 } -match near -result {20.0 20.0}
 
 test ampm-3 {levels above psat are left out} -body {
-    meas::ampm {0 5 10 12 12.5} {0 1 2 4 30} 12
-} -match near -result 3.0
+    meas::ampm {0 2 4 6 8 10 12 12.5} {0 0 1 2 2 2 4 30} 12
+} -match near -result 4.0
 
-test ampm-4 {sweep that starts too high or too sparse fails} -body {
-    list [error_code {meas::ampm {5 8 10 12} {0 1 2 3} 12}] [error_code {meas::ampm {0 12} {0 3} 12}] \
+test ampm-4 {sweep that starts too high, or too sparse over the window, fails} -body {
+    list [error_code {meas::ampm {5 7 9 11 12} {0 1 2 3 3} 12}] \
+        [error_code {meas::ampm {0 2 4 9 12} {0 1 2 3 3} 12}] \
+        [error_code {meas::ampm {0 2 4 6 8 12} {0 1 2 3 4 5} 11}] \
         [error_code {meas::ampm {0 5 10} {0 1} 10}]
-} -result {MEAS MEAS MEAS}
+} -result {MEAS MEAS MEAS MEAS}
 
 # terminal voltages
 

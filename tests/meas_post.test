@@ -89,7 +89,6 @@ set expected [dict create \
     psat_dbm 16.333333 pin_sat_dbm -0.666667 gain_ss_db 20.0 \
     de_backoff_pct $de_backoff \
     gain_backoff_db [between 20.2 19.6 $backoff_fraction] \
-    ampm_deg 9.0 \
     de_sat_pct 34.0 \
     idm_sat_ma 22.666667 ida_sat_ma 22.666667 aux_main_ratio_sat 1.0 aux_lag_sat_deg 88.666667 \
     vgm_amp_sat_v 0.283333 vga_amp_sat_v 0.68 gate_ratio_sat 2.4 \
@@ -119,9 +118,15 @@ lassign [run_post sweep.tcl $sweep_full] sweep_status sweep_output sweep_errors
 
 # sweep, normal run
 
+# The table steps 5.2 and 4.4 dB in output over the AM-PM window, too far apart for
+# the span to be read, so ampm_deg is the one figure left out.
 test sweep-1 {runs cleanly} -body {
-    list $sweep_status [regexp {aux-off|not printed} $sweep_errors]
-} -result {0 0}
+    list $sweep_status [regexp {aux-off} $sweep_errors] [regexp -all -inline {\S+ not printed} $sweep_errors]
+} -result {0 0 {{ampm_deg not printed}}}
+
+test sweep-1a {sparse levels over the AM-PM window are named} -body {
+    regexp {ampm_deg not printed: output steps 5.20 dB at 4.000 dBm} $sweep_errors
+} -result 1
 
 set count 0
 dict for {name value} $expected {
