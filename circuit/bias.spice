@@ -1,9 +1,15 @@
 * constant-gm bias generator with start-up and power-down
 .subckt bias en vdd vss vgm vga vcas vbd aux_drop_l=2.85 aux_rest_l=31.8
 
+* enable divider: 2.0 kohm over 100 kohm puts the enable gates 39 mV below vdd at 1.98 V.
+* A thin gate on the pin itself holds exactly vdd to vss, so any carrier ripple on the line
+* or on enb at psat takes it past 1.98 V.
+xens en eni vss sky130_fd_pr__res_high_po w=1 l=4.99
+xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+
 * enable inverter: sized for the switch gates below
-xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17
-xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xinp enb eni vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17
+xinn enb eni vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * constant-gm core, 24.5 uA a branch at tt
 * w/l of 40 keeps the nfets near weak inversion, where the current follows T/R rather than
@@ -60,12 +66,12 @@ xcga vga vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
 * Without it the switch degenerated the pairs at ss_hot to 3.8 mA a side.
 xpbd vbd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=9 mult=9 ad=5.8 as=5.8 pd=41 ps=41
 xbd vbd vbd sbd vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.52 as=3.05 pd=11.1 ps=22.2
-xbsw sbd en vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.76 as=0.76 pd=5.83 ps=5.83
+xbsw sbd eni vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.76 as=0.76 pd=5.83 ps=5.83
 
 * power-down
 * The vcas switch is 25 times the gate switches, so vcas falls within 1 ns despite the cascode
 * gates, long before the stage gates behind their feeds.
-xoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xoffp pg eni vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xoffc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52 ps=62
 xoffm vgm enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -84,4 +90,5 @@ cwcd cd vss 10f
 cwvbd vbd vss 30f
 cwsbd sbd vss 5f
 cwenb enb vss 15f
+cweni eni vss 10f
 .ends bias

@@ -11,13 +11,18 @@ xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=21
 xdp dn vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 xdn dp vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 
+* enable divider: the same as the bias's, so the tail switch and its replica there share
+* one gate voltage, 39 mV below vdd, which leaves room for the tail ripple on xsw's gate
+xens en eni vss sky130_fd_pr__res_high_po w=1 l=4.99
+xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+
 * steering switches: about 8 ohm on at tt, 0.12 V at 15 mA under full drive
-xsw tail en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=16.5 as=16.5 pd=107 ps=107
+xsw tail eni vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=16.5 as=16.5 pd=107 ps=107
 xsd dtail enb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=16.5 as=16.5 pd=107 ps=107
 
 * enable inverter: drives two switch gates of 0.2 pF in under 1 ns
-xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xinp enb eni vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+xinn enb eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * loads: units of 600 ohm in parallel, so gain ratios between drivers track; a dc drop of
 * 0.54 V at 5 units. Under drive the pair's mean current rises, so a
@@ -41,4 +46,5 @@ cwop outp vss 40f
 cwon outn vss 40f
 cwt tail vss 20f
 cwd dtail vss 20f
+cweni eni vss 10f
 .ends driver
