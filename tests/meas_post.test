@@ -648,6 +648,14 @@ test stress-4 {worst follows the values when names swap} -body {
     list [regexp {worst core_ device is core_m2 } $errors] [regexp {worst casc_ device is casc_m2 } $errors]
 } -result {1 1}
 
+test stress-5 {hierarchical device names as the stress bench writes them} -body {
+    set devices [string map {core_m1 core_xbias.xinn core_m2 core_xdrvm.xsw casc_m1 casc_xmain.xcan casc_m2 casc_xbias.xcd} \
+        [concat $core_low $core_high $casc_low $casc_high]]
+    lassign [run_post stress.tcl [stress_case hierarchy $devices]] status output errors
+    list $status [dict get [figures $output] vpeak_core_v] [dict get [figures $output] vpeak_cascode_v] \
+        [regexp {worst core_ device is core_xbias.xinn } $errors] [regexp {worst casc_ device is casc_xmain.xcan } $errors]
+} -match close -result {0 1.8 4.9 1 1}
+
 foreach {name devices change pattern} {
     no_file      {}                                   {file delete [file join $directory stress.txt]} {*stress.txt: no such file}
     no_cascode   {$core_high $core_low}               {}                                             {*no casc_ devices}

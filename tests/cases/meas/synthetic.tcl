@@ -5,9 +5,13 @@ namespace eval synthetic {
 
 proc synthetic::write_table {path names columns} {
     set channel [open $path w]
+    # as ngspice's wrdata writes it: names padded to 15, a long name followed by one space
     puts -nonewline $channel " "
     foreach name $names {
-        puts -nonewline $channel [format "%-16s" $name]
+        puts -nonewline $channel [format "%-15s" $name]
+        if {[string length $name] >= 15} {
+            puts -nonewline $channel " "
+        }
     }
     puts $channel ""
     set count [llength [lindex $columns 0]]
