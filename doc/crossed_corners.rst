@@ -15,7 +15,10 @@ Corners
 
 ``crossed/crossed.toml`` includes ``signoff/angdor.toml`` with its blocks,
 benches and rows, and adds seven corners. It sits outside ``signoff/`` so
-that CI never runs it.
+that CI never runs it. One further crossing, ff_hot_vpa_high (ff, vdd
+1.62 V, vpa 2.5 V, 105 C, low resistors and capacitors), is a corner of
+``signoff/angdor.toml`` itself, so CI runs every row there and the crossed
+configuration inherits it.
 
 ===============  =======  =======  =======  ===============  ===========
 Corner           Process  vdd (V)  vpa (V)  Temperature (C)  res and cap
@@ -70,6 +73,12 @@ it, and the combiner's load as |Z|\ :sup:`2`/Re(Z)), with
 (and ``--at vpa=1.6`` at the 1.6 V crossings). The other rows are from the
 calls above. A bold figure misses its row, or the project's margin row
 where two rows share a figure. Stretch rows gate nothing.
+
+Two rows here were read before their measurements changed. ampm took the
+largest less the least phase of the sampled levels inside the window, which
+leaves out the window's ends and reads about half the span, and stress_core
+read only the stages, their cascodes and the driver input pairs, before the
+enable gates were put 2% below vdd.
 
 =================================  =====================  =============  ==============  ==============  =============  ===============  ==========  ==========
 Row                                Limit                  ff_hot_rc_low  ff_hot_rc_high  ss_cold_rc_low  ss_hot_rc_low  ff_cold_rc_high  tt_rc_high  tt_rc_low

@@ -58,10 +58,10 @@ The macro is the subcircuit ``angdor`` in ``circuit/angdor.spice``.
      -
    * - bias_en
      - input, vdd logic
-     - enables the bias generator, and low pulls every bias output to vss, vcas first
+     - enables the bias generator, and low pulls every bias output to vss, vcas first. Loads the driving cell with 102 kohm to vss.
    * - drv_en
      - input, vdd logic
-     - steers the driver current from the dummy pairs to the input pairs
+     - steers the driver current from the dummy pairs to the input pairs. Loads the driving cell with 51 kohm to vss.
 
 The wake-up sequencer is the module ``sequencer`` in ``rtl/sequencer.sv``.
 Its outputs reach the macro through sky130_fd_sc_hd buffers.

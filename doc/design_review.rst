@@ -701,3 +701,16 @@ given.
      - minor
      - The datasheet and README tell the user to remove the drive first.
      - None; a condition of use.
+   * - V2
+     - The stress bench read 12 of the macro's 41 nfets; at ff_cold six
+       thin gates on enable pins reached 1.984 to 1.987 V against 1.98 V.
+     - serious
+     - Every device read; enable gates behind a divider 2% below vdd.
+     - ``stress`` at every corner (row stress_core).
+   * - V3
+     - AM-PM took the sampled levels inside the window, not its ends, and
+       read 6.71 degrees at tt where the interpolated span is 13.48.
+     - moderate
+     - Ends interpolated, levels 1 dB apart over the window, wider output
+       steps refused.
+     - ``ampm`` at every corner; tests ampm-1 to ampm-6.

@@ -60,7 +60,8 @@ network absorbs. On that reading the tree of commit e4f4f9c already had a
 load ratio of 1.38 to 1.46, and its shape moved with the corner. At ss_hot
 the auxiliary carried 0.89 of the main's in-phase current at psat, at
 ff_cold 1.23. The expansion spanned 3.3 to 6.5 dB and AM-PM 2.9 to 15.5
-degrees.
+degrees. Every AM-PM figure on this page was read from the sampled levels
+inside the window, without its ends, which reads about half the span.
 
 The table varies one lever at a time from that tree over the four corners
 and the crossed corner ff_hot_rc_low (ff, 105 C, vdd 1.62 V, vpa 1.6 V, low

@@ -592,3 +592,27 @@ repository that also prints the lumped stage's inner gate nodes, read
 1.16 dB with the earlier 22.9 ohm wiring. The straps were kept. The channel
 poly alone is 2.98 ohm at 90 fingers fed at both ends, so a gate near 3 ohm
 would need shorter fingers.
+
+Enable gates at the full bias supply
+------------------------------------
+
+The stress bench read only the stages, their cascodes and the driver input
+pairs. Read on every nfet_01v8 and nfet_g5v0d10v5 of the macro at ff_cold
+(vdd 1.98 V, vpa 2.5 V, the first 2 dB step past 3 dB compression), six
+thin devices whose gate sat on an enable pin reached 1.984 to 1.987 V
+against 1.98 V: the bias's enable inverter (xbias.xinn, 1.9865 V), both
+drivers' inverters and tail switches, and the bias's replica of the tail
+switch (``signoff sim signoff/angdor.toml stress --corner ff_cold`` on
+commit 2c05508 with the bench reading every device). Such a gate holds
+exactly vdd to vss. The tail switches' gate-drain capacitance couples the
+carrier ripple of the tails onto the enable line, which the bench drives
+through 100 ohm, and xoffc couples the ripple of vcas onto enb, which dipped
+6.4 mV below vss. Any ripple then adds to the full vdd, so decoupling could
+lower the excess but never remove it.
+
+Each block's enable input now passes through a divider of 2.0 kohm over
+100 kohm, which puts the enable gates 2% below vdd (39 mV at 1.98 V). The
+drivers' tail switches and their replica in the bias see the same divided
+gate, so the replica still tracks them. The same bench on commit 27bb162
+reads 1.9526 V on xdrva.xinn as the worst nfet_01v8 at ff_cold and
+1.7868 V at tt, and quiescent at tt is unchanged at 23.76 mA.

@@ -32,8 +32,8 @@ The macro, `angdor` in `circuit/angdor.spice`:
 | vpa | supply | 1.6 to 2.5 V | PA supply at the combiner's centre taps; drain efficiency counts only this supply |
 | vdd | supply | 1.62 to 1.98 V | bias and driver supply |
 | vss | ground | | |
-| bias_en | input, vdd logic | | enables the bias generator; low pulls every bias output to vss, vcas first |
-| drv_en | input, vdd logic | | steers the driver current from the dummy pairs to the input pairs |
+| bias_en | input, vdd logic | | enables the bias generator; low pulls every bias output to vss, vcas first; 102 kohm to vss inside |
+| drv_en | input, vdd logic | | steers the driver current from the dummy pairs to the input pairs; 51 kohm to vss inside |
 
 The wake-up sequencer, `sequencer` in `rtl/sequencer.sv`:
 
