@@ -133,8 +133,10 @@ Operating conditions
      -
      - MHz
 
-Every figure is taken at the four corners below. Slow devices run with high
-resistors and capacitors and fast devices with low ones.
+Every figure is taken at the five corners below. Slow devices run with high
+resistors and capacitors and fast devices with low ones. ff_hot_vpa_high puts
+the highest PA supply on fast devices at the lowest bias supply and 105 C,
+where psat is set by the drive rather than by the drain swing.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +171,12 @@ resistors and capacitors and fast devices with low ones.
      - 1.98
      - 2.5
      - -40
+   * - ff_hot_vpa_high
+     - ff
+     - low
+     - 1.62
+     - 2.5
+     - 105
 
 Some rows fix a condition at every corner. Saturated power (psat) is taken
 at vpa 1.6 V, device stress at vpa 2.5 V and power-down current at 105 C, so

@@ -3,7 +3,7 @@
 
 package require csv
 
-set corners {tt ss_hot ss_cold ff_cold}
+set corners {tt ss_hot ss_cold ff_cold ff_hot_vpa_high}
 set values {}
 set units {}
 set netlists {}
