@@ -30,14 +30,15 @@ xinn enb eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xrlp vdd dp vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}
 xrln vdd dn vss sky130_fd_pr__res_high_po w=2 l=2.46 m={loads} mult={loads}
 
-* coupling to the stage gates: 7 pF puts 85% of the driver swing on the 1.26 pF stage
-* gate, and settles with the 2 kohm feed in 18 ns
-xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=59 l=59 m=1
-xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=59 l=59 m=1
+* coupling to the stage gates: 10 pF puts 89% of the driver swing on the 1.26 pF stage
+* gate, which raises the gate's ceiling at vdd 1.62 V, where the drivers clip at psat
+xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 m=1
+xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 m=1
 
-* gate bias feeds: 2 kohm
-xrfp vgate outp vss sky130_fd_pr__res_high_po w=1 l=4.99
-xrfn vgate outn vss sky130_fd_pr__res_high_po w=1 l=4.99
+* gate bias feeds: 1.4 kohm keeps the coupling's 14 ns time constant. They also pass more
+* of the aux gate's shift under drive into vga, whose recovery sets the settling at ss_cold.
+xrfp vgate outp vss sky130_fd_pr__res_high_po w=1.43 l=4.99
+xrfn vgate outn vss sky130_fd_pr__res_high_po w=1.43 l=4.99
 
 * estimated wire loads
 cwdp dp vss 30f
