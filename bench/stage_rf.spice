@@ -11,8 +11,8 @@ ven en_s 0 {vdd}
 ren en_s en 100
 xbias en vdd 0 vgm vga vcas vbd bias
 
-* gate drive: the driver's 120 ohm loads, 7 pF coupling and 2 kohm feeds from vgm;
-* drive is the differential source amplitude
+* gate drive: 120 ohm, 7 pF coupling and 2 kohm feeds from vgm, the drivers' output network
+* when the lumped and full extractions were compared; drive is the differential source amplitude
 vsp sp 0 dc 0 sin(0 {drive / 2} 900meg)
 vsn sn 0 dc 0 sin(0 {-drive / 2} 900meg)
 rsp sp cp 120

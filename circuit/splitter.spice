@@ -11,9 +11,9 @@ xrbn an vbd vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 
 * lead (cr) outputs to the main driver, and lag (rc) outputs to the auxiliary, which so
 * lags by 90 degrees. The auxiliary's drive over the main's is 1/(2 pi f r c), so it rises
-* at low resistors and capacitors. 152 ohm and 1.40 pF put the pole near 740 MHz and give
-* the auxiliary 0.83 of the main's drive at 900 MHz, because with equal drive it conducted
-* at back-off at ff, 105 C and vdd 1.62 V.
+* at low resistors and capacitors. 152 ohm and 1.40 pF put the pole near 750 MHz and give
+* the auxiliary 0.83 of the main's drive at 900 MHz. With equal drive the auxiliary
+* conducts at back-off on fast devices at 105 C and vdd 1.62 V, most at vpa 2.5 V.
 xcdp ap ip sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 xcdn an in sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 xrdp ip vbd vss sky130_fd_pr__res_high_po w=8 l=2.45

@@ -75,7 +75,7 @@ Findings
        while vcas decays.
      - serious
      - drv_en steers the pair current into a dummy on the same loads; gate
-       bias sources under 2 kohm and feeds of 2 kohm; strong pull-downs at
+       bias sources under 2 kohm and feeds of 1.4 kohm; strong pull-downs at
        en low, vcas first.
      - ``wake`` at every corner prints ``error_gmp_pct`` to
        ``error_gan_pct``, ``bias_error_pct`` and ``ipa_peak_en_low_ma``.
@@ -714,3 +714,11 @@ given.
      - Ends interpolated, levels 1 dB apart over the window, wider output
        steps refused.
      - ``ampm`` at every corner; tests ampm-1 to ampm-6.
+   * - V4
+     - No run put vpa 2.5 V on fast devices at vdd 1.62 V and 105 C with low
+       passives, where the aux conducts at back-off and de_backoff read
+       19.42% against 20%.
+     - serious
+     - The crossing is a corner of the macro's configuration; the aux gets
+       0.83 of the main's drive and 10 pF coupling.
+     - Every row at ff_hot_vpa_high.

@@ -20,15 +20,16 @@ Chosen sizes
      - 900 um (nfet_01v8, l 0.15) under 1800 um (nfet_g5v0d10v5, l 0.5),
        gate wiring 4.37 ohm a half as drawn
    * - Splitter
-     - one RC-CR section (127 ohm, 1.40 pF), the main on the lead (CR)
-       outputs and the auxiliary on the lag (RC) outputs
+     - one RC-CR section (152 ohm, 1.40 pF, pole near 750 MHz), the main
+       on the lead (CR) outputs and the auxiliary on the lag (RC) outputs,
+       which give it 0.83 of the main's drive at 900 MHz
    * - Driver current, a side
      - 4.5 mA at tt and 4.3 mA at ss_hot, four sides, from a bias diode on
        a replica of the tail switch
    * - Driver loads
      - 5 units (120 ohm) on both drivers
    * - Coupling to the stage gates
-     - 7 pF, with 2 kohm gate feeds
+     - 10 pF, with 1.4 kohm gate feeds
    * - Main gate bias
      - replica of 18 of the stage's 180 fingers at 14 units, stage current
        10 times the replica's (3.6 mA at tt)

@@ -616,3 +616,46 @@ drivers' tail switches and their replica in the bias see the same divided
 gate, so the replica still tracks them. The same bench on commit 27bb162
 reads 1.9526 V on xdrva.xinn as the worst nfet_01v8 at ff_cold and
 1.7868 V at tt, and quiescent at tt is unchanged at 23.76 mA.
+
+Back-off efficiency at vpa 2.5 V on fast devices at 105 C and vdd 1.62 V
+------------------------------------------------------------------------
+
+At the crossing ff_hot_vpa_high (ff, low resistors and capacitors, vdd
+1.62 V, vpa 2.5 V, 105 C) de_backoff read 19.42% against 20%, with psat at
+17.32 dBm and the aux costing 7.44 points at back-off (``signoff sim
+signoff/angdor.toml sweep --corner ff_hot_vpa_high`` on commit 2c05508).
+At vdd 1.62 V the drivers clip, so psat at vpa 2.5 V is set by the drive and
+the back-off drain swing lies well below vpa. With equal drive from the
+splitter, low resistors and capacitors gave the aux 1.28 times the main's
+gate swing at back-off, where it already carried 0.38 of the main's in-phase
+current and pulled the main's load from 303 to 246 ohm.
+
+Five changes were run at the five corners, each a sweep on a copy of commit
+27bb162 (19.37% there). The first two changed the aux's depth at the fast,
+hot corners and were left out:
+
+- A sink on vga that conducts only on fast devices at 105 C, 40 mV deeper
+  there: 19.07%, because psat at vpa 2.5 V fell 0.66 dB with the aux's
+  current at psat, and aux_share_sat at this corner fell from 0.94 to 0.79.
+- A source into vga, 35 mV shallower there: 19.44%, with the aux's cost
+  rising to 8.75 points and the expansion to 4.51 dB, and load_ratio at tt
+  falling to 1.4999.
+
+Depth moves the efficiency at a fixed power and psat in opposite
+directions, so the drive was changed instead:
+
+- Splitter resistors of 140 ohm (the aux at 0.9 of the main's drive):
+  19.79%.
+- 152 ohm (0.83): 20.03%, with psat at vpa 2.5 V down 0.2 dB.
+- 152 ohm with 10 pF coupling capacitors and 1.4 kohm gate feeds in place of
+  7 pF and 2 kohm: 20.55%. The larger coupling puts 89% of the driver swing
+  on the stage gate instead of 85%, which raises the gates' ceiling where
+  the drivers clip and restores psat at vpa 2.5 V to 17.30 dBm.
+
+The last was kept. At the locked corners it raised de_backoff, gain_backoff
+and load_ratio, and met aux_cost at ff_cold (1.40 points), while
+aux_share_sat at ss_hot fell from 0.895 to 0.848, psat there from 14.22 to
+14.00 dBm, and the settling rows at ss_cold rose to 0.041 to 0.046 dB
+against 0.05 dB, because the lower feed resistance passes more of the aux
+gate's shift under drive into vga. The stretch row ampm rose from 26.1 to
+29.4 degrees at ff_cold.

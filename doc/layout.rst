@@ -398,8 +398,9 @@ Lumped netlist at 900 MHz
 full RC extraction (``layout/stage_rf.toml``, ``parasitics = "rc"``) and
 once on the lumped netlist (``layout/stage_rf_lumped.toml``). Both
 configurations are run by hand and are not part of CI. The gates are driven
-in antiphase from a sine source behind the driver's output network (120 ohm,
-7 pF coupling and 2 kohm feeds from vgm), and the bias block supplies vgm
+in antiphase from a sine source behind the drivers' output network of the
+time (120 ohm, 7 pF coupling and 2 kohm feeds from vgm, where the drivers
+now have 10 pF and 1.4 kohm), and the bias block supplies vgm
 and vcas. Each drain is fed from vpa through a lossless 7.34 nH coil, and
 150 ohm and a copy of the combiner's absorbed capacitor lie across the
 drains. The coils resonate 2.13 pF differential, the stage's 0.52 pF and
