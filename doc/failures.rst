@@ -631,7 +631,7 @@ gate swing at back-off, where it already carried 0.38 of the main's in-phase
 current and pulled the main's load from 303 to 246 ohm.
 
 Five changes were run at the five corners, each a sweep on a copy of commit
-27bb162 (19.37% there). The first two changed the aux's depth at the fast,
+27bb162 (19.37% there), and a sixth at four of them. The first two changed the aux's depth at the fast,
 hot corners and were left out:
 
 - A sink on vga that conducts only on fast devices at 105 C, 40 mV deeper
@@ -658,4 +658,11 @@ aux_share_sat at ss_hot fell from 0.895 to 0.848, psat there from 14.22 to
 14.00 dBm, and the settling rows at ss_cold rose to 0.041 to 0.046 dB
 against 0.05 dB, because the lower feed resistance passes more of the aux
 gate's shift under drive into vga. The stretch row ampm rose from 26.1 to
-29.4 degrees at ff_cold.
+29.4 degrees at ff_cold. At the hand-run crossings aux_share_sat fell from
+0.854 to 0.774 at ff_hot_rc_high and from 1.002 to 0.969 at tt_rc_high
+(``crossed/crossed.toml`` sweeps on commits 27bb162 and 8ad7121).
+
+A sixth run put the splitter at 146 ohm with the same coupling, to spend
+less of the aux's share. It read 20.42% at ff_hot_vpa_high, aux_share_sat
+0.862 at ss_hot and 0.801 at ff_hot_rc_high, but left aux_cost at ff_cold
+at 1.76 points against 1.5, where 152 ohm meets it, so 152 ohm was kept.
