@@ -631,8 +631,8 @@ gate swing at back-off, where it already carried 0.38 of the main's in-phase
 current and pulled the main's load from 303 to 246 ohm.
 
 Five changes were run at the five corners, each a sweep on a copy of commit
-27bb162 (19.37% there), and a sixth on a copy of commit 8ad7121. The first two changed the aux's depth at the fast,
-hot corners and were left out:
+27bb162 (19.37% there), and a sixth on a copy of commit 8ad7121. The first
+two changed the aux's depth at the fast, hot corners and were left out:
 
 - A sink on vga that conducts only on fast devices at 105 C, 40 mV deeper
   there: 19.07%, because psat at vpa 2.5 V fell 0.66 dB with the aux's
