@@ -1,11 +1,12 @@
 * constant-gm bias generator with start-up and power-down
 .subckt bias en vdd vss vgm vga vcas vbd aux_drop_l=2.85 aux_rest_l=31.8
 
-* enable divider: 2.0 kohm over 100 kohm puts the enable gates 39 mV below vdd at 1.98 V.
+* enable divider: 1.0 kohm over 50 kohm puts the enable gates 39 mV below vdd at 1.98 V.
 * A thin gate on the pin itself holds exactly vdd to vss, so any carrier ripple on the line
-* or on enb at psat takes it past 1.98 V.
-xens en eni vss sky130_fd_pr__res_high_po w=1 l=4.99
-xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+* or on enb at psat takes it past 1.98 V. It is four times faster than the drivers' so that
+* vcas falls before their tail switches open.
+xens en eni vss sky130_fd_pr__res_high_po w=2 l=4.99
+xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=106
 
 * enable inverter: sized for the switch gates below
 xinp enb eni vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17

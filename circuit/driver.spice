@@ -11,10 +11,13 @@ xmn dp inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=21
 xdp dn vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 xdn dp vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd=213 ps=213
 
-* enable divider: the same as the bias's, so the tail switch and its replica there share
-* one gate voltage, 39 mV below vdd, which leaves room for the tail ripple on xsw's gate
-xens en eni vss sky130_fd_pr__res_high_po w=1 l=4.99
-xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+* enable divider: the bias's ratio, so the tail switch and its replica there share one gate
+* voltage, 39 mV below vdd, which leaves room for the tail ripple on xsw's gate. 4 kohm with
+* the switch gates opens the tails about 1 ns after en falls. Opened before vcas has fallen,
+* they let the driver drains rise 0.5 V and kick the stage gates on, and vpa surged to
+* 36 mA at ss_cold.
+xens en eni vss sky130_fd_pr__res_high_po w=0.5 l=4.99
+xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=424
 
 * steering switches: about 8 ohm on at tt, 0.12 V at 15 mA under full drive
 xsw tail eni vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=16.5 as=16.5 pd=107 ps=107
