@@ -13,9 +13,8 @@ xdn dp vbias dtail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=33 as=33 pd
 
 * enable divider: the bias's ratio, so the tail switch and its replica there share one gate
 * voltage, 39 mV below vdd, which leaves room for the tail ripple on xsw's gate. 4 kohm with
-* the switch gates opens the tails about 1 ns after en falls. Opened before vcas has fallen,
-* they let the driver drains rise 0.5 V and kick the stage gates on, and vpa surged to
-* 36 mA at ss_cold.
+* the switch gates opens the tails about 1 ns after en falls. Opened before vcas falls, they
+* let the driver drains rise 0.5 V and kick the stage gates on while the cascodes conduct.
 xens en eni vss sky130_fd_pr__res_high_po w=0.5 l=4.99
 xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=424
 
