@@ -58,10 +58,10 @@ The macro is the subcircuit ``angdor`` in ``circuit/angdor.spice``.
      -
    * - bias_en
      - input, vdd logic
-     - enables the bias generator, and low pulls every bias output to vss, vcas first. Loads the driving cell with 102 kohm to vss.
+     - enables the bias generator, and low pulls every bias output to vss, vcas first. Loads the driving cell with 51 kohm to vss.
    * - drv_en
      - input, vdd logic
-     - steers the driver current from the dummy pairs to the input pairs. Loads the driving cell with 51 kohm to vss.
+     - steers the driver current from the dummy pairs to the input pairs. Loads the driving cell with 102 kohm to vss.
 
 The wake-up sequencer is the module ``sequencer`` in ``rtl/sequencer.sv``.
 Its outputs reach the macro through sky130_fd_sc_hd buffers.
@@ -205,7 +205,7 @@ The Source column says which netlist a figure comes from:
 - *RTL* and *routed layout*: the sequencer in Icarus and after the OpenROAD
   flow.
 
-The present tables come from the ``.ci/run`` of commit 982e5dd, which ran
+The present tables come from the ``.ci/run`` of commit e6ff8fa, which ran
 ``signoff run signoff/angdor.toml`` whole, with ten mismatch samples at tt
 and five at ss_hot.
 
@@ -223,13 +223,13 @@ the reference's own 1 dB compression, which gives the aux-off reference.
 
    Output power, power gain and drain efficiency against available input
    power at tt (vpa 1.8 V), with the aux-off reference. Run: the sweep at
-   tt in the ``.ci/run`` of commit 982e5dd.
+   tt in the ``.ci/run`` of commit e6ff8fa.
 
 .. figure:: sweep_ss_hot.png
 
    The same at ss_hot (vpa 1.6 V, vdd 1.62 V, 105 C), the corner with the
-   least back-off efficiency and gain. Run: the sweep at ss_hot in the
-   ``.ci/run`` of commit 982e5dd.
+   least back-off efficiency and gain of the locked corners. Run: the sweep
+   at ss_hot in the ``.ci/run`` of commit e6ff8fa.
 
 Drain efficiency rises all the way to saturation, because the combiner
 itself passes about 45% of the stages' power at back-off and about 61% at
@@ -238,8 +238,8 @@ supply power, and passive efficiency split that tilt apart. The main
 stage's load is V\ :sup:`2`/(2P) of its fundamental power, the resistance
 its channel current sees. With the auxiliary stage off it stays flat (269 ohm
 at tt, 243 ohm at ss_hot). With the auxiliary stage on, it falls from 265 to
-237 ohm at the back-off point and to 158 ohm at saturation at tt, and from
-239 to 227 and 160 ohm at ss_hot, where the ratio falls short of the
+245 ohm at the back-off point and to 160 ohm at saturation at tt, and from
+239 to 232 and 164 ohm at ss_hot, where the ratio falls short of the
 row ``load_ratio``.
 
 .. figure:: sweep_efficiency.png
@@ -260,7 +260,7 @@ Wake-up and power-down
 The sequencer synchronises en to clk and counts clk from there. At tt with
 the kit's buffers at transistor level, the wake bench gives the times below,
 counted from en rising at 101 ns (wake bench at tt in the ``.ci/run`` of
-commit 982e5dd).
+commit e6ff8fa).
 
 .. list-table::
    :header-rows: 1
@@ -287,9 +287,12 @@ rises. When en falls, the sequencer clears bias_en, drv_en and ready at
 once, without a clock edge. The bias generator's switch on vcas is 25 times
 the gate switches, so vcas falls to 10% within 1.5 ns of en, while the main
 gates take 58 ns behind their feeds (a hand run of the wake deck with added
-measures, tt, commit 58172f7). The vpa current peaks at 14.0 mA as en falls,
-against 3.9 mA settled (wake bench at tt in the ``.ci/run`` of commit
-982e5dd).
+measures, tt, commit 58172f7). The vpa current peaks at 12.4 mA as en falls,
+against 3.9 mA settled, and at 15.1 to 17.9 mA at the other corners (wake
+bench in the ``.ci/run`` of commit e6ff8fa). The drivers' enable divider is
+four times slower than the bias's, so their tail switches open after vcas
+has fallen and the step of their drains reaches the stage gates with the
+cascodes off.
 
 Remove the RF drive before en falls. In power-down the drivers' input
 devices are unbiased while their drains rest at vdd, and a drive near
@@ -302,7 +305,7 @@ this is a condition of use.
    en, bias_en, drv_en and ready (top) and the gate biases vgm and vga
    (bottom) from power-down to ready and back, at tt. en rises at 100 ns and
    falls at 3 us. Run: the wake bench at tt in the ``.ci/run`` of commit
-   982e5dd.
+   e6ff8fa.
 
 In this run vgm settles at 0.650 V and vga at 0.513 V. On the bias of
 commit 58172f7, vga overshot to about 1.27 V some 110 ns after bias_en while
@@ -320,11 +323,11 @@ The output stage is drawn once, in Magic, and placed twice (main and
 auxiliary). Its GDS bounding box is 106.98 um by 61.0 um (6525.8 um²), read
 with KLayout from ``build/layout/stage.gds`` as built by ``make all`` on
 commit 3045edb, and signoff printed the same 6525.8 um² in the ``.ci/run``
-of commit 982e5dd. The coils of the combiner stay lumped models outside the
+of commit e6ff8fa. The coils of the combiner stay lumped models outside the
 drawn core, and the splitter, drivers, bias, decoupling capacitors and the
 combiner's capacitors are not drawn yet, so the macro has no area figure.
 The stage has a sign-off of its own (``signoff/stage.toml``, with DRC, LVS
-and its knee), which passed in the ``.ci/run`` of commit 982e5dd. Its drawing and
+and its knee), which passed in the ``.ci/run`` of commit e6ff8fa. Its drawing and
 extraction are described in ``doc/layout.rst``.
 
 .. figure:: stage_layout.png
@@ -345,24 +348,27 @@ saturation with the macro's at the same corner, and drives it with a seeded
 10 MSym/s 64-QAM signal of 5.8 dB PAPR at an average output 5.8 dB below its
 psat.
 
-.. list-table:: Model rows, ``.ci/run`` of commit 982e5dd
+.. list-table:: Model rows, ``.ci/run`` of commit e6ff8fa
    :header-rows: 1
 
    * - Corner
      - model_agreement (at most 0.5 dB; the project's model_margin, 0.3 dB)
      - qam_de (stretch, at least 18%)
    * - tt
-     - 0.14 dB
+     - 0.04 dB
      - 33.8%
    * - ss_hot
-     - 0.17 dB
-     - 28.4%
+     - 0.18 dB
+     - 28.3%
    * - ss_cold
-     - 0.09 dB
-     - 34.0%
+     - 0.03 dB
+     - 33.6%
    * - ff_cold
-     - 0.004 dB
-     - 34.1%
+     - 0.13 dB
+     - 34.9%
+   * - ff_hot_vpa_high
+     - 0.13 dB
+     - 26.4%
 
 A longer QAM run of the model at tt (20000 symbols, ``make model-acpr`` on
 the model of a hand run of the bench at tt, files of commit 4afb040) gives
@@ -373,28 +379,37 @@ Open items
 
 The rows below stand on the pending list with their best figures and the
 attempts made. They are printed as unmet. The figures in this section are
-from the ``.ci/run`` of commit 982e5dd, except those of the crossed corners,
+from the ``.ci/run`` of commit e6ff8fa, except those of the crossed corners,
 which are hand runs named in ``doc/crossed_corners.rst``.
 
 - ``load_ratio``: the main stage's load at back-off over the one at
-  saturation is 1.42 at ss_hot, and 1.497 and 1.499 at tt and ff_cold,
-  against at least 1.5, because the auxiliary stage conducts at back-off and
-  carries only 0.90 of the main's current at saturation at ss_hot.
-- ``aux_share_sat``: the auxiliary's in-phase current at saturation is 0.90
-  of the main's at ss_hot and 0.99 at ss_cold, against 1.0 to 1.3.
-- ``gain_expansion``: the gain rises by 3.4 to 6.6 dB above its flat value
+  saturation is 1.42 at ss_hot and 1.24 at ff_hot_vpa_high against at least
+  1.5, because the auxiliary stage conducts at back-off and, at ss_hot,
+  carries only 0.85 of the main's current at saturation.
+- ``aux_share_sat``: the auxiliary's in-phase current at saturation is 0.85
+  of the main's at ss_hot, 0.95 at ss_cold and 0.93 at ff_hot_vpa_high,
+  against 1.0 to 1.3.
+- ``gain_expansion``: the gain rises by 3.4 to 5.9 dB above its flat value
   before it compresses, against at most 3 dB, mostly in the class-AB main.
-- ``aux_cost``: the auxiliary stage costs 2.32 points of back-off efficiency
-  at ss_hot and 2.71 at ff_cold against 1.5.
+- ``aux_cost``: the auxiliary stage costs 1.78 points of back-off efficiency
+  at ss_hot and 6.29 at ff_hot_vpa_high against 1.5.
 - ``driver_linear``: the class-A driver pairs are driven past cut-off at the
   psat drive.
+- ``de_backoff_margin``: 20.55% at ff_hot_vpa_high against the project's
+  22%. The specification's 20% is met there, and the row
+  ``de_backoff_margin_locked`` holds the 22% at the four locked corners.
 
-The stretch row ``ampm`` is missed at ff_cold (11.2 degrees at vpa 2.5 V)
-and gates nothing. At the crossed corners every row of the specification
-that the benches print is met except the quiescent current at tt with low
-passives (27.98 mA), which the specification sets at the typical corner
-alone. The project's margin, load, share, expansion and cost rows miss at
-some crossings, and these stand on the pending list too.
+The stretch row ``ampm`` is missed at tt (13.3 degrees), ff_cold (29.4
+degrees at vpa 2.5 V) and ff_hot_vpa_high (22.3 degrees), and gates
+nothing. Its span takes the phase at psat - 10 dB and at psat, interpolated
+between levels 1 dB apart over the window. Sweeps with every input level
+moved 0.5 dB read 13.67 against 13.50 degrees at tt and 26.21 against
+26.13 degrees at ff_cold (hand runs of commit 27bb162). At the crossed
+corners every row of the specification that the benches print is met except
+the quiescent current at tt with low passives (27.98 mA), which the
+specification sets at the typical corner alone. The project's margin, load,
+share, expansion and cost rows miss at some crossings, and these stand on
+the pending list too.
 
 The sequencer's rows (self-checking bench, reset test, and routed flow with
 1.40 ns of slack at the slow corner and 0.27 ns at the fast one, no

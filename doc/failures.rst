@@ -196,7 +196,7 @@ combiner's port, which understates it by the current of the stage's own
 capacitance, and every attempt recorded before (1.13 to 1.24 at ss_hot)
 measured that quantity. Read as V\ :sup:`2`/(2P) of the main's fundamental
 power, the tree of commit e4f4f9c gave 1.38 at ss_hot and 1.46 at the other
-corners. The built circuit reads 1.42 at ss_hot, 1.497 at tt, 1.499 at ff_cold and 1.54 at ss_cold (``.ci/run`` of commit 982e5dd). The network alone caps the
+corners. The built circuit reads 1.42 at ss_hot and 1.24 at ff_hot_vpa_high, and 1.53 to 1.58 at tt, ss_cold and ff_cold (``.ci/run`` of commit e6ff8fa). The network alone caps the
 ratio, because its peak load is reactive, and the aux carries 0.1 to 0.2 of
 the main's in-phase current at back-off, which lowers the back-off load.
 Attempts, each a sweep of the corner table of ``doc/drive_budget.rst``
@@ -216,7 +216,7 @@ Auxiliary share at psat (unmet)
 -------------------------------
 
 The project's row aux_share_sat holds the aux's in-phase current 2P/\|V\| at
-psat to 1.0 to 1.3 of the main's. The built circuit reads 0.90 at ss_hot, 0.99 at ss_cold, 1.08 at tt and 1.18 at ff_cold (``.ci/run`` of commit 982e5dd). At
+psat to 1.0 to 1.3 of the main's. The built circuit reads 0.85 at ss_hot, 0.95 at ss_cold, 0.93 at ff_hot_vpa_high, 1.06 at tt and 1.17 at ff_cold (``.ci/run`` of commit e6ff8fa). At
 ss_hot both gates clip near 1.1 V differential at the drivers' swing
 ceiling, and the aux at 105 C carries the least current for that swing.
 Attempts at ss_hot (``doc/drive_budget.rst``): more aux driver current and
@@ -267,7 +267,7 @@ under 5 dB. This step added, each from the corner table of
 
 The aux-off reference now reaches down to the flat-gain levels, and its
 own expansion (gain_expansion_ref_db) reads 3.08, 3.09, 4.78 and 4.92 dB at tt, ss_hot, ss_cold and ff_cold, so most of the
-expansion is the class-AB main's. The built circuit reads 3.93, 3.43, 4.82 and 6.55 dB at the same corners (``.ci/run`` of commit 982e5dd). The row
+expansion is the class-AB main's. The built circuit reads 3.59, 3.37, 4.98 and 5.87 dB at the same corners and 3.51 dB at ff_hot_vpa_high (``.ci/run`` of commit e6ff8fa). The row
 stays on ``signoff/pending``.
 
 Auxiliary cost (unmet)
@@ -278,7 +278,7 @@ The project's row aux_cost holds the amplifier's back-off efficiency within
 reference reaches the back-off power only past its own 1 dB compression
 (tt and ff_cold), the two are compared at that 1 dB point instead, since an
 overdriven reference made the row pass by construction (aux_cost_basis 1).
-The built circuit reads 2.32 points at ss_hot and 0.17 at ss_cold at back-off, and 1.35 at tt and 2.71 at ff_cold at the reference's 1 dB point (``.ci/run`` of commit 982e5dd). Earlier attempts (commits 2ae5f8d to
+The built circuit reads 1.78 points at ss_hot, 0.42 at ss_cold and 6.29 at ff_hot_vpa_high at back-off, and 0.38 at tt and 1.40 at ff_cold at the reference's 1 dB point (``.ci/run`` of commit e6ff8fa). Earlier attempts (commits 2ae5f8d to
 b3d63b5) took ss_hot from 3.56 to 1.51 points with the aux on the lag
 outputs and the drivers on a replica of their tail switch, and a deeper aux
 (2.2 points) or a splitter of 154 ohm and 0.71 pF (1.73 points) cost psat.
@@ -522,9 +522,10 @@ harmonics, which needs the combiner's common-mode impedance at 2 and 4 times
 is needed. The ``.ci/run`` of commit 4c9f805 read 0.65 dB at ff_cold and
 that of e4f4f9c 0.486 dB. Attempts 14 to 17, with the drain's 2nd to 4th
 harmonics and the stages' admittance under drive, are in ``doc/model.rst``.
-The ``.ci/run`` of commit 982e5dd reads 0.14, 0.17, 0.09 and 0.004 dB at tt,
-ss_hot, ss_cold and ff_cold, which also meets the project's 0.3 dB row
-model_margin.
+The ``.ci/run`` of commit 982e5dd read 0.14, 0.17, 0.09 and 0.004 dB at tt,
+ss_hot, ss_cold and ff_cold, and that of commit e6ff8fa reads 0.04, 0.18,
+0.03, 0.13 and 0.13 dB there and at ff_hot_vpa_high, which also meets the
+project's 0.3 dB row model_margin.
 
 
 Crossed corners with low resistors and capacitors
@@ -610,12 +611,26 @@ through 100 ohm, and xoffc couples the ripple of vcas onto enb, which dipped
 6.4 mV below vss. Any ripple then adds to the full vdd, so decoupling could
 lower the excess but never remove it.
 
-Each block's enable input now passes through a divider of 2.0 kohm over
-100 kohm, which puts the enable gates 2% below vdd (39 mV at 1.98 V). The
-drivers' tail switches and their replica in the bias see the same divided
-gate, so the replica still tracks them. The same bench on commit 27bb162
-reads 1.9526 V on xdrva.xinn as the worst nfet_01v8 at ff_cold and
-1.7868 V at tt, and quiescent at tt is unchanged at 23.76 mA.
+Each block's enable input now passes through a divider that puts the
+enable gates 2% below vdd (39 mV at 1.98 V). The drivers' tail switches and
+their replica in the bias see the same divided gate, so the replica still
+tracks them. With 2.0 kohm over 100 kohm in every block (commit 27bb162) the
+same bench read 1.9526 V on xdrva.xinn as the worst nfet_01v8 at ff_cold and
+1.7868 V at tt, and quiescent at tt was unchanged at 23.76 mA.
+
+Those dividers delayed the bias's enb by about 110 ps when en fell, and
+the drivers' tail switches opened while vcas was still up. Both driver pairs
+lose their current as en falls, so their drains rose 0.5 V and kicked the
+stage gates on through the coupling capacitors while the cascodes still
+conducted. The wake bench's vpa surge at en low read 23.1, 32.3, 36.4 and
+18.8 mA at tt, ss_hot, ss_cold and ff_cold (``.ci/run`` of commit
+e7f4390), against 14.0, 17.8, 16.1 and 17.6 mA before the dividers
+(``wake`` on commit 2c05508). The bias's divider is now 1.0 kohm over
+50 kohm and the drivers' 4 kohm over 200 kohm, so vcas falls first, and the
+surge reads 12.4, 17.4, 15.1 and 17.3 mA at the same corners and 17.9 mA at
+ff_hot_vpa_high (``.ci/run`` of commit e6ff8fa). A faster drivers' divider
+(0.5 kohm over 25 kohm) had taken it to 55.6 mA at tt (``wake`` on a copy of
+commit e7f4390). The worst nfet_01v8 at ff_cold now reads 1.945 V.
 
 Back-off efficiency at vpa 2.5 V on fast devices at 105 C and vdd 1.62 V
 ------------------------------------------------------------------------

@@ -4,17 +4,20 @@ Run times
 CI runs ``.ci/run`` whole, and must finish within 30 minutes on the design
 machine's 8 cores and within 120 minutes on a machine of 2 cores, so the
 whole run is held to at most 120 CPU-min. Each bench has a CPU budget
-below, and the budgets sum to 93 CPU-min, which leaves room for the drawn
-drive chain and the polar code sweep of the later steps.
+below, and the budgets sum to 115 CPU-min. The fifth corner, ff_hot_vpa_high,
+and the sweep's 1 dB steps over the AM-PM window took most of the room that
+was kept for the drawn drive chain and the polar code sweep of the later
+steps, so those will need cuts of their own.
 
 Budget and measured time
 ------------------------
 
 The measured CPU of a bench is the sum over its runs of the time each run
-folder was written over (first file to last), read from the ``.ci/run`` of
-commit 982e5dd in a fresh clone with an empty HOME and nothing else
-running. Each run is one ngspice thread, so the span is close to its CPU
-time; it leaves out the kit's model loading before the first file.
+folder was written over (first file to last, links not followed), read from
+the ``.ci/run`` of commit e6ff8fa in a fresh clone with an empty HOME and
+nothing else running. Each run is one ngspice thread, so the span is close
+to its CPU time; it leaves out the kit's model loading before the first
+file.
 
 .. list-table::
    :header-rows: 1
@@ -23,56 +26,58 @@ time; it leaves out the kit's model loading before the first file.
      - Runs
      - Budget (CPU-min)
      - Measured (CPU-min)
-   * - sweep, nominal (four corners, and vpa 1.6 V at each for psat)
-     - 8
-     - 26
-     - 20.1
+   * - sweep, nominal (five corners, and vpa 1.6 V at each for psat)
+     - 10
+     - 36
+     - 30.4
    * - sweep, mismatch samples (ten at tt, five at ss_hot)
      - 15
      - 14
-     - 10.6
+     - 10.7
    * - model (block runs, fit, model, macro at back-off)
-     - 4
-     - 18
-     - 12.9
+     - 5
+     - 22
+     - 19.3
    * - stress (vpa 2.5 V)
+     - 5
+     - 6
+     - 4.4
+   * - powerdown (105 C, with the sequencer's cells)
+     - 5
+     - 6
+     - 4.7
+   * - stability
+     - 5
      - 4
+     - 2.8
+   * - system
+     - 5
      - 4
      - 2.5
-   * - powerdown (105 C, with the sequencer's cells)
-     - 4
-     - 3
-     - 2.2
-   * - stability
-     - 4
-     - 3
-     - 1.6
-   * - system
-     - 4
-     - 3
-     - 1.6
    * - startup, wake, bias_check, quiescent, combiner_ac, stage_cout
-     - 21
-     - 2
-     - 1.2
+     - 26
+     - 3
+     - 1.9
    * - seq_test, seq_reset, flow
      - 3
      - 4
-     - 2.4
+     - 2.6
    * - planted faults, stage sign-off, build, tests and install
      -
      - 16
-     - 5.8
+     - 6.4
    * - Whole ``.ci/run``
      -
-     - 93
-     - 60.8
+     - 115
+     - 85.5
 
-The last two lines are from ``/usr/bin/time`` on ``bash .ci/run``: 11 min
-33 s of wall time and 60.8 CPU-min (3598 s user, 47 s system). The
-``.ci/run`` of commit bda0930, with the same circuits, took 11 min 24 s and
-63.2 CPU-min, and that of commit 4cee1fb 13 min 45 s and 72.3 CPU-min. The sweep is
-listed first in ``signoff/angdor.toml``, so that its runs start at once.
+The last two lines are from ``/usr/bin/time`` on ``bash .ci/run``: 14 min
+49 s of wall time and 85.5 CPU-min (5064 s user, 65 s system). The
+``.ci/run`` of commit e7f4390, with the enable dividers at 2.0 kohm over
+100 kohm, took 15 min 56 s and 90.2 CPU-min, and that of commit 982e5dd,
+before the fifth corner and the finer sweep, 11 min 33 s and 60.8 CPU-min.
+The sweep is listed first in ``signoff/angdor.toml``, so that its runs
+start at once.
 
 Cuts
 ----
@@ -101,7 +106,9 @@ figure by more than its settling check:
   supply.
 
 The psat rows ask for vpa 1.6 V, which ss_hot and ss_cold already have, so
-signoff runs the sweep twice at those corners (about 5 CPU-min).
+signoff runs the sweep twice at those corners (about 5 CPU-min). The dut's
+1 dB steps from -12 to 2 dBm add ten levels of 150 ns to each nominal sweep,
+about a quarter of its time.
 
 Other runs
 ----------
@@ -113,8 +120,8 @@ Other runs
      - Wall
      - CPU
    * - Stage sign-off alone (``signoff run signoff/stage.toml``), the sum
-       of its checks' times in the ``.ci/run`` of commit 982e5dd
-     - 1 min 37 s
+       of its checks' times in the ``.ci/run`` of commit e6ff8fa
+     - 1 min 48 s
      -
    * - The stage at 900 MHz on the full RC extraction, ss_hot, one drive
        level (``layout/stage_rf.toml``, commit 9a95f6d)
@@ -133,9 +140,9 @@ Other runs
      - 3 min 21 s
      - 3.3 min
    * - The crossed corners' block benches and sweeps, seven crossings
-       (``doc/crossed_corners.rst``, commit 948805b)
-     - 30 min 44 s at two runs at a time
-     - 57.8 min
+       (``doc/crossed_corners.rst``, commit 8ad7121)
+     - about 15 min at five runs at a time
+     - 64.7 min
 
 Magic's own netlist of the stage's RC extraction, with every finger as a
 device and 42,422 wiring resistors, did not finish the macro's quiescent

@@ -32,8 +32,8 @@ The macro, `angdor` in `circuit/angdor.spice`:
 | vpa | supply | 1.6 to 2.5 V | PA supply at the combiner's centre taps; drain efficiency counts only this supply |
 | vdd | supply | 1.62 to 1.98 V | bias and driver supply |
 | vss | ground | | |
-| bias_en | input, vdd logic | | enables the bias generator; low pulls every bias output to vss, vcas first; 102 kohm to vss inside |
-| drv_en | input, vdd logic | | steers the driver current from the dummy pairs to the input pairs; 51 kohm to vss inside |
+| bias_en | input, vdd logic | | enables the bias generator; low pulls every bias output to vss, vcas first; 51 kohm to vss inside |
+| drv_en | input, vdd logic | | steers the driver current from the dummy pairs to the input pairs; 102 kohm to vss inside |
 
 The wake-up sequencer, `sequencer` in `rtl/sequencer.sv`:
 
@@ -55,50 +55,56 @@ table and plots from a sign-off run's folder (`build/signoff/angdor` unless
 `DATASHEET_RUN` names another).
 
 The figures below were printed by `signoff run signoff/angdor.toml` in the
-`.ci/run` of commit 982e5dd recorded in `doc/runtime.rst`, and the table was
+`.ci/run` of commit e6ff8fa recorded in `doc/runtime.rst`, and the table was
 written from that run's `spec/values.csv` by `make results`. The output stage
 in every row is the drawn one, simulated from the lumped netlist of its RC
 extraction (`doc/layout.rst`); signoff labels the rows "schematic" because
 the splitter, drivers, combiner and bias are not drawn. psat is taken at vpa
 1.6 V at every corner, stress at vpa 2.5 V and power-down at 105 C (so
 ss_hot and ss_cold are the same run there); the other rows are at each
-corner's own supplies. Limits are the specification's, and ampm is a stretch
-row that gates nothing. In the ten mismatch samples at tt the worst
-de_backoff is 27.73% and the worst gain_backoff 13.29 dB, and in the five at
-ss_hot 23.57% and 12.45 dB.
+corner's own supplies. ff_hot_vpa_high is the crossing of fast devices,
+low resistors and capacitors, vdd 1.62 V, vpa 2.5 V and 105 C. Limits are
+the specification's, and ampm is a stretch row that gates nothing; it is
+missed at tt, ff_cold and ff_hot_vpa_high. In the ten mismatch samples at tt
+the worst de_backoff is 28.33% and the worst gain_backoff 13.72 dB, and in
+the five at ss_hot 23.43% and 12.64 dB.
 
-| row | limit | unit | tt | ss_hot | ss_cold | ff_cold | netlist |
-|---|---|---|---|---|---|---|---|
-| function_tt | at least 12 | dBm | 16.69 |  |  |  | schematic |
-| function | at least 12 | dBm | 16.69 | 14.26 | 15.13 | 19.92 | schematic |
-| psat | at least 12 | dBm | 15.76 | 14.24 | 15.52 | 16.29 | schematic |
-| de_backoff | at least 20 | % | 27.81 | 23.78 | 28.94 | 28.66 | schematic |
-| gain_backoff | at least 10 | dB | 13.69 | 12.54 | 13.36 | 18.62 | schematic |
-| ampm | at most 10 (stretch) | deg | 6.713 | 2.096 | 1.914 | 11.19 | schematic |
-| stress_core | at most 1.98 | V | 1.719 | 1.618 | 1.724 | 1.922 | schematic |
-| stress_cascode | at most 5.5 | V | 5.112 | 4.795 | 4.96 | 5.243 | schematic |
-| quiescent | at most 25 | mA | 23.76 |  |  |  | schematic |
-| powerdown | at most 10 | uA | 0.713 | 0.5578 | 0.5578 | 0.9518 | schematic |
-| wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | schematic |
-| wake_bias | at most 2 | % | 0.01761 | 0.1367 | 0.03189 | 0.00364 | schematic |
-| startup | at least 0.9 |  | 1 | 1 | 1 | 1 | schematic |
-| stability | at least 1 |  | 1.026 | 1.026 | 1.026 | 1.026 | schematic |
+| row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot_vpa_high | netlist |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | at least 12 | dBm | 16.67 |  |  |  |  | schematic |
+| function | at least 12 | dBm | 16.67 | 14.26 | 15.01 | 19.92 | 17.42 | schematic |
+| psat | at least 12 | dBm | 15.63 | 14 | 15.36 | 16.22 | 14.33 | schematic |
+| de_backoff | at least 20 | % | 28.47 | 23.87 | 29.1 | 29.97 | 20.55 | schematic |
+| gain_backoff | at least 10 | dB | 14.1 | 13.23 | 13.81 | 19.23 | 12.3 | schematic |
+| ampm | at most 10 (stretch) | deg | 13.34 | 5.03 | 6.41 | 29.4 | 22.35 | schematic |
+| stress_core | at most 1.98 | V | 1.789 | 1.614 | 1.618 | 1.945 | 1.606 | schematic |
+| stress_cascode | at most 5.5 | V | 5.117 | 4.826 | 4.968 | 5.245 | 5.064 | schematic |
+| quiescent | at most 25 | mA | 23.78 |  |  |  |  | schematic |
+| powerdown | at most 10 | uA | 0.7133 | 0.5576 | 0.5576 | 0.9521 | 0.7877 | schematic |
+| wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | 811.8 | schematic |
+| wake_bias | at most 2 | % | 0.02258 | 0.1695 | 0.03473 | 0.003864 | 0.003717 | schematic |
+| startup | at least 0.9 |  | 1 | 1 | 1 | 1 | 1 | schematic |
+| stability | at least 1 |  | 1.026 | 1.026 | 1.026 | 1.026 | 1.026 | schematic |
 
-The same run held the model and the sequencer. model_agreement read 0.14,
-0.17, 0.09 and 0.004 dB at tt, ss_hot, ss_cold and ff_cold against 0.5 dB
-(and the project's 0.3 dB), and the stretch row qam_de read 28.4 to 34.1%
-for 64-QAM at 5.8 dB PAPR (`doc/model.rst`). The sequencer's self-checking
-bench and reset test found no failure and no unknown output, and the routed
-sequencer has no violation and 1.40 ns and 0.27 ns of slack at the slow and
-fast corners (`doc/sequencer.rst`). The drawn stage passes its own sign-off
-(`signoff/stage.toml`: DRC, LVS and a knee of 0.27 V at ss_hot against
-0.4 V). The project's rows for the Doherty's shape are unmet and stand on
-`signoff/pending` with their figures: the main's load ratio (1.42 at
-ss_hot), the aux's share of the current at psat (0.90 at ss_hot), the gain
-expansion (3.4 to 6.6 dB), the aux's cost at back-off (2.71 points at worst)
-and the drivers' linearity. `doc/crossed_corners.rst` holds the runs at the
-crossed corners, made by hand outside CI, and `doc/drive_budget.rst` the
-trade table that chose the present point.
+The same run held the model and the sequencer. model_agreement read 0.04,
+0.18, 0.03, 0.13 and 0.13 dB at tt, ss_hot, ss_cold, ff_cold and
+ff_hot_vpa_high against 0.5 dB (and the project's 0.3 dB), and the stretch
+row qam_de read 26.4 to 34.9% for 64-QAM at 5.8 dB PAPR (`doc/model.rst`). The
+sequencer's self-checking bench and reset test found no failure and no
+unknown output, and the routed sequencer has no violation and 1.40 ns and
+0.27 ns of slack at the slow and fast corners (`doc/sequencer.rst`). The
+drawn stage passes its own sign-off (`signoff/stage.toml`: DRC, LVS and a
+knee of 0.27 V at ss_hot against 0.4 V). The project's rows for the Doherty's
+shape are unmet and stand on `signoff/pending` with their figures: the
+main's load ratio (1.42 at ss_hot and 1.24 at ff_hot_vpa_high), the aux's
+share of the current at psat (0.85 at ss_hot), the gain expansion (3.4 to
+5.9 dB), the aux's cost at back-off (1.78 points at ss_hot and 6.29 at
+ff_hot_vpa_high) and the drivers' linearity, and so does the back-off
+efficiency's 2-point margin at ff_hot_vpa_high (20.55%).
+`doc/crossed_corners.rst` holds the runs at the crossed corners, made by
+hand outside CI, and `doc/drive_budget.rst` the trade table that chose the
+point before the splitter was moved to 152 ohm for ff_hot_vpa_high
+(`doc/failures.rst`).
 
 ## Use
 
