@@ -703,13 +703,15 @@ given.
      - None; a condition of use.
    * - V2
      - The stress bench read 12 of the macro's 41 nfets; at ff_cold six
-       thin gates on enable pins reached 1.984 to 1.987 V against 1.98 V.
+       thin gates on enable pins reached 1.984 to 1.987 V against 1.98 V
+       (``stress``, commit 2c05508).
      - serious
      - Every device read; enable gates behind a divider 2% below vdd.
      - ``stress`` at every corner (row stress_core).
    * - V3
-     - AM-PM took the sampled levels inside the window, not its ends, and
-       read 6.71 degrees at tt where the interpolated span is 13.48.
+     - AM-PM took the sampled levels inside the window, not its ends: 6.71
+       degrees at tt in the ``.ci/run`` of commit 982e5dd, where the same
+       levels read 11.54 with both ends interpolated (``sweep``, acb5f03).
      - moderate
      - Ends interpolated, levels 1 dB apart over the window, wider output
        steps refused.
@@ -717,7 +719,7 @@ given.
    * - V4
      - No run put vpa 2.5 V on fast devices at vdd 1.62 V and 105 C with low
        passives, where the aux conducts at back-off and de_backoff read
-       19.42% against 20%.
+       19.42% against 20% (``sweep``, commit 2c05508).
      - serious
      - The crossing is a corner of the macro's configuration; the aux gets
        0.83 of the main's drive and 10 pF coupling.
