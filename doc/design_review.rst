@@ -711,7 +711,7 @@ given.
    * - V3
      - AM-PM took the sampled levels inside the window, not its ends: 6.71
        degrees at tt in the ``.ci/run`` of commit 982e5dd, where the same
-       levels read 11.54 with both ends interpolated (``sweep``, acb5f03).
+       levels read 11.54 by the present rule (``sweep`` on commit acb5f03).
      - moderate
      - Ends interpolated, levels 1 dB apart over the window, wider output
        steps refused.
