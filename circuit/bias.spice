@@ -3,8 +3,8 @@
 
 * enable divider: 1.0 kohm over 50 kohm puts the enable gates 39 mV below vdd at 1.98 V.
 * A thin gate on the pin itself holds exactly vdd to vss, so any carrier ripple on the line
-* or on enb at psat takes it past 1.98 V. It is four times faster than the drivers' so that
-* vcas falls before their tail switches open.
+* or on enb at psat takes it past 1.98 V. A quarter of the drivers' divider resistance, so
+* that vcas falls before their tail switches open.
 xens en eni vss sky130_fd_pr__res_high_po w=2 l=4.99
 xenb eni vss vss sky130_fd_pr__res_high_po w=0.69 l=106
 

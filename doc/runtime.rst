@@ -144,6 +144,12 @@ Other runs
      - about 15 min at five runs at a time
      - 64.7 min
 
+The attempts on de_backoff at ff_hot_vpa_high (``doc/failures.rst``), which
+were sweeps, block benches, stress, system, model and mismatch runs on copies
+of commits 27bb162 and 8ad7121 at two to four runs at a time, took about
+430 CPU-min over 2 h 10 min of wall time, summed from their run folders as
+above. The enable dividers' wake runs (``doc/failures.rst``) took 18 CPU-min.
+
 Magic's own netlist of the stage's RC extraction, with every finger as a
 device and 42,422 wiring resistors, did not finish the macro's quiescent
 bench in 30 minutes, which is why the macro's benches simulate the lumped
