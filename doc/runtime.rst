@@ -73,6 +73,8 @@ file.
 
 The last two lines are from ``/usr/bin/time`` on ``bash .ci/run``: 14 min
 49 s of wall time and 85.5 CPU-min (5064 s user, 65 s system). The
+``.ci/run`` of commit eb085e4, whose circuits and benches are those of
+e6ff8fa, took 13 min 27 s and 78.2 CPU-min and printed the same tables. The
 ``.ci/run`` of commit e7f4390, with the enable dividers at 2.0 kohm over
 100 kohm, took 15 min 56 s and 90.2 CPU-min, and that of commit 982e5dd,
 before the fifth corner and the finer sweep, 11 min 33 s and 60.8 CPU-min.
