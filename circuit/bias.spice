@@ -1,5 +1,5 @@
 * constant-gm bias generator with start-up and power-down
-.subckt bias en vdd vss vgm vga vcas vbd aux_drop_l=2.85 aux_rest_l=31.8
+.subckt bias en vdd vss vgm vga vcas vbd aux_drop_l=2.85 aux_rest_l=19
 
 * enable divider: 1.0 kohm over 50 kohm puts the enable gates 39 mV below vdd at 1.98 V.
 * A thin gate on the pin itself holds exactly vdd to vss, so any carrier ripple on the line
@@ -39,16 +39,18 @@ xrep rps vgm vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=29.7 as=29.7 
 xrec vgm vcas rps vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=370 ps=370
 
 * auxiliary gate bias: its own replica, so its mismatch is drawn apart from the main's.
-* 28 units: 12 for the replica and 16 across ra for the class-c depth. Half the drop current
-* comes from 8 mirror units, which rise with temperature, and half from rb, which carries vga
-* and so falls with it. The depth then holds 136 to 145 mV over the corners, where the mirror
-* alone gave 104 mV at ss_cold and 154 mV at ss_hot.
+* 28 units: 12 for the replica and 16 across ra for the class-c depth. Of the drop current,
+* 3 units come from the mirror, which rises with temperature, and about four fifths from rb,
+* which carries vga and so falls with it. The depth then falls with temperature: 146 mV at
+* ff_cold and 164 mV at ss_cold, 136 mV at tt, 128 mV at ss_hot and 117 mV on fast devices
+* at 105 C. The auxiliary turns on sooner where it is hot, which holds AM-PM at vpa 2.5 V,
+* and later at ff_cold, which holds its cost there.
 xpra rta pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=28 mult=28 ad=5.8 as=5.8 pd=41 ps=41
 xrpa rpa rta vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=18 ad=29.7 as=29.7 pd=186 ps=186
 xrca rta vcas rpa vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=370 ps=370
 xra rta vga vss sky130_fd_pr__res_high_po w=4 l={aux_drop_l}
 xrb vga vss vss sky130_fd_pr__res_high_po w=4 l={aux_rest_l}
-xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=8 mult=8 ad=11.6 as=11.6 pd=81 ps=81
+xsna vga ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=3 mult=3 ad=11.6 as=11.6 pd=81 ps=81
 
 * cascode gate: thick diode plus a 1 kohm drop at 24 units, about 1.1 kohm, settling in
 * 25 ns with the cascode gates and 10 pF of decoupling against the drains' second harmonic

@@ -9,17 +9,20 @@ xcin inn an sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
 xrbp ap vbd vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 xrbn an vbd vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 
-* lead (cr) outputs to the main driver, and lag (rc) outputs to the auxiliary, which so
-* lags by 90 degrees. The auxiliary's drive over the main's is 1/(2 pi f r c), so it rises
-* at low resistors and capacitors. 152 ohm and 1.40 pF put the pole near 750 MHz and give
-* the auxiliary 0.83 of the main's drive at 900 MHz. With equal drive the auxiliary
-* conducts at back-off on fast devices at 105 C and vdd 1.62 V, most at vpa 2.5 V.
+* lead (cr) outputs to the main driver, and lag (rc) outputs to the auxiliary. The
+* auxiliary's drive over the main's falls as r times c rises, so it rises at low resistors
+* and capacitors, where with equal drive it conducts at back-off on fast devices at 105 C,
+* vdd 1.62 V and vpa 2.5 V. 150 ohm on the lead side and 141 ohm on the lag side, with
+* 1.40 pF, give the auxiliary 0.87 of the main's drive at 900 MHz, lagging by 88 degrees
+* rather than 90. With the lesser lag the auxiliary's current comes in nearer the main's
+* phase as it turns on, which takes AM-PM and the aux's cost down at the fast corners; each
+* degree less lowers the load ratio at tt by about 0.01, which stays above 1.5 here.
 xcdp ap ip sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 xcdn an in sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
-xrdp ip vbd vss sky130_fd_pr__res_high_po w=8 l=2.45
-xrdn in vbd vss sky130_fd_pr__res_high_po w=8 l=2.45
-xrgp ap qp vss sky130_fd_pr__res_high_po w=8 l=2.45
-xrgn an qn vss sky130_fd_pr__res_high_po w=8 l=2.45
+xrdp ip vbd vss sky130_fd_pr__res_high_po w=8 l=2.40
+xrdn in vbd vss sky130_fd_pr__res_high_po w=8 l=2.40
+xrgp ap qp vss sky130_fd_pr__res_high_po w=8 l=2.19
+xrgn an qn vss sky130_fd_pr__res_high_po w=8 l=2.19
 xcgp qp vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 xcgn qn vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 
