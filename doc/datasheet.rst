@@ -205,8 +205,8 @@ The Source column says which netlist a figure comes from:
 - *RTL* and *routed layout*: the sequencer in Icarus and after the OpenROAD
   flow.
 
-The present tables come from the ``.ci/run`` of commit e6ff8fa, which ran
-``signoff run signoff/angdor.toml`` whole, with ten mismatch samples at tt
+The present tables come from ``signoff run signoff/angdor.toml``, run whole
+on a clone of commit 6972b58 after ``make all``, with ten mismatch samples at tt
 and five at ss_hot.
 
 .. include:: datasheet_table.rst
@@ -223,13 +223,13 @@ the reference's own 1 dB compression, which gives the aux-off reference.
 
    Output power, power gain and drain efficiency against available input
    power at tt (vpa 1.8 V), with the aux-off reference. Run: the sweep at
-   tt in the ``.ci/run`` of commit e6ff8fa.
+   tt in the sign-off run of commit 6972b58.
 
 .. figure:: sweep_ss_hot.png
 
    The same at ss_hot (vpa 1.6 V, vdd 1.62 V, 105 C), the corner with the
    least back-off efficiency and gain of the locked corners. Run: the sweep
-   at ss_hot in the ``.ci/run`` of commit e6ff8fa.
+   at ss_hot in the sign-off run of commit 6972b58.
 
 Drain efficiency rises all the way to saturation, because the combiner
 itself passes about 45% of the stages' power at back-off and about 61% at
@@ -238,8 +238,8 @@ supply power, and passive efficiency split that tilt apart. The main
 stage's load is V\ :sup:`2`/(2P) of its fundamental power, the resistance
 its channel current sees. With the auxiliary stage off it stays flat (269 ohm
 at tt, 243 ohm at ss_hot). With the auxiliary stage on, it falls from 265 to
-245 ohm at the back-off point and to 160 ohm at saturation at tt, and from
-239 to 232 and 164 ohm at ss_hot, where the ratio falls short of the
+243 ohm at the back-off point and to 161 ohm at saturation at tt, and from
+238 to 229 and 161 ohm at ss_hot, where the ratio falls short of the
 row ``load_ratio``.
 
 .. figure:: sweep_efficiency.png
@@ -259,8 +259,8 @@ Wake-up and power-down
 
 The sequencer synchronises en to clk and counts clk from there. At tt with
 the kit's buffers at transistor level, the wake bench gives the times below,
-counted from en rising at 101 ns (wake bench at tt in the ``.ci/run`` of
-commit e6ff8fa).
+counted from en rising at 101 ns (wake bench at tt in the sign-off run of
+commit 6972b58).
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ the gate switches, so vcas falls to 10% within 1.5 ns of en, while the main
 gates take 58 ns behind their feeds (a hand run of the wake deck with added
 measures, tt, commit 58172f7). The vpa current peaks at 12.4 mA as en falls,
 against 3.9 mA settled, and at 15.1 to 17.9 mA at the other corners (wake
-bench in the ``.ci/run`` of commit e6ff8fa). The drivers' enable divider is
+bench in the sign-off run of commit 6972b58). The drivers' enable divider is
 four times slower than the bias's, so their tail switches open after vcas
 has fallen and the step of their drains reaches the stage gates with the
 cascodes off.
@@ -304,10 +304,10 @@ this is a condition of use.
 
    en, bias_en, drv_en and ready (top) and the gate biases vgm and vga
    (bottom) from power-down to ready and back, at tt. en rises at 100 ns and
-   falls at 3 us. Run: the wake bench at tt in the ``.ci/run`` of commit
-   e6ff8fa.
+   falls at 3 us. Run: the wake bench at tt in the sign-off run of commit
+   6972b58.
 
-In this run vgm settles at 0.650 V and vga at 0.513 V. On the bias of
+In this run vgm settles at 0.650 V and vga at 0.514 V. On the bias of
 commit 58172f7, vga overshot to about 1.27 V some 110 ns after bias_en while
 the bias started up, the 2 kohm gate feeds and the stage gates filtered the
 overshoot so that the auxiliary stage's own gate (xdut.gap) stayed at or
@@ -348,27 +348,27 @@ saturation with the macro's at the same corner, and drives it with a seeded
 10 MSym/s 64-QAM signal of 5.8 dB PAPR at an average output 5.8 dB below its
 psat.
 
-.. list-table:: Model rows, ``.ci/run`` of commit e6ff8fa
+.. list-table:: Model rows, sign-off run of commit 6972b58
    :header-rows: 1
 
    * - Corner
      - model_agreement (at most 0.5 dB; the project's model_margin, 0.3 dB)
      - qam_de (stretch, at least 18%)
    * - tt
-     - 0.04 dB
-     - 33.8%
+     - 0.06 dB
+     - 33.9%
    * - ss_hot
-     - 0.18 dB
-     - 28.3%
+     - 0.17 dB
+     - 28.5%
    * - ss_cold
-     - 0.03 dB
-     - 33.6%
+     - 0.02 dB
+     - 33.5%
    * - ff_cold
      - 0.13 dB
-     - 34.9%
+     - 35.2%
    * - ff_hot_vpa_high
-     - 0.13 dB
-     - 26.4%
+     - 0.12 dB
+     - 26.3%
 
 A longer QAM run of the model at tt (20000 symbols, ``make model-acpr`` on
 the model of a hand run of the bench at tt, files of commit 4afb040) gives
@@ -379,35 +379,34 @@ Open items
 
 The rows below stand on the pending list with their best figures and the
 attempts made. They are printed as unmet. The figures in this section are
-from the ``.ci/run`` of commit e6ff8fa, except those of the crossed corners,
+from the sign-off run of commit 6972b58, except those of the crossed corners,
 which are hand runs named in ``doc/crossed_corners.rst``.
 
 - ``load_ratio``: the main stage's load at back-off over the one at
-  saturation is 1.42 at ss_hot and 1.24 at ff_hot_vpa_high against at least
+  saturation is 1.42 at ss_hot and 1.20 at ff_hot_vpa_high against at least
   1.5, because the auxiliary stage conducts at back-off and, at ss_hot,
-  carries only 0.85 of the main's current at saturation.
-- ``aux_share_sat``: the auxiliary's in-phase current at saturation is 0.85
-  of the main's at ss_hot, 0.95 at ss_cold and 0.93 at ff_hot_vpa_high,
-  against 1.0 to 1.3.
-- ``gain_expansion``: the gain rises by 3.4 to 5.9 dB above its flat value
+  carries only 0.90 of the main's current at saturation.
+- ``aux_share_sat``: the auxiliary's in-phase current at saturation is 0.90
+  of the main's at ss_hot and 0.94 at ss_cold, against 1.0 to 1.3.
+- ``gain_expansion``: the gain rises by 3.5 to 5.9 dB above its flat value
   before it compresses, against at most 3 dB, mostly in the class-AB main.
-- ``aux_cost``: the auxiliary stage costs 1.78 points of back-off efficiency
-  at ss_hot and 6.29 at ff_hot_vpa_high against 1.5.
+- ``aux_cost``: the auxiliary stage costs 2.11 points of back-off efficiency
+  at ss_hot and 7.19 at ff_hot_vpa_high against 1.5.
 - ``driver_linear``: the class-A driver pairs are driven past cut-off at the
   psat drive.
-- ``de_backoff_margin``: 20.55% at ff_hot_vpa_high against the project's
+- ``de_backoff_margin``: 20.62% at ff_hot_vpa_high against the project's
   22%. The specification's 20% is met there, and the row
   ``de_backoff_margin_locked`` holds the 22% at the four locked corners.
 
-The stretch row ``ampm`` is missed at tt (13.3 degrees), ff_cold (29.4
-degrees at vpa 2.5 V) and ff_hot_vpa_high (22.3 degrees), and gates
+The stretch row ``ampm`` is missed at tt (12.8 degrees), ff_cold (28.6
+degrees at vpa 2.5 V) and ff_hot_vpa_high (19.7 degrees), and gates
 nothing. Its span takes the phase at psat - 10 dB and at psat, interpolated
 between levels 1 dB apart over the window. Sweeps with every input level
 moved 0.5 dB read 13.67 against 13.50 degrees at tt and 26.21 against
 26.13 degrees at ff_cold (hand runs of commit 27bb162). At the crossed
 corners every row of the specification that the benches print is met except
-the quiescent current at tt with low passives (27.98 mA), which the
-specification sets at the typical corner alone. The project's margin, load,
+the quiescent current at tt with low passives (28.00 mA), which the
+specification sets at the typical corner alone. The project's load,
 share, expansion and cost rows miss at some crossings, and these stand on
 the pending list too.
 

@@ -525,11 +525,11 @@ same run. The S rows are from the run, the T rows from the reviewer.
        entry removed (the deck stays for hand runs).
      - The README and datasheet name their run.
    * - T1
-     - The network caps the ratio. As |Z|\ :sup:`2`/Re(Z) the combiner
+     - The network caps the ratio. As \|Z\|\ :sup:`2`/Re(Z) the combiner
        read 1.43 to 1.54, and 1.42 at its design point, whose peak load
        carried -62.5j ohm.
      - serious
-     - ``combiner_ac`` prints |Z|\ :sup:`2`/Re(Z) and each load's angle;
+     - ``combiner_ac`` prints \|Z\|\ :sup:`2`/Re(Z) and each load's angle;
        the generator sets the main node for equal and opposite angles at
        back-off and at the peak, 1.52 at its design point.
      - combiner_load_ratio at every corner (open at ff_cold, the low MIM
@@ -722,5 +722,12 @@ given.
        19.42% against 20% (``sweep``, commit 2c05508).
      - serious
      - The crossing is a corner of the macro's configuration; the aux gets
-       0.83 of the main's drive and 10 pF coupling.
+       0.87 of the main's drive at 88 degrees of lag, and 10 pF coupling.
      - Every row at ff_hot_vpa_high.
+   * - V5
+     - The 152-ohm splitter first kept for V4 raised AM-PM, a listed miss,
+       by over a tenth: 26.1 to 29.4 degrees at ff_cold (sweeps in
+       ``doc/failures.rst``).
+     - serious
+     - Lag of 88 degrees; aux depth falling with temperature.
+     - ampm at every corner.

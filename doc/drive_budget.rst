@@ -20,9 +20,10 @@ Chosen sizes
      - 900 um (nfet_01v8, l 0.15) under 1800 um (nfet_g5v0d10v5, l 0.5),
        gate wiring 4.37 ohm a half as drawn
    * - Splitter
-     - one RC-CR section (152 ohm, 1.40 pF, pole near 750 MHz), the main
-       on the lead (CR) outputs and the auxiliary on the lag (RC) outputs,
-       which give it 0.83 of the main's drive at 900 MHz
+     - one RC-CR section with 1.40 pF, the main on the lead (CR) outputs
+       across 150 ohm and the auxiliary on the lag (RC) outputs behind
+       141 ohm, which give it 0.87 of the main's drive at 900 MHz and 88
+       degrees of lag
    * - Driver current, a side
      - 4.5 mA at tt and 4.3 mA at ss_hot, four sides, from a bias diode on
        a replica of the tail switch
@@ -34,11 +35,12 @@ Chosen sizes
      - replica of 18 of the stage's 180 fingers at 14 units, stage current
        10 times the replica's (3.6 mA at tt)
    * - Auxiliary bias depth
-     - 136 to 145 mV below the main at every corner, half
-       of its drop current from the constant-gm mirror and half through a
+     - below the main by 146 and 164 mV at ff_cold and ss_cold, 136 mV at
+       tt, 128 mV at ss_hot and 117 mV at ff_hot_vpa_high; a fifth of its
+       drop current from the constant-gm mirror and the rest through a
        resistor from vga
    * - vcas
-     - thick diode and 1 kohm at 24 units, 1.51 to 1.62 V
+     - thick diode and 1 kohm at 24 units, 1.49 to 1.62 V
    * - Ropt, differential, a stage
      - 150 ohm (``design/combiner.tcl``)
    * - Combiner nodes, differential
@@ -46,9 +48,10 @@ Chosen sizes
        for equal and opposite load angles at back-off and at the peak
 
 The main stage's current, the aux's depth and vcas in this table are from
-``bias_check`` in the ``.ci/run`` of commit bda0930 (3.64 mA at tt, a depth
-of 136, 139, 145 and 137 mV and vcas of 1.62, 1.51, 1.51 and 1.56 V at tt,
-ss_hot, ss_cold and ff_cold). The driver currents are from the margin table
+``bias_check`` in ``signoff run signoff/angdor.toml`` on commit 6972b58
+(3.64 mA at tt, a depth of 136, 128, 164, 146 and 117 mV and vcas of 1.62,
+1.51, 1.51, 1.56 and 1.49 V at tt, ss_hot, ss_cold, ff_cold and
+ff_hot_vpa_high). The driver currents are from the margin table
 of commit b3d63b5, whose drivers are unchanged.
 
 One Doherty shape over the corners
@@ -327,6 +330,12 @@ crossed corner. It leaves the aux's share at ss_hot (0.90), the load ratio
 at ss_hot, the expansion (3.4 to 6.5 dB) and the aux's cost at ss_hot (2.0 points, up from 1.5, because the retuned network
 helps the aux-off reference more than the amplifier) short of their
 targets. ``doc/failures.rst`` records the attempts.
+
+Candidate 10 was built with 127 ohm on both sides of the splitter, 7 pF
+coupling and 2 kohm feeds. For ff_hot_vpa_high the splitter, the coupling
+and the depth's law were changed since (``doc/failures.rst``, "Back-off
+efficiency at vpa 2.5 V on fast devices at 105 C and vdd 1.62 V"); the
+table of chosen sizes above gives the present ones.
 
 Earlier tables
 --------------

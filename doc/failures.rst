@@ -196,7 +196,7 @@ combiner's port, which understates it by the current of the stage's own
 capacitance, and every attempt recorded before (1.13 to 1.24 at ss_hot)
 measured that quantity. Read as V\ :sup:`2`/(2P) of the main's fundamental
 power, the tree of commit e4f4f9c gave 1.38 at ss_hot and 1.46 at the other
-corners. The built circuit reads 1.42 at ss_hot and 1.24 at ff_hot_vpa_high, and 1.53 to 1.58 at tt, ss_cold and ff_cold (``.ci/run`` of commit e6ff8fa). The network alone caps the
+corners. The built circuit reads 1.42 at ss_hot and 1.20 at ff_hot_vpa_high, and 1.51 to 1.56 at tt, ss_cold and ff_cold (``signoff run signoff/angdor.toml`` on commit 6972b58). The network alone caps the
 ratio, because its peak load is reactive, and the aux carries 0.1 to 0.2 of
 the main's in-phase current at back-off, which lowers the back-off load.
 Attempts, each a sweep of the corner table of ``doc/drive_budget.rst``
@@ -216,7 +216,7 @@ Auxiliary share at psat (unmet)
 -------------------------------
 
 The project's row aux_share_sat holds the aux's in-phase current 2P/\|V\| at
-psat to 1.0 to 1.3 of the main's. The built circuit reads 0.85 at ss_hot, 0.95 at ss_cold, 0.93 at ff_hot_vpa_high, 1.06 at tt and 1.17 at ff_cold (``.ci/run`` of commit e6ff8fa). At
+psat to 1.0 to 1.3 of the main's. The built circuit reads 0.90 at ss_hot, 0.94 at ss_cold, 1.08 at tt, 1.19 at ff_cold and 1.02 at ff_hot_vpa_high (``signoff run signoff/angdor.toml`` on commit 6972b58). At
 ss_hot both gates clip near 1.1 V differential at the drivers' swing
 ceiling, and the aux at 105 C carries the least current for that swing.
 Attempts at ss_hot (``doc/drive_budget.rst``): more aux driver current and
@@ -266,8 +266,8 @@ under 5 dB. This step added, each from the corner table of
     but 7.10 dB at ss_cold.
 
 The aux-off reference now reaches down to the flat-gain levels, and its
-own expansion (gain_expansion_ref_db) reads 3.08, 3.09, 4.78 and 4.92 dB at tt, ss_hot, ss_cold and ff_cold, so most of the
-expansion is the class-AB main's. The built circuit reads 3.59, 3.37, 4.98 and 5.87 dB at the same corners and 3.51 dB at ff_hot_vpa_high (``.ci/run`` of commit e6ff8fa). The row
+own expansion (gain_expansion_ref_db) reads 3.08, 3.08, 4.77 and 4.94 dB at tt, ss_hot, ss_cold and ff_cold, so most of the
+expansion is the class-AB main's. The built circuit reads 3.69, 3.47, 4.94 and 5.91 dB at the same corners and 3.89 dB at ff_hot_vpa_high (``signoff run signoff/angdor.toml`` on commit 6972b58). The row
 stays on ``signoff/pending``.
 
 Auxiliary cost (unmet)
@@ -278,7 +278,7 @@ The project's row aux_cost holds the amplifier's back-off efficiency within
 reference reaches the back-off power only past its own 1 dB compression
 (tt and ff_cold), the two are compared at that 1 dB point instead, since an
 overdriven reference made the row pass by construction (aux_cost_basis 1).
-The built circuit reads 1.78 points at ss_hot, 0.42 at ss_cold and 6.29 at ff_hot_vpa_high at back-off, and 0.38 at tt and 1.40 at ff_cold at the reference's 1 dB point (``.ci/run`` of commit e6ff8fa). Earlier attempts (commits 2ae5f8d to
+The built circuit reads 2.11 points at ss_hot, 0.55 at ss_cold and 7.19 at ff_hot_vpa_high at back-off, and 0.56 at tt and 1.33 at ff_cold at the reference's 1 dB point (``signoff run signoff/angdor.toml`` on commit 6972b58). Earlier attempts (commits 2ae5f8d to
 b3d63b5) took ss_hot from 3.56 to 1.51 points with the aux on the lag
 outputs and the drivers on a replica of their tail switch, and a deeper aux
 (2.2 points) or a splitter of 154 ohm and 0.71 pF (1.73 points) cost psat.
@@ -307,7 +307,7 @@ network model:
 
 Holding the ratio at the low MIM corner costs about 5 points of back-off
 passive efficiency at the high one. These figures are Re(Z) at the main
-port. ``combiner_ac`` now reads |Z|\ :sup:`2`/Re(Z), the load the channel
+port. ``combiner_ac`` now reads \|Z\|\ :sup:`2`/Re(Z), the load the channel
 sees, which gave 1.43 at tt and 1.45 at ff_cold on the network of commit
 e4f4f9c. With the main node 0.12 pF lower, for equal and opposite load
 angles (commit 7ff21f9), it reads 1.54, 1.63, 1.64 and 1.56 at tt, ss_hot, ss_cold and ff_cold (``.ci/run`` of commit 982e5dd). A main node 0.2 pF lower
@@ -523,8 +523,8 @@ is needed. The ``.ci/run`` of commit 4c9f805 read 0.65 dB at ff_cold and
 that of e4f4f9c 0.486 dB. Attempts 14 to 17, with the drain's 2nd to 4th
 harmonics and the stages' admittance under drive, are in ``doc/model.rst``.
 The ``.ci/run`` of commit 982e5dd read 0.14, 0.17, 0.09 and 0.004 dB at tt,
-ss_hot, ss_cold and ff_cold, and that of commit e6ff8fa reads 0.04, 0.18,
-0.03, 0.13 and 0.13 dB there and at ff_hot_vpa_high, which also meets the
+ss_hot, ss_cold and ff_cold, and the sign-off run of commit 6972b58 reads
+0.06, 0.17, 0.02, 0.13 and 0.12 dB there and at ff_hot_vpa_high, which also meets the
 project's 0.3 dB row model_margin.
 
 
@@ -550,7 +550,8 @@ alone, where it is 23.8 mA.
 With the splitter's outputs swapped (commit b3d63b5) psat is 13.9 dBm or
 more at every crossing. On the circuit of commit 948805b it is 14.18 dBm or
 more and de_backoff 21.7% or more, and the quiescent current at tt_rc_low
-reads 27.98 mA (``doc/crossed_corners.rst``).
+reads 27.98 mA, and 28.00 mA on the circuit of commit 6972b58
+(``doc/crossed_corners.rst``).
 
 Gain at the fast, hot crossings
 -------------------------------
@@ -564,8 +565,10 @@ costing de_backoff at ss_hot) and 9.8 pF coupling capacitors (10.2 dB, with
 the sweep's settling row missed). Holding the aux's depth over temperature
 (candidate 10 of ``doc/drive_budget.rst``) makes the hot corners' aux
 shallower, and on the circuit of commit 948805b the gain reads 10.11 and
-10.48 dB, which meets the specification. The project's 11 dB margin row is
-still missed there and stands on ``signoff/pending`` as crossed_margins.
+10.48 dB, which meets the specification. The project's 11 dB margin was
+missed there until the depth was made to fall with temperature for
+ff_hot_vpa_high: the circuit of commit 6972b58 reads 11.04 dB at
+ff_hot_rc_low and 11.17 dB at ff_hot_rc_high (``doc/crossed_corners.rst``).
 
 Drive chain read before the aux bias settled
 --------------------------------------------
@@ -630,7 +633,8 @@ e7f4390), against 14.0, 17.8, 16.1 and 17.6 mA before the dividers
 surge reads 12.4, 17.4, 15.1 and 17.3 mA at the same corners and 17.9 mA at
 ff_hot_vpa_high (``.ci/run`` of commit e6ff8fa). A faster drivers' divider
 (0.5 kohm over 25 kohm) had taken it to 55.6 mA at tt (``wake`` on a copy of
-commit e7f4390). The worst nfet_01v8 at ff_cold now reads 1.945 V.
+commit e7f4390). The worst nfet_01v8 at ff_cold now reads 1.946 V (sign-off
+run of commit 6972b58).
 
 Back-off efficiency at vpa 2.5 V on fast devices at 105 C and vdd 1.62 V
 ------------------------------------------------------------------------
@@ -667,17 +671,107 @@ directions, so the drive was changed instead:
   on the stage gate instead of 85%, which raises the gates' ceiling where
   the drivers clip and restores psat at vpa 2.5 V to 17.30 dBm.
 
-The last was kept. At the locked corners it raised de_backoff, gain_backoff
-and load_ratio, and met aux_cost at ff_cold (1.40 points), while
-aux_share_sat at ss_hot fell from 0.895 to 0.848, psat there from 14.22 to
-14.00 dBm, and the settling rows at ss_cold rose to 0.041 to 0.046 dB
-against 0.05 dB, because the lower feed resistance passes more of the aux
-gate's shift under drive into vga. The stretch row ampm rose from 26.1 to
-29.4 degrees at ff_cold. At the hand-run crossings aux_share_sat fell from
-0.854 to 0.774 at ff_hot_rc_high and from 1.002 to 0.969 at tt_rc_high
-(``crossed/crossed.toml`` sweeps on commits 27bb162 and 8ad7121).
+The last was kept at first and is now a failed attempt: it raised the
+stretch row ampm, a listed miss, by more than a tenth, from 26.13 to 29.40
+degrees at ff_cold (12.5%) and from 18.73 to 22.35 degrees at
+ff_hot_vpa_high (19%). The figures before it are from a sweep at every corner
+of the circuit with 127 ohm, 7 pF and 2 kohm and the present enable dividers
+(a copy of commit 46fd96a), those with it from the ``.ci/run`` of commit
+e6ff8fa. A sixth run, at 146 ohm with the same coupling, read 20.42% but
+left aux_cost at ff_cold at 1.76 points against 1.5.
 
-A sixth run put the splitter at 146 ohm with the same coupling, to spend
-less of the aux's share. It read 20.42% at ff_hot_vpa_high, aux_share_sat
-0.862 at ss_hot and 0.801 at ff_hot_rc_high, but left aux_cost at ff_cold
-at 1.76 points against 1.5, where 152 ohm meets it, so 152 ohm was kept.
+The attempts after it were sweeps at ff_cold and ff_hot_vpa_high on copies
+of commit 46fd96a, with 10 pF and 1.4 kohm unless named; the lag is the
+aux gate's behind the main's, from the two resistors of the RC-CR section
+(lead side first):
+
+- 140 ohm on both sides: 20.30%, ampm 28.19 degrees at ff_cold (7.9% up)
+  but 20.95 at ff_hot_vpa_high (11.9% up), aux_cost at ff_cold 2.17.
+- More lag than 90 degrees (127/152, 140/165, 115/152 and 127/165 ohm, 95
+  to 98 degrees): ampm 30.8 to 32.7 degrees at ff_cold, de_backoff 19.06 to
+  20.10%.
+- Less lag (152/132, 165/124, 165/140 and 180/127 ohm, 80 to 86 degrees):
+  de_backoff 20.66 to 21.31%, ampm 24.6 to 27.2 degrees at ff_cold and
+  19.07 to 20.94 at ff_hot_vpa_high, but aux_cost at ff_cold up to 1.82
+  points, or load_ratio there down to 1.455 and aux_share_sat up to 1.316
+  at 80 degrees.
+- The depth made to fall with temperature, by taking fewer units of its
+  drop current from the mirror and more through rb: 9 to 18 mV shallower
+  at ff_hot_vpa_high lowered ampm there by 0.8 to 1.6 degrees, and 11 mV
+  deeper at ff_cold lowered the aux's cost there by 0.46 points and raised
+  ampm by 0.8 degrees. With 152/132 and 165/140 ohm, run at every corner,
+  load_ratio at tt fell to 1.484 and 1.482, because each degree of lag less
+  lowers it by about 0.01.
+- Four splitters near 88.5 degrees with 3 mirror units and rb at l 19
+  (148/140, 151/143, 150/141 and 146/140 ohm): load_ratio 1.511 to 1.514
+  at tt, ampm 28.57 to 28.82 degrees at ff_cold and aux_cost there 1.24 to
+  1.50 points, which trade one for the other.
+- 150/141 and 148/140 ohm with the coupling back at 7 pF and 2 kohm:
+  de_backoff 20.16 and 20.11% and load_ratio at tt 1.502.
+
+Kept: 150 ohm on the lead side and 141 ohm on the lag side (0.87 of the
+main's drive, 88 degrees of lag), 10 pF and 1.4 kohm, and a depth of 146,
+136 and 117 mV at ff_cold, tt and ff_hot_vpa_high (``bias_check``). Against
+the circuit before the 152 ohm change (sweeps of the copy of 46fd96a named
+above, and ``signoff run signoff/angdor.toml`` of commit 6972b58):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - 127 ohm, 7 pF
+     - 152 ohm, 10 pF
+     - Kept
+   * - de_backoff, ff_hot_vpa_high
+     - 19.37%
+     - 20.55%
+     - 20.62%
+   * - ampm, ff_cold (at most 28.74 within a tenth)
+     - 26.13
+     - 29.40
+     - 28.64
+   * - ampm, ff_hot_vpa_high (at most 20.60)
+     - 18.73
+     - 22.35
+     - 19.72
+   * - ampm, tt
+     - 13.50
+     - 13.34
+     - 12.84
+   * - aux_cost, ff_cold
+     - 3.16
+     - 1.40
+     - 1.33
+   * - aux_cost, ss_hot
+     - 2.33
+     - 1.78
+     - 2.11
+   * - aux_share_sat, ss_hot
+     - 0.895
+     - 0.848
+     - 0.903
+   * - aux_share_sat, ss_cold
+     - 0.987
+     - 0.95
+     - 0.939
+   * - load_ratio, tt
+     - 1.5005
+     - 1.53
+     - 1.511
+   * - sweep_settled, ss_cold (dB)
+     - 0.034
+     - 0.046
+     - 0.047
+
+ampm at ff_cold holds 0.1 degree inside the tenth, and load_ratio at tt
+0.011 above 1.5; the two trade through the lag. The aux's cost at ss_hot
+lies between the two earlier circuits, within a tenth of its figure before
+the 152 ohm change. driver_linear, the least current of a driver input
+device at the psat drive over its quiescent current, reads 2.5e-7 to
+2.5e-4 over the corners against 8.2e-8 to 4.6e-4 before: in both circuits
+every input device is cut off for part of the cycle and these figures are
+its leakage, which at ss_hot fell from 4.6e-4 to 2.5e-4. At the seven
+hand-run crossings every miss of the present circuit but driver_linear's
+leakage figures is better than on the circuit before, or within a tenth of
+it, and gain_backoff at ff_hot_rc_low
+now meets the project's 11 dB (11.04 dB, ``doc/crossed_corners.rst``).

@@ -54,8 +54,8 @@ typical-performance plots and the wake-up timing. `make datasheet` writes its
 table and plots from a sign-off run's folder (`build/signoff/angdor` unless
 `DATASHEET_RUN` names another).
 
-The figures below were printed by `signoff run signoff/angdor.toml` in the
-`.ci/run` of commit e6ff8fa recorded in `doc/runtime.rst`, and the table was
+The figures below were printed by `signoff run signoff/angdor.toml` on a
+clone of commit 6972b58 after `make all`, and the table was
 written from that run's `spec/values.csv` by `make results`. The output stage
 in every row is the drawn one, simulated from the lumped netlist of its RC
 extraction (`doc/layout.rst`); signoff labels the rows "schematic" because
@@ -66,45 +66,45 @@ corner's own supplies. ff_hot_vpa_high is the crossing of fast devices,
 low resistors and capacitors, vdd 1.62 V, vpa 2.5 V and 105 C. Limits are
 the specification's, and ampm is a stretch row that gates nothing; it is
 missed at tt, ff_cold and ff_hot_vpa_high. In the ten mismatch samples at tt
-the worst de_backoff is 28.33% and the worst gain_backoff 13.72 dB, and in
-the five at ss_hot 23.43% and 12.64 dB.
+the worst de_backoff is 28.33% and the worst gain_backoff 13.75 dB, and in
+the five at ss_hot 23.71% and 12.71 dB.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot_vpa_high | netlist |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | at least 12 | dBm | 16.67 |  |  |  |  | schematic |
-| function | at least 12 | dBm | 16.67 | 14.26 | 15.01 | 19.92 | 17.42 | schematic |
-| psat | at least 12 | dBm | 15.63 | 14 | 15.36 | 16.22 | 14.33 | schematic |
-| de_backoff | at least 20 | % | 28.47 | 23.87 | 29.1 | 29.97 | 20.55 | schematic |
-| gain_backoff | at least 10 | dB | 14.1 | 13.23 | 13.81 | 19.23 | 12.3 | schematic |
-| ampm | at most 10 (stretch) | deg | 13.34 | 5.03 | 6.41 | 29.4 | 22.35 | schematic |
-| stress_core | at most 1.98 | V | 1.789 | 1.614 | 1.618 | 1.945 | 1.606 | schematic |
-| stress_cascode | at most 5.5 | V | 5.117 | 4.826 | 4.968 | 5.245 | 5.064 | schematic |
+| function_tt | at least 12 | dBm | 16.72 |  |  |  |  | schematic |
+| function | at least 12 | dBm | 16.72 | 14.4 | 14.89 | 19.94 | 17.66 | schematic |
+| psat | at least 12 | dBm | 15.72 | 14.26 | 15.25 | 16.24 | 14.63 | schematic |
+| de_backoff | at least 20 | % | 28.47 | 24.09 | 29.06 | 30.1 | 20.62 | schematic |
+| gain_backoff | at least 10 | dB | 14.18 | 13.27 | 13.69 | 19.18 | 12.48 | schematic |
+| ampm | at most 10 (stretch) | deg | 12.84 | 4.874 | 6.463 | 28.64 | 19.72 | schematic |
+| stress_core | at most 1.98 | V | 1.788 | 1.614 | 1.617 | 1.946 | 1.607 | schematic |
+| stress_cascode | at most 5.5 | V | 5.131 | 4.814 | 4.99 | 5.258 | 5.074 | schematic |
 | quiescent | at most 25 | mA | 23.78 |  |  |  |  | schematic |
 | powerdown | at most 10 | uA | 0.7133 | 0.5576 | 0.5576 | 0.9521 | 0.7877 | schematic |
 | wake_time | at most 1000 | ns | 811.8 | 811.8 | 811.9 | 811.7 | 811.8 | schematic |
-| wake_bias | at most 2 | % | 0.02258 | 0.1695 | 0.03473 | 0.003864 | 0.003717 | schematic |
+| wake_bias | at most 2 | % | 0.01071 | 0.256 | 0.01805 | 0.004479 | 0.002186 | schematic |
 | startup | at least 0.9 |  | 1 | 1 | 1 | 1 | 1 | schematic |
 | stability | at least 1 |  | 1.026 | 1.026 | 1.026 | 1.026 | 1.026 | schematic |
 
-The same run held the model and the sequencer. model_agreement read 0.04,
-0.18, 0.03, 0.13 and 0.13 dB at tt, ss_hot, ss_cold, ff_cold and
+The same run held the model and the sequencer. model_agreement read 0.06,
+0.17, 0.02, 0.13 and 0.12 dB at tt, ss_hot, ss_cold, ff_cold and
 ff_hot_vpa_high against 0.5 dB (and the project's 0.3 dB), and the stretch
-row qam_de read 26.4 to 34.9% for 64-QAM at 5.8 dB PAPR (`doc/model.rst`). The
+row qam_de read 26.3 to 35.2% for 64-QAM at 5.8 dB PAPR (`doc/model.rst`). The
 sequencer's self-checking bench and reset test found no failure and no
 unknown output, and the routed sequencer has no violation and 1.40 ns and
 0.27 ns of slack at the slow and fast corners (`doc/sequencer.rst`). The
 drawn stage passes its own sign-off (`signoff/stage.toml`: DRC, LVS and a
 knee of 0.27 V at ss_hot against 0.4 V). The project's rows for the Doherty's
 shape are unmet and stand on `signoff/pending` with their figures: the
-main's load ratio (1.42 at ss_hot and 1.24 at ff_hot_vpa_high), the aux's
-share of the current at psat (0.85 at ss_hot), the gain expansion (3.4 to
-5.9 dB), the aux's cost at back-off (1.78 points at ss_hot and 6.29 at
-ff_hot_vpa_high) and the drivers' linearity, and so does the back-off
-efficiency's 2-point margin at ff_hot_vpa_high (20.55%).
+main's load ratio (1.42 at ss_hot and 1.20 at ff_hot_vpa_high), the aux's
+share of the current at psat (0.90 at ss_hot and 0.94 at ss_cold), the gain
+expansion (3.5 to 5.9 dB), the aux's cost at back-off (2.11 points at ss_hot
+and 7.19 at ff_hot_vpa_high) and the drivers' linearity, and so does the
+back-off efficiency's 2-point margin at ff_hot_vpa_high (20.62%).
 `doc/crossed_corners.rst` holds the runs at the crossed corners, made by
 hand outside CI, and `doc/drive_budget.rst` the trade table that chose the
-point before the splitter was moved to 152 ohm for ff_hot_vpa_high
-(`doc/failures.rst`).
+point before the splitter and the aux's depth were changed for
+ff_hot_vpa_high (`doc/failures.rst`).
 
 ## Use
 
