@@ -81,6 +81,21 @@ before the fifth corner and the finer sweep, 11 min 33 s and 60.8 CPU-min.
 The sweep is listed first in ``signoff/angdor.toml``, so that its runs
 start at once.
 
+The ``.ci/run`` of commit 0de432d, in a fresh clone with an empty HOME and
+nothing else running, exited 0 after 28 min 23 s of wall time and
+160.6 CPU-min (9549 s user, 84 s system), past the 120 CPU-min budget, and
+printed the same values as ``signoff run signoff/angdor.toml`` on commit
+6972b58. Its run folders' spans are 1.5 to 2.0 times those of the run of
+e6ff8fa, bench by bench (sweep 59.4 against 30.4 CPU-min, model 38.8
+against 19.3, powerdown 9.3 against 4.7), including benches whose circuits
+did not change. The machine ran slower on that day: the sweep at tt, one
+thread, run on clones of commits 46fd96a and 0de432d side by side, took
+700.7 and 697.2 s of user time for its two runs, 5.8 CPU-min a run,
+against 3.0 CPU-min a run on average over the ten nominal sweep runs of
+e6ff8fa and 5.9 over those of 0de432d. The circuits of 6972b58 therefore cost no more time than
+those before them; the run on a machine of that day's speed does not meet
+the budget, and no cut was made for it.
+
 Cuts
 ----
 
