@@ -14,9 +14,9 @@ xrbn an vbd vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 * and capacitors, where with equal drive it conducts at back-off on fast devices at 105 C,
 * vdd 1.62 V and vpa 2.5 V. 150 ohm on the lead side and 141 ohm on the lag side, with
 * 1.40 pF, give the auxiliary 0.87 of the main's drive at 900 MHz, lagging by 88 degrees
-* rather than 90. With the lesser lag the auxiliary's current comes in nearer the main's
-* phase as it turns on, which takes AM-PM and the aux's cost down at the fast corners; each
-* degree less lowers the load ratio at tt by about 0.01, which stays above 1.5 here.
+* rather than 90. In sweeps at ff_cold and ff_hot_vpa_high the lesser lag lowered AM-PM and
+* the aux's cost and raised the back-off efficiency; each degree less lowers the load ratio
+* at tt by about 0.01, which stays above 1.5 here.
 xcdp ap ip sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 xcdn an in sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 m=1
 xrdp ip vbd vss sky130_fd_pr__res_high_po w=8 l=2.40

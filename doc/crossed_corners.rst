@@ -7,8 +7,7 @@ ranges also allow the crossings below, which are run by hand outside CI.
 With low resistors and capacitors the RC-CR splitter gives the auxiliary
 more drive than the main, the constant-gm reference rises, and the
 combiner's MIM capacitors fall 11% while its coils stay. These three effects
-are behind the misses that the locked corners do not share, apart from the
-gain at back-off at the fast, hot crossings.
+are behind the misses that the locked corners do not share.
 
 Corners
 -------

@@ -711,7 +711,8 @@ aux gate's behind the main's, from the two resistors of the RC-CR section
 
 Kept: 150 ohm on the lead side and 141 ohm on the lag side (0.87 of the
 main's drive, 88 degrees of lag), 10 pF and 1.4 kohm, and a depth of 146,
-136 and 117 mV at ff_cold, tt and ff_hot_vpa_high (``bias_check``). Against
+136 and 117 mV at ff_cold, tt and ff_hot_vpa_high (``bias_check`` in the
+sign-off run of commit 6972b58). Against
 the circuit before the 152 ohm change (sweeps of the copy of 46fd96a named
 above, and ``signoff run signoff/angdor.toml`` of commit 6972b58):
 
