@@ -94,7 +94,11 @@ thread, run on clones of commits 46fd96a and 0de432d side by side, took
 against 3.0 CPU-min a run on average over the ten nominal sweep runs of
 e6ff8fa and 5.9 over those of 0de432d. The circuits of 6972b58 therefore cost no more time than
 those before them; the run on a machine of that day's speed does not meet
-the budget, and no cut was made for it.
+the budget, and no cut was made for it. The ``.ci/run`` of commit c25d3aa,
+whose circuits and benches are those of 0de432d, run the same way but with
+the caller's HOME, exited 0 after 29 min 14 s and 171.0 CPU-min (``time``:
+169.5 min user, 1.5 min system), with its sweep's ten nominal runs at
+65.4 CPU-min, and printed the same values.
 
 Cuts
 ----
